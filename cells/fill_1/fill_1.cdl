@@ -1,0 +1,3 @@
+.SUBCKT fill_1 VDD VDDAO VSS
+*.PININFO VDD:B VDDAO:B VSS:B
+.ENDS

@@ -1,0 +1,1 @@
+"""Near-threshold cell set for IHP SG13G2."""

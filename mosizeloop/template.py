@@ -1,0 +1,32 @@
+# Row template in database units of 1 nm. doc/template.rst states each value.
+
+SITE_WIDTH = 480
+ROW_HEIGHT = 3360
+TRACK_PITCH = 420
+COLUMN_PITCH = 480
+
+RAIL_WIDTH = 280
+VDDAO_RAIL_BOTTOM = 2820
+VDDAO_RAIL_TOP = 3900
+
+NWELL_BOTTOM = 1400
+NWELL_TOP = ROW_HEIGHT + 300
+NWELL_SIDE = 200
+PSD_TOP = ROW_HEIGHT + 200
+
+NMOS_BOTTOM = 300
+PMOS_TOP = 3090
+NPLUS_EDGE_MARGIN = 120
+PPLUS_EDGE_MARGIN = 180
+
+TAP_WIDTH = 2 * SITE_WIDTH
+FILL_WIDTH = SITE_WIDTH
+
+# Latch-up: "SG13G2 Layout Rules" section 7.2.2, LU.a and LU.b, 20 um from any
+# source or drain to its tie.
+LATCHUP_REACH = 20000
+
+
+def tap_pitch():
+    """Largest distance between tap_1 centres that keeps every point within LU.a and LU.b."""
+    return 2 * LATCHUP_REACH - TAP_WIDTH
