@@ -22,11 +22,15 @@ PPLUS_EDGE_MARGIN = 180
 TAP_WIDTH = 2 * SITE_WIDTH
 FILL_WIDTH = SITE_WIDTH
 
-# Latch-up: "SG13G2 Layout Rules" section 7.2.2, LU.a and LU.b, 20 um from any
-# source or drain to its tie.
+TIE_WIDTH = 300
+# LU.a and LU.b, "SG13G2 Layout Rules" section 7.2.2
 LATCHUP_REACH = 20000
 
 
 def tap_pitch():
-    """Largest distance between tap_1 centres that keeps every point within LU.a and LU.b."""
-    return 2 * LATCHUP_REACH - TAP_WIDTH
+    """Largest tap_1 centre pitch, in whole sites, that keeps every active within LU.a and LU.b.
+
+    The whole row height is counted as vertical offset, which bounds the true distance from above.
+    """
+    limit = 2 * (LATCHUP_REACH - ROW_HEIGHT) + TIE_WIDTH
+    return (limit // SITE_WIDTH) * SITE_WIDTH

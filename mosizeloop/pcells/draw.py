@@ -127,8 +127,10 @@ class Row:
         self.kind = kind
         self.width = width
         self.length = length
-        self.flared = width < CONTACT_PAD
-        pad = max(width, CONTACT_PAD)
+        # a PMOS drain contact sits lower, one Metal1 space under the VDD rail
+        least_pad = CONTACT_PAD if kind == "n" else CONTACT_PAD + 30
+        self.flared = width < least_pad
+        pad = max(width, least_pad)
         if kind == "n":
             self.gate_lo, self.gate_hi = tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + width
             self.pad_lo, self.pad_hi = tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + pad
@@ -272,15 +274,17 @@ def pin_landing(canvas, net, x, y):
               for gx in range(tp.COLUMN_PITCH, canvas.width, tp.COLUMN_PITCH)
               for gy in range(tp.TRACK_PITCH, tp.ROW_HEIGHT - tp.TRACK_PITCH + 1, tp.TRACK_PITCH)]
     points.sort(key=lambda p: (abs(p[1] - y), abs(p[0] - x)))
+    shapes = sorted(((hx, hy) for hx in range(145, 246, 10) for hy in (105, 125, 145)),
+                    key=lambda s: (s[0] * s[1], s[1]))
     for gx, gy in points:
-        for half_x in range(145, 246, 10):
-            landing = db.Region(db.Box(gx - half_x, gy - 105, gx + half_x, gy + 105))
+        for half_x, half_y in shapes:
+            landing = db.Region(db.Box(gx - half_x, gy - half_y, gx + half_x, gy + half_y))
             landing.insert(db.Box(min(gx, x) - CONT // 2, gy - 105, max(gx, x) + CONT // 2, gy + 105))
             landing.merge()
             if not (landing.sized(METAL1_SPACE) & others).is_empty():
-                break
+                continue
             if gx - half_x < 90 or gx + half_x > canvas.width - 90:
-                break
+                continue
             if canvas.nets[net].interacting(landing).is_empty():
                 break
             merged = (canvas.nets[net] + landing).merged()

@@ -1,0 +1,124 @@
+Row template
+============
+
+Every row cell of mosizeloop sits on one site grid and shares its rails with its neighbours by
+abutment. Cells are tapless. A row of cells with tap_1 placed at the tap pitch closes the N-well to
+the always-on supply VDDAO and the substrate to VSS. Rows flip about their VSS and VDD edges, so two
+rows share each rail.
+
+The numbers below are the template. The tests in ``tests/test_template.py`` read this table and hold
+every GDS, the LEF and ``mosizeloop/template.py`` to it, so each number is stated here only.
+
+.. list-table:: Template numbers (um)
+   :header-rows: 1
+   :name: template-numbers
+
+   * - item
+     - value
+   * - site_width
+     - 0.48
+   * - row_height
+     - 3.36
+   * - double_site_height
+     - 6.72
+   * - track_pitch
+     - 0.42
+   * - column_pitch
+     - 0.48
+   * - rail_width
+     - 0.28
+   * - vddao_rail_bottom
+     - 2.82
+   * - vddao_rail_top
+     - 3.90
+   * - nwell_bottom
+     - 1.40
+   * - nwell_top
+     - 3.66
+   * - nwell_side
+     - 0.20
+   * - psd_top
+     - 3.56
+   * - nplus_edge_margin
+     - 0.12
+   * - pplus_edge_margin
+     - 0.18
+   * - tap_width
+     - 0.96
+   * - tie_width
+     - 0.30
+   * - tap_pitch
+     - 33.12
+
+Sites and rails
+---------------
+
+* The site ``mosize_site`` is 0.48 um wide and 3.36 um high, CLASS CORE, SYMMETRY Y. The row holds
+  eight horizontal Metal1 tracks at the kit's 0.42 um pitch, counted from the VSS edge, and the
+  vertical Metal2 grid is the kit's 0.48 um pitch from the cell origin.
+* ``mosize_site_double`` is 0.48 um by 6.72 um. It is kept for the header headsw_8, which spans two
+  rows with its switched VDD rails at both edges and VSS in the middle.
+* The VSS rail is Metal1 centred on y = 0 and the switched VDD rail is Metal1 centred on y = 3.36,
+  both rail_width wide and across the full cell width.
+* The always-on VDDAO rail is Metal2 across the full cell width, from vddao_rail_bottom to
+  vddao_rail_top, centred on the VDD edge above the VDD rail. Abutted cells and fill_1 make it one
+  rail along the row, shared with the flipped row above.
+
+The VDDAO rail is wider than the VDD rail because tap_1 reaches it with a Via1 that must stay clear
+of the VDD rail. Its Metal1 landing ends one Metal1 space below the VDD rail, and the Via1 above it
+still lies inside the Metal2 rail.
+
+Wells and implants
+------------------
+
+* The N-well runs from nwell_bottom to nwell_top and overhangs both cell sides by nwell_side, so
+  abutted cells and the flipped row above join it into one well. It is biased to VDDAO, and every
+  PMOS body in every schematic is VDDAO. Tying the well to the switched VDD would forward-bias the
+  always-on PMOS sources in sleep.
+* Logic cells draw pSD over the whole cell width from nwell_bottom to psd_top. tap_1 draws no pSD
+  in its upper half, so its N+ well tie stays outside the implant.
+* Every P+ active keeps pplus_edge_margin from the cell sides. Beside a tap_1 the pSD of a logic
+  cell ends at the cell side, and this margin is the pSD enclosure of "SG13G2 Layout Rules"
+  rule pSD.c. N+ active keeps nplus_edge_margin, half of the active space Act.b rounded up.
+* The substrate is biased to VSS through tap_1 only.
+
+Pins
+----
+
+* Signal pins are Metal1. Each holds a Via1 landing, 0.29 um by 0.21 um or larger, centred on a
+  Metal1 track and a Metal2 grid line inside the cell.
+* VDD and VSS pins are the Metal1 rails and VDDAO is the Metal2 rail.
+* No via stack lands on a VDD edge. The only Via1 near a VDD edge is the one in tap_1, which joins
+  the well tie to VDDAO and touches no VDD metal. VSS edges keep their via stacks.
+
+Taps and the tap pitch
+----------------------
+
+tap_1 is two sites wide because its ties need a 0.30 um active square each and its actives must keep
+half of Act.b from both sides. It ties the N-well to VDDAO through Metal1 and one Via1 to the
+Metal2 rail, and the substrate to the VSS rail.
+
+The latch-up rules LU.a and LU.b ("SG13G2 Layout Rules", section 7.2.2) allow 20 um from any P+
+or N+ active to its tie. Each tie active is tie_width wide and centred in tap_1. An active midway
+between two taps lies half the pitch less half the tie width from the nearer tie along the row, and
+at most one row height off it across the row. Keeping the sum of the two within 20 um bounds the
+true distance and gives a pitch of at most 33.58 um. We take tap_pitch, the nearest whole number of
+sites below it. The kit's deck leaves the LU rules off by default, so the block runs them as our own
+DRC pass.
+
+Devices in the cells
+--------------------
+
+* NMOS rows grow up from y = 0.30 um and PMOS rows grow down from y = 3.09 um, which keeps the
+  gate end caps of the flipped rows one poly space apart.
+* A device narrower than 0.30 um gets active pads at its contacts, set back from the gate so that
+  the pads keep the poly-to-active space Gat.d.
+* The PCells in ``mosizeloop/pcells`` take every W and L as a parameter. A width under 0.15 um, a
+  length under 0.13 um or a size off the 5 nm grid is refused with an error that names the size and
+  the limit.
+
+Starting sizes
+--------------
+
+The starting sizes of inv_1, nand2_1 and buf_2 are described in the next section, written with the
+sweep that found them.

@@ -1,0 +1,277 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from mosizeloop import build, kit, lef, pcells, sizing, template
+
+ROOT = Path(__file__).resolve().parents[1]
+DRAWN = list(pcells.DRAWERS)
+
+
+def template_table():
+    text = (ROOT / "doc" / "template.rst").read_text()
+    rows = re.findall(r"^\s+\* - (\w+)\n\s+- ([0-9.]+)$", text, re.M)
+    table = {name: round(float(value) * 1000) for name, value in rows if name != "item"}
+    assert table, "no template table in doc/template.rst"
+    return table
+
+
+NOTE = template_table()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    build.build_cells(root=ROOT, out=out)
+    return out
+
+
+def read_cell(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cells()[0]
+    layers = kit.layers()
+
+    def region(name):
+        index = layout.find_layer(*layers[name])
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    def texts(name):
+        index = layout.find_layer(*layers[name])
+        if index is None:
+            return []
+        return [(s.text_string, s.text_pos) for s in cell.each_shape(index) if s.is_text()]
+
+    return cell, region, texts
+
+
+# TEMPLATE NUMBERS
+
+def test_module_agrees_with_note():
+    for name, value in NOTE.items():
+        if name == "tap_pitch":
+            assert template.tap_pitch() == value
+        elif name == "double_site_height":
+            assert 2 * template.ROW_HEIGHT == value
+        else:
+            assert getattr(template, name.upper()) == value, name
+
+
+def test_tech_lef_sites():
+    text = (ROOT / "lef" / "mosize_tech.lef").read_text()
+    width = NOTE["site_width"] / 1000
+    for site, height in (("mosize_site", NOTE["row_height"]), ("mosize_site_double", NOTE["double_site_height"])):
+        block = re.search(rf"SITE {site}\n(.*?)END {site}", text, re.S).group(1)
+        assert "CLASS CORE ;" in block
+        assert "SYMMETRY Y ;" in block
+        size = re.search(r"SIZE ([0-9.]+) BY ([0-9.]+) ;", block)
+        assert float(size.group(1)) == pytest.approx(width)
+        assert float(size.group(2)) == pytest.approx(height / 1000)
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_cell_frame(built, name):
+    cell, region, _ = read_cell(built / "gds" / f"{name}.gds")
+    box = region("prBoundary.boundary").bbox()
+    width = box.width()
+    assert box.left == 0 and box.bottom == 0
+    assert box.height() == NOTE["row_height"]
+    assert width % NOTE["site_width"] == 0 and width > 0
+    half = NOTE["rail_width"] // 2
+    metal1 = region("Metal1.drawing")
+    vss = db.Region(db.Box(0, -half, width, half))
+    vdd = db.Region(db.Box(0, NOTE["row_height"] - half, width, NOTE["row_height"] + half))
+    assert (vss - metal1).is_empty(), "VSS rail incomplete"
+    assert (vdd - metal1).is_empty(), "VDD rail incomplete"
+    # rails are exactly rail_width at the cell sides, where abutting cells meet
+    for x in (0, width - 1):
+        column = metal1 & db.Region(db.Box(x, -half - 200, x + 1, half + 200))
+        assert column.bbox().height() == NOTE["rail_width"]
+    vddao = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], width, NOTE["vddao_rail_top"]))
+    metal2 = region("Metal2.drawing")
+    assert (vddao - metal2).is_empty(), "VDDAO rail incomplete"
+    assert (metal2 - vddao).is_empty(), "Metal2 off the VDDAO rail"
+    well = region("NWell.drawing")
+    side = NOTE["nwell_side"]
+    assert (db.Region(db.Box(-side, NOTE["nwell_bottom"], width + side, NOTE["nwell_top"])) - well).is_empty()
+    assert well.bbox().bottom == NOTE["nwell_bottom"]
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_no_via_on_vdd_rail(built, name):
+    _, region, _ = read_cell(built / "gds" / f"{name}.gds")
+    vdd_metal = region("Metal1.drawing").interacting(
+        db.Region(db.Box(0, NOTE["row_height"] - 1, 1, NOTE["row_height"] + 1)))
+    assert (region("Via1.drawing") & vdd_metal).is_empty()
+    assert not vdd_metal.is_empty()
+    if name != "tap_1":
+        assert region("Via1.drawing").is_empty()
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_active_margins(built, name):
+    _, region, _ = read_cell(built / "gds" / f"{name}.gds")
+    width = region("prBoundary.boundary").bbox().width()
+    active = region("Activ.drawing")
+    pplus = active & region("pSD.drawing") & region("NWell.drawing")
+    for part, margin in ((active, NOTE["nplus_edge_margin"]), (pplus, NOTE["pplus_edge_margin"])):
+        if part.is_empty():
+            continue
+        assert part.bbox().left >= margin
+        assert part.bbox().right <= width - margin
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+def test_pins_on_tracks(built, name):
+    _, region, texts = read_cell(built / "gds" / f"{name}.gds")
+    pins = region("Metal1.pin")
+    labels = [(t, p) for t, p in texts("Metal1.text") if t not in ("VDD", "VSS")]
+    ports = lef.pin_directions(built / "cdl" / f"{name}.cdl")
+    assert {t for t, _ in labels} == {p for p in ports if p not in ("VDD", "VSS", "VDDAO")}
+    for text, pos in labels:
+        assert pos.x % NOTE["column_pitch"] == 0, f"{text} off the Metal2 grid"
+        assert pos.y % NOTE["track_pitch"] == 0, f"{text} off the Metal1 tracks"
+        landing = db.Region(db.Box(pos.x - 145, pos.y - 105, pos.x + 145, pos.y + 105))
+        assert (landing - pins).is_empty(), f"{text} has no Via1 landing"
+
+
+@pytest.mark.parametrize("name", DRAWN)
+def test_lef_matches_gds(built, name):
+    _, region, _ = read_cell(built / "gds" / f"{name}.gds")
+    box = region("prBoundary.boundary").bbox()
+    text = (built / "lef" / "mosize.lef").read_text()
+    block = re.search(rf"MACRO {name}\n(.*?)END {name}\n", text, re.S).group(1)
+    size = re.search(r"SIZE ([0-9.]+) BY ([0-9.]+) ;", block)
+    assert round(float(size.group(1)) * 1000) == box.width()
+    assert round(float(size.group(2)) * 1000) == box.height()
+    site = "mosize_site" if box.height() == NOTE["row_height"] else "mosize_site_double"
+    assert f"SITE {site} ;" in block
+
+
+def test_committed_lef_equals_rebuilt(built):
+    for name in ("mosize.lef", "mosize_tech.lef"):
+        assert (ROOT / "lef" / name).read_text() == (built / "lef" / name).read_text()
+
+
+def test_tap_pitch_within_latchup_reach():
+    pitch = template.tap_pitch()
+    assert pitch % template.SITE_WIDTH == 0
+    assert pitch / 2 - template.TIE_WIDTH / 2 + template.ROW_HEIGHT <= template.LATCHUP_REACH
+    assert (pitch + template.SITE_WIDTH) / 2 - template.TIE_WIDTH / 2 + template.ROW_HEIGHT > template.LATCHUP_REACH
+
+
+# REFUSED SIZES
+
+GOOD = {"wn": 0.15, "ln": 0.25, "wp": 1.2, "lp": 0.25}
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+@pytest.mark.parametrize("key, value, words", [
+    ("wn", 0.145, ["wn", "0.15"]),
+    ("wp", 0.145, ["wp", "0.15"]),
+    ("ln", 0.125, ["ln", "0.13"]),
+    ("lp", 0.125, ["lp", "0.13"]),
+    ("wp", 0.1325, ["wp", "0.15"]),
+    ("wp", 1.2025, ["wp", "5 nm"]),
+    ("ln", 0.1325, ["ln", "5 nm"]),
+])
+def test_pcell_refuses(name, key, value, words):
+    layout = db.Layout()
+    with pytest.raises(sizing.SizingError) as caught:
+        pcells.draw(layout, name, dict(GOOD, **{key: value}))
+    for word in words:
+        assert word in str(caught.value)
+
+
+def test_pcell_takes_the_limits():
+    layout = db.Layout()
+    pcells.draw(layout, "inv_1", {"wn": 0.15, "ln": 0.13, "wp": 0.15, "lp": 0.13})
+
+
+def test_pcell_library_draws_the_same(tmp_path):
+    pcells.register()
+    layout = db.Layout()
+    variant = layout.create_cell("inv_1", pcells.LIBRARY_NAME, dict(GOOD))
+    direct = db.Layout()
+    cell = pcells.draw(direct, "inv_1", dict(GOOD))
+    for key in ("Activ.drawing", "GatPoly.drawing", "Metal1.drawing"):
+        spec = kit.layers()[key]
+        a = db.Region(variant.begin_shapes_rec(layout.find_layer(*spec)))
+        b = db.Region(cell.begin_shapes_rec(direct.find_layer(*spec)))
+        assert (a ^ b).is_empty(), key
+
+
+# BAD INPUTS
+
+def test_garbled_sizing(tmp_path):
+    path = tmp_path / "sizing.toml"
+    path.write_text("[sizes]\nwn = 0.15\nln = = 0.25\n")
+    with pytest.raises(sizing.SizingError, match="not readable as TOML"):
+        sizing.load(path)
+    path.write_text("[sizes]\nwn = 'wide'\n")
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.load(path)
+    path.write_text("[other]\nwn = 0.15\n")
+    with pytest.raises(sizing.SizingError, match=r"no \[sizes\]"):
+        sizing.load(path)
+    with pytest.raises(sizing.SizingError, match="missing"):
+        sizing.load(tmp_path / "absent.toml")
+
+
+def test_missing_cdl_template(tmp_path):
+    with pytest.raises(sizing.SizingError, match="CDL template missing"):
+        sizing.render_cdl(tmp_path / "inv_1.cdl", GOOD)
+
+
+def test_template_names_unknown_size(tmp_path):
+    path = tmp_path / "inv_1.cdl"
+    path.write_text(".SUBCKT inv_1 A Y VDD VDDAO VSS\nMN0 Y A VSS VSS sg13_lv_nmos w={wx}u l={ln}u\n.ENDS\n")
+    with pytest.raises(sizing.SizingError, match="wx"):
+        sizing.render_cdl(path, GOOD)
+
+
+def test_rendered_cdl_carries_the_sizes():
+    text = sizing.render_cdl(ROOT / "cells" / "buf_2" / "buf_2.cdl", {"wn": 0.2, "ln": 0.3, "wp": 1.1, "lp": 0.3})
+    assert "MN1 X n1 VSS VSS sg13_lv_nmos w=0.2u l=0.3u m=2" in text
+    assert "MP0 n1 A VDD VDDAO sg13_lv_pmos w=1.1u l=0.3u m=1" in text
+
+
+def test_unknown_kit_refused():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.kit_dir("nokit")
+    result = subprocess.run([sys.executable, "-m", "mosizeloop.cli", "cells", "--kit", "nokit"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "nokit" in result.stderr
+
+
+def test_lef_refuses_unlabelled_pin(tmp_path, built):
+    layout = db.Layout()
+    layout.read(str(built / "gds" / "inv_1.gds"))
+    cell = layout.top_cells()[0]
+    text_layer = layout.find_layer(*kit.layers()["Metal1.text"])
+    for shape in list(cell.each_shape(text_layer)):
+        if shape.is_text() and shape.text_string == "A":
+            shape.delete()
+    path = tmp_path / "inv_1.gds"
+    layout.write(str(path))
+    with pytest.raises(lef.LefError, match="labels"):
+        lef.macro(path, built / "cdl" / "inv_1.cdl")
+
+
+def test_lef_refuses_missing_port(tmp_path, built):
+    cdl = tmp_path / "inv_1.cdl"
+    cdl.write_text((built / "cdl" / "inv_1.cdl").read_text().replace("A:I", "A:I EN:I"))
+    with pytest.raises(lef.LefError, match="EN"):
+        lef.macro(built / "gds" / "inv_1.gds", cdl)
+
+
+def test_lef_refuses_garbled_direction(tmp_path, built):
+    cdl = tmp_path / "inv_1.cdl"
+    cdl.write_text((built / "cdl" / "inv_1.cdl").read_text().replace("A:I", "A:Q"))
+    with pytest.raises(lef.LefError, match="direction"):
+        lef.macro(built / "gds" / "inv_1.gds", cdl)
