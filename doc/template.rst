@@ -32,7 +32,7 @@ every GDS, the LEF and ``mosizeloop/template.py`` to it, so each number is state
    * - vddao_rail_top
      - 3.90
    * - nwell_bottom
-     - 1.40
+     - 1.38
    * - nwell_top
      - 3.66
    * - nwell_side

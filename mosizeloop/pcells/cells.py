@@ -54,11 +54,26 @@ def _horizontal(canvas, x1, x2, y, net):
 
 # LOGIC CELLS
 
-def draw_inv_1(layout, cell, sizes):
+def _roomier(draw):
+    """Draw at the least column step; where a pin finds no landing, widen the step and draw again."""
+    def attempt(layout, cell, sizes):
+        try:
+            return draw(layout, cell, sizes, 0)
+        except LayoutError as error:
+            if "landing" not in str(error):
+                raise
+        cell.clear()
+        return draw(layout, cell, sizes, PAD_BESIDE_STRIP)
+    attempt.__name__ = draw.__name__
+    return attempt
+
+
+@_roomier
+def draw_inv_1(layout, cell, sizes, least_step):
     s = sizes_nm(sizes)
     nrow, prow = _rows(s)
     columns = [{"type": "c", "n": "VSS", "p": "VDD"}, {"type": "g"}, {"type": "c", "n": "Y", "p": "Y"}]
-    strip = Strip(nrow, prow, columns, tp.PPLUS_EDGE_MARGIN)
+    strip = Strip(nrow, prow, columns, tp.PPLUS_EDGE_MARGIN, least_step=least_step)
     canvas = _start(layout, cell, strip)
     x_source, x_gate, x_drain = strip.x
     low, high = _pad_range(strip, above_strip=True)
@@ -71,13 +86,14 @@ def draw_inv_1(layout, cell, sizes):
     return canvas.width
 
 
-def draw_nand2_1(layout, cell, sizes):
+@_roomier
+def draw_nand2_1(layout, cell, sizes, least_step):
     s = sizes_nm(sizes)
     nrow, prow = _rows(s)
     columns = [{"type": "c", "n": "VSS", "p": "VDD"}, {"type": "g"},
                {"type": "c", "n": None, "p": "Y"}, {"type": "g"},
                {"type": "c", "n": "Y", "p": "VDD"}]
-    strip = Strip(nrow, prow, columns, tp.PPLUS_EDGE_MARGIN)
+    strip = Strip(nrow, prow, columns, tp.PPLUS_EDGE_MARGIN, least_step=least_step)
     canvas = _start(layout, cell, strip)
     x0, x_b, x1, x_a, x2 = strip.x
     n_top = _n_metal_top(strip)

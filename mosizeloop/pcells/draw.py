@@ -19,6 +19,7 @@ METAL1_ENDCAP = 50
 METAL1_SPACE = 180
 METAL1_AREA = 90000
 CONTACT_PAD = CONT + 2 * ACTIV_ENCLOSES_CONT
+WELL_TO_ACTIV = 310
 
 LAYER_NAMES = {
     "activ": "Activ.drawing",
@@ -134,9 +135,13 @@ class Row:
         if kind == "n":
             self.gate_lo, self.gate_hi = tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + width
             self.pad_lo, self.pad_hi = tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + pad
+            if self.pad_hi > tp.NWELL_BOTTOM - WELL_TO_ACTIV:
+                raise LayoutError(f"NMOS width {width} nm reaches into the N-well space")
         else:
             self.gate_lo, self.gate_hi = tp.PMOS_TOP - width, tp.PMOS_TOP
             self.pad_lo, self.pad_hi = tp.PMOS_TOP - pad, tp.PMOS_TOP
+            if self.pad_lo < tp.NWELL_BOTTOM + WELL_TO_ACTIV:
+                raise LayoutError(f"PMOS width {width} nm reaches out of the N-well enclosure")
 
     def contact_span(self):
         """Lowest and highest contact edge in a contacted column."""
