@@ -6,10 +6,14 @@ export PDK := ihp-sg13g2
 CONFIG := signoff/mosize.toml
 STAGE := scripts/stage
 
-.PHONY: cells test signoff check clean
+.PHONY: cells lef test signoff check clean
 
 cells:
 	$(PYTHON) -m mosizeloop.cli cells
+
+# committed LEF views; signoff's rebuilt check holds them to build/lef
+lef: cells
+	cp build/lef/mosize.lef build/lef/mosize_tech.lef lef/
 
 test:
 	$(PYTHON) -m pytest -q
