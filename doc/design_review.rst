@@ -1,0 +1,146 @@
+Design review table
+===================
+
+This table follows each finding of the plan's design review ("Design review of the mosizeloop plan") to the fix we keep and the test or run that covers it.
+A row says "open" where the part it needs is not built yet.
+Open parts fail in ``signoff run signoff/mosize.toml`` and stand in signoff/pending until they are built.
+
+What is built now:
+
+- the row template
+- PCells and layouts of inv_1, nand2_1, buf_2, tap_1 and fill_1
+- their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
+- the DC benches for signoff
+
+The sweep, pick, qcrit, the Liberty, the flip-flops, the header and the block are open.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 28 28 16 13
+
+   * - id
+     - severity
+     - failing case
+     - fix we keep
+     - covered by
+     - state
+   * - DR-1
+     - serious
+     - One rdff_1 behind one headsw_8 never collapses in sleep, because the header's off current holds VDD near VDDAO, so a flop without a balloon keeps its value and the retention row cannot catch a cut balloon.
+     - Sleep benches pull VDD to VSS through a fixture switch, print vdd_sleep_pct (at most 10), sleep long against the balloon's leakage time constant, clock the complement in before restore, run both stored values and a control with SAVE low that must lose one. Header fingers use long L.
+     - the retention row with vdd_sleep_pct and the control runs, and the fault entry that cuts the balloon's inner node
+     - open
+   * - DR-2
+     - serious
+     - Sizes picked at tt alone leave each stage several times too slow at ss, -40 C, 0.35 V, so the ALU misses its 31.25 us period while tt shows margin, and the flip-flops had no sizing bench.
+     - The sweep runs tt and ss and the delay objective is the worst of both. pick rejects a candidate whose FO3 delay at ss_0p35V_m40C exceeds the stage budget. Flip-flop benches for clock-to-Q, setup and hold, with the clock inverter's strength and the clocked inverters' L free. OpenSTA times the routed ALU on the ss Liberty and Icarus runs with ss SDF.
+     - sweep rows at ss and the block's setup slack at ss_0p35V_m40C
+     - open
+   * - DR-3
+     - serious
+     - pdngen drops every one-row headsw_8 with only a warning (PDN-0223), so the block is built with no header.
+     - headsw_8 is two rows high on mosize_site_double, the floorplan adds those rows, and the flow stops unless the header count is the expected one.
+     - the header count check in the block flow and signoff's routed check that headsw_8 is used
+     - open
+   * - DR-4
+     - serious
+     - With no via on the VDD edges each row pair's switched rail is a separate piece while the DEF has one VDD net, and pdngen's default VDD stripes short to the VDDAO rail through their via stacks.
+     - The mesh carries VDDAO and VSS only. The two-row header's VDD pin joins the rails above and below it, so each header column joins every VDD edge into one net.
+     - signoff routed LVS
+     - open
+   * - DR-5
+     - serious
+     - With only the central cells OpenROAD finds no buffer for port buffering, repair and clock-tree synthesis (RSZ-0022), so the first block is never built.
+     - buf_2 is drawn with the central cells.
+     - the first ``make block``
+     - Partly built. buf_2 is drawn with inv_1 and nand2_1, and the first ``make block`` is open.
+   * - DR-6
+     - serious
+     - A buf_2 on the switched rail driving SLEEP falls with VDD and turns the headers back on, so the domain does not sleep.
+     - SLEEP, SAVE and NRESTORE are dont_touch in Yosys and OpenROAD. A block test checks that every headsw_8 SLEEP pin and every rdff_1 SAVE and NRESTORE pin is driven straight from its port, and a patch that inserts a buffer must fail it. Their exemption from the fan-out limit is written down.
+     - the block's direct-drive test and its fault entry
+     - open
+   * - DR-7
+     - serious
+     - When pick --apply changes sizing.toml, a schematic kept apart from the sizing keeps the old widths, so LVS fails and extraction writes no netlist.
+     - ``make cells`` writes build/cdl/CELL.cdl from the CDL template and sizing.toml, and signoff reads that schematic.
+     - signoff lvs on every cell, run by ``make check`` after ``make cells``
+     - Built for inv_1, nand2_1, buf_2, tap_1 and fill_1. The other cells are open, and the run after a pick waits for pick.
+   * - DR-8
+     - serious
+     - CI cannot rebuild sizing.toml, because the full sweep takes far longer than CI allows and a capped sweep picks another point, and characterisation ran longer than its budget.
+     - results.csv and front.csv are committed under data/sweep/. CI reruns pick, which must reproduce sizing.toml, and re-simulates the chosen point and its two neighbours. Constraint tables are 2 by 2 with 6 bisection steps. Each CI stage prints its wall time.
+     - the pick rerun in ``make check`` and the stage times in the CI log
+     - Partly built. ``make check`` and .ci/run print each stage's wall time, and the committed tables and the pick rerun are open.
+   * - DR-9
+     - serious
+     - signoff's logic check drives NRESTORE low, where Q takes the balloon's value and the restore inverter can fight the slave's input gate, and a clock-to-Q arc with no when cannot be simulated.
+     - Restore dominates, since NRESTORE low turns off the slave's input gate and its feedback. rdff_1 has legal = "NRESTORE & !SAVE" with the same when on its arcs. Save and restore are proven by the retention row, and the vectors left out are listed in the datasheet.
+     - signoff logic and arcs on rdff_1, and the retention row
+     - open
+   * - DR-10
+     - serious
+     - A ring of five buf_2 is a latch that never oscillates and a buffer's transfer curve has no slope -1 point, so every buf_2 row is blank and pick writes no sizing. xor2_1 fails the same way with its side input at 0.
+     - A non-inverting ring is closed by one inv_1 whose delay is subtracted, and its noise margins are taken at slope +1. xor2_1's side input is at 1. A bench that does not settle marks the row failed with its reason, and pick and the front script reject blank rows, with a case in tests/cases.
+     - the sweep of buf_2 and the pick test case
+     - open
+   * - DR-11
+     - moderate
+     - A header at L 0.13 carries too little current at ss, -40 C, 0.35 V, each small drop costs a large factor in delay, and the first on-resistance limit had no budget behind it.
+     - Header L and width come from the sweep. The on-resistance row at ss_0p35V_m40C is fixed from the block's measured peak current per header and a drop of 5 % of VDDAO, and checked once in an ngspice run of the extracted domain. The rows stand in signoff/pending until then.
+     - the header's rows, once the block exists
+     - open
+   * - DR-12
+     - moderate
+     - A wide header finger has two or more contacts per strip, so deleting one contact leaves LVS matching and the on-resistance nearly unchanged, and the fault goes uncaught.
+     - The patch removes every contact of the outer strip that serves one finger only, and the fault entry names that strip. The on-resistance limit lies between R(8) and R(7).
+     - the header contact fault, its lvs and on-resistance entries
+     - open
+   * - DR-13
+     - moderate
+     - qcrit on a latch that is transparent, such as dff_1's master with CLK low, cannot flip the node, so the bisection has no bracket and reports its ceiling, and a short judging window reads a node that is still regenerating.
+     - Each latch is struck only while it holds. The bracket is checked first and a node that does not flip is reported as "> Qmax", outside the minimum. The state is judged after 20 FO3 delays of the corner. A test case has a node that never flips.
+     - qcrit tests on cases in tests/cases
+     - open
+   * - DR-14
+     - moderate
+     - The thesis ALU has no constant, so no tiehl is placed and signoff's routed check fails on tiehl.
+     - The block has a constant revision output mapped to tiehl.
+     - signoff's routed check that tiehl is used
+     - open
+
+Second review
+-------------
+
+A second review of the plan raised three more cases.
+We keep a rule for each, listed below with the signoff/pending key under which it stands.
+Nothing of these has been simulated yet, because dff_1, rdff_1, headsw_8, the Liberty and the block are not built.
+The delay figures in R2-2 are the review's estimate from an exponential law, and we have only redone its arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 30 10 20
+
+   * - id
+     - case
+     - rule the part keeps
+     - state
+     - pending key
+   * - R2-1
+     - In sleep, always-on logic may hold D at VDDAO while VDD, CLK and the inverted clock sit near 0. D enters dff_1 and rdff_1 straight through a transmission gate, whose PMOS then conducts and pulls the master node high. The PMOS of the master's feedback inverter conduct from that node onto the switched VDD, so a high D lifts the collapsed rail and feeds the domain's leakage around the headers. The retention bench does not show it, because its fixture switch holds VDD low.
+     - dff_1 and rdff_1 put an inverter between D and the master's transmission gate, with the polarity corrected inside the cell. A sleep bench holds D high and limits the current drawn from D.
+     - open
+     - ``review:dff:d_input_sleep_path``
+   * - R2-2
+     - The headers may drop VDD by 5 % of VDDAO, 17.5 mV at 0.35 V. The block is timed on a Liberty characterised at the full 0.35 V, and pick's budget of about 1.2 us a stage rests on the same supply. At ss, -40 C the PMOS current changes by a factor of e for about 28 mV, so the full drop slows rising edges by about 1.9 times (e to the 17.5/28) and a quarter of it by about 17 %.
+     - We characterise one more Liberty at ss, -40 C and 0.3325 V. The block's setup check and pick's delay limit use it.
+     - open
+     - ``review:block:header_drop_timing``
+   * - R2-3
+     - Only R maps to rdff_1. A, B and Op map to dff_1 and lose their values in sleep, so the first clock edge after restore loads R from arbitrary A, B and Op, and the kept result is gone after one edge.
+     - A, B and Op map to rdff_1 as well. A block simulation lets the unretained state go unknown in sleep and checks R on the first edges after restore.
+     - open
+     - ``review:block:first_edge_after_restore``

@@ -1,0 +1,51 @@
+# mosizeloop
+
+mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up to the kit's nominal 1.2 V, and the Python 3.11 package that sizes, draws, extracts, simulates and characterises it. The cells are meant for sensor-node logic that sleeps behind header switches and keeps its state in retention flip-flops. The library is to be proven on an 8-bit pipelined ALU placed and routed on the cells inside a header-switched domain.
+
+## Cells drawn now
+
+inv_1, nand2_1, buf_2, tap_1 and fill_1 have PCells, layouts and CDL templates. The other cells of the specification (nor2_1, xor2_1, aoi22_1, dff_1, rdff_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3.11 | the mosizeloop package and its tests |
+| KLayout, the Python module klayout from PyPI | PCells and GDS (installed with the package) |
+| ngspice 45 | benches |
+| Magic | extraction, called by signoff |
+| Netgen | LVS, called by signoff |
+| IHP SG13G2 kit, ihp-sg13g2 under PDK_ROOT | models, layers, DRC deck |
+| signoff | the project's sign-off, on this machine's PATH from /opt/signoff |
+
+Every run on the kit needs `PDK_ROOT` (here /opt/pdk) and `PDK=ihp-sg13g2`. The Makefile exports both, and a shell that calls signoff directly should export them too.
+
+## Build and sign off
+
+We install the package with its test extra, draw the default cells and run the sign-off:
+
+    pip install -e ".[test]"
+    make cells && signoff run signoff/mosize.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, with its reason.
+
+## Tests
+
+    make check
+
+This runs pytest, `make cells` and the whole `signoff run signoff/mosize.toml`, then prints signoff/pending. Each stage prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH.
+
+## Layout
+
+| folder | holds |
+|---|---|
+| mosizeloop/ | the package, with PCells in pcells/ |
+| cells/CELL/ | the CDL template CELL.cdl and sizing.toml |
+| data/ | committed sweep tables behind each sizing, in data/sweep/CELL/ |
+| benches/ | the specification's benches for signoff, plain ngspice decks |
+| lef/ | committed LEF views |
+| signoff/ | mosize.toml, mosize.limits.toml, pending |
+| tests/ | unit tests, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches) |
+| doc/ | notes, including the design review table |
+
+Built files go to build/ and are not committed.
