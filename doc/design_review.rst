@@ -117,8 +117,11 @@ Second review
 
 A second review of the plan raised three more cases.
 We keep a rule for each, listed below with the signoff/pending key under which it stands.
-Nothing of these has been simulated yet, because dff_1, rdff_1, headsw_8, the Liberty and the block are not built.
-The delay figures in R2-2 are the review's estimate from an exponential law, and we have only redone its arithmetic.
+R2-1 and R2-3 have not been simulated, because dff_1, rdff_1 and the block are not built.
+For R2-2 we ran the shortest simulation that shows it, an FO3 chain of inv_1 at its starting sizes at ss, -40 C, once at 0.35 V and once at 0.3325 V (``python3 -m pytest -s tests/test_review_cases.py``).
+Both edges slowed 1.90 times, tphl from 715 ns to 1361 ns and tplh from 851 ns to 1615 ns.
+The case holds. The rising edge slows as the review estimated, and the falling edge slows as much, since the NMOS is below threshold too.
+The subthreshold law with a slope factor of 1.3 gives 1.86 times, and the test holds the ratio between 1.5 and 2.3.
 
 .. list-table::
    :header-rows: 1

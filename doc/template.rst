@@ -120,5 +120,58 @@ Devices in the cells
 Starting sizes
 --------------
 
-The starting sizes of inv_1, nand2_1 and buf_2 are described in the next section, written with the
-sweep that found them.
+We took the starting sizes of inv_1, nand2_1 and buf_2 from a small DC sweep of our own,
+``python -m mosizeloop.dcstart CELL``, run on the schematic. Both devices share one length L of
+0.13, 0.18, 0.25, 0.35 or 0.5 um, wn is 0.15, 0.2 or 0.3 um, and wp runs from 0.15 to 1.4 um in
+0.05 um steps. That gives 390 candidates per cell, each device a single finger. Every candidate is
+simulated at the nine DC conditions of the specification (tt_0p35V_25C, ss_0p35V_m40C and
+tt_1p20V_25C, each at -40, 25 and 85 C), loaded by a copy of itself, and its midpoint and noise
+margins are taken as in the thesis's table 5.1 over the worst input. A candidate stays in when it
+meets the midpoint and noise-margin rows with 5 points to spare at all nine conditions. Of those we
+take the one whose weaker pull network carries the most current per um2 of gate area at
+ss_0p35V_m40C and -40 C, which favours speed at the slow corner for little input capacitance. For
+buf_2 the sizes are those of its first stage. For nand2_1, wn and wp apply to both series NMOS and
+to both PMOS.
+
+.. list-table:: Starting sizes (um) and worst DC figures over the nine conditions
+   :header-rows: 1
+
+   * - cell
+     - wn
+     - wp
+     - L
+     - candidates kept
+     - vm_pct
+     - nmh_pct
+     - nml_pct
+   * - inv_1
+     - 0.30
+     - 1.35
+     - 0.25
+     - 152
+     - -4.2 at tt_0p35V_25C, 25 C
+     - 41.9 at ss_0p35V_m40C, 85 C
+     - 41.2 at tt_0p35V_25C, 85 C
+   * - nand2_1
+     - 0.30
+     - 1.10
+     - 0.35
+     - 24
+     - 14.7 at tt_1p20V_25C, 85 C
+     - 34.8 at tt_1p20V_25C, 85 C
+     - 36.3 at tt_0p35V_25C, 85 C
+   * - buf_2
+     - 0.30
+     - 1.35
+     - 0.25
+     - 157
+     - -4.1 at tt_0p35V_25C, 25 C
+     - 47.5 at ss_0p35V_m40C, 85 C
+     - 47.2 at tt_0p35V_25C, 85 C
+
+Every candidate's worst figures, pull currents and verdict are in ``data/dcstart/CELL.csv``, and
+``python -m mosizeloop.dcstart CELL --from-table`` chooses again from that table without simulating.
+``signoff sim signoff/mosize.toml dc_CELL --schematic`` on the chosen sizes printed the same worst
+figures. nand2_1 is the tight one, since its worst midpoint of 14.7 % lies only 0.25 points under
+the 15 % that the margin allows. Four buf_2 candidates, whose operating point at ss_0p35V_m40C and
+-40 C ngspice reached only through its transient fallback, are recorded as failed and left out.

@@ -14,6 +14,8 @@ DRAWN = list(pcells.DRAWERS)
 
 def template_table():
     text = (ROOT / "doc" / "template.rst").read_text()
+    start = text.index(":name: template-numbers")
+    text = text[start:text.index("\n\n", text.index("* - item", start))]
     rows = re.findall(r"^\s+\* - (\w+)\n\s+- ([0-9.]+)$", text, re.M)
     table = {name: round(float(value) * 1000) for name, value in rows if name != "item"}
     assert table, "no template table in doc/template.rst"

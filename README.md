@@ -29,6 +29,8 @@ We install the package with its test extra, draw the default cells and run the s
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, with its reason.
 
+`make cells` writes the GDS, the schematics and the LEF views under build/. The LEF views in lef/ are committed, and signoff's rebuilt check holds them to the ones just built, so after a change to a cell we run `make lef` and commit lef/.
+
 ## Tests
 
     make check
