@@ -123,11 +123,11 @@ def test_garbled_table_fails(tmp_path, good_lines, garble, message):
 # LAYOUT LIMITS AND GRID
 
 @pytest.mark.parametrize("change, reason", [
-    ({"wn": 0.805}, "wn"), ({"wp": 1.405}, "wp"), ({"ln": 0.505, "lp": 0.505}, "ln"),
+    ({"wn": 0.775}, "wn"), ({"wp": 1.405}, "wp"), ({"ln": 0.505, "lp": 0.505}, "ln"),
     ({"ln": 0.125, "lp": 0.125}, "least length"), ({"wp": 1.202}, "grid"), ({"lp": 0.3}, "differs"),
 ])
 def test_layout_limits_just_past(change, reason):
-    sizes = {"wn": 0.8, "ln": 0.5, "wp": 1.4, "lp": 0.5}
+    sizes = {"wn": 0.77, "ln": 0.5, "wp": 1.4, "lp": 0.5}
     assert dcstart.layout_problems(sizes) == []
     problems = dcstart.layout_problems({**sizes, **change})
     assert problems and any(reason in p for p in problems)

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mosizeloop import build, kit, lef, pcells, sizing, template
+from mosizeloop import build, dcstart, kit, lef, pcells, sizing, template
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWN = list(pcells.DRAWERS)
@@ -277,3 +277,18 @@ def test_lef_refuses_garbled_direction(tmp_path, built):
     cdl.write_text((built / "cdl" / "inv_1.cdl").read_text().replace("A:I", "A:Q"))
     with pytest.raises(lef.LefError, match="direction"):
         lef.macro(built / "gds" / "inv_1.gds", cdl)
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+@pytest.mark.parametrize("length", [dcstart.LENGTHS_UM[0], dcstart.MAX_L_UM])
+@pytest.mark.parametrize("wn, wp", [(dcstart.MAX_WN_UM, 0.15), (0.15, dcstart.MAX_WP_UM)])
+def test_pcells_draw_every_size_the_sweep_may_pick(name, length, wn, wp):
+    pcells.draw(db.Layout(), name, {"wn": wn, "ln": length, "wp": wp, "lp": length})
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+def test_pcells_refuse_a_device_past_the_well(name):
+    with pytest.raises(pcells.LayoutError, match="NMOS"):
+        pcells.draw(db.Layout(), name, {"wn": 0.775, "ln": 0.25, "wp": 0.5, "lp": 0.25})
+    with pytest.raises(pcells.LayoutError, match="PMOS"):
+        pcells.draw(db.Layout(), name, {"wn": 0.3, "ln": 0.25, "wp": 1.405, "lp": 0.25})
