@@ -183,3 +183,18 @@ def test_committed_table_reproduces_sizing(cell, tmp_path, monkeypatch):
     chosen = [r for r in rows if r["verdict"] == "chosen"]
     assert len(chosen) == 1
     assert sizing.load(committed) == pytest.approx({k: chosen[0][k] for k in ("wn", "ln", "wp", "lp")})
+
+
+# PULL CURRENTS AGAINST THE DEVICE TABLE
+
+# The architecture's device table gives 34 nA (NMOS) and 4.2 nA (PMOS) per um of width at
+# L 0.25 um, ss, -40 C and VGS = VDS = 0.35 V. One um wide devices avoid the narrow-width
+# effect that lowers the NMOS figure at the sizes we draw.
+def test_pull_currents_match_the_device_table(tmp_path):
+    _, conditions = vtc.dc_rows(dcstart.LIMITS, "inv_1")
+    slow = next(c for c in conditions if (c.corner, c.temp) == dcstart.SPEED_CONDITION)
+    sizes = {"wn": 1.0, "ln": 0.25, "wp": 1.0, "lp": 0.25}
+    results = dcstart.simulate("inv_1", [sizes], [slow], tmp_path, workers=1)
+    _, currents = results[0][slow]
+    assert currents["ipd_na"] == pytest.approx(34.0, rel=0.25)
+    assert currents["ipu_na"] == pytest.approx(4.2, rel=0.25)
