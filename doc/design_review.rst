@@ -10,7 +10,7 @@ What is built now:
 - the row template
 - PCells and layouts of inv_1, nand2_1, buf_2, tap_1 and fill_1
 - their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
-- the DC benches for signoff
+- the DC benches for signoff, and the DC sweep of our own that chose the starting sizes
 
 The sweep, pick, qcrit, the Liberty, the flip-flops, the header and the block are open.
 
@@ -85,8 +85,8 @@ Findings of the design review
      - serious
      - A ring of five buf_2 is a latch that never oscillates and a buffer's transfer curve has no slope -1 point, so every buf_2 row is blank and pick writes no sizing. xor2_1 fails the same way with its side input at 0.
      - A non-inverting ring is closed by one inv_1 whose delay is subtracted, and its noise margins are taken at slope +1. xor2_1's side input is at 1. A bench that does not settle marks the row failed with its reason, and pick and the front script reject blank rows, with a case in tests/cases.
-     - the sweep of buf_2 and the pick test case
-     - open
+     - the sweep of buf_2 and the pick test case, and for the DC part tests/test_dc_benches.py
+     - Partly built. dc_buf_2 takes the noise margins at slope +1, and a curve with no unity-slope point prints no figure, so signoff voids the run. The rings, pick and its test case are open.
    * - DR-11
      - moderate
      - A header at L 0.13 carries too little current at ss, -40 C, 0.35 V, each small drop costs a large factor in delay, and the first on-resistance limit had no budget behind it.
