@@ -1,4 +1,4 @@
-# Row template in database units of 1 nm. doc/template.rst states each value.
+# ROW TEMPLATE IN NM
 
 SITE_WIDTH = 480
 ROW_HEIGHT = 3360

@@ -1,7 +1,5 @@
 from pathlib import Path
 
-import pytest
-
 from mosizeloop import sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]

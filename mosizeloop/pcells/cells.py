@@ -1,5 +1,3 @@
-import klayout.db as db
-
 from .. import template as tp
 from .draw import (CONT, CONTACT_PAD, METAL1_ENDCAP, METAL1_SPACE, POLY_CONT_TO_ACTIV,
                    Canvas, LayoutError, Row, Strip, cell_width, contact_stack, draw_frame,
