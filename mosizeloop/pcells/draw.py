@@ -13,7 +13,6 @@ POLY_ENCLOSES_CONT = 70
 CONT_TO_GATE = 110
 POLY_TO_ACTIV = 70
 POLY_ENDCAP = 180
-POLY_SPACE = 180
 POLY_CONT_TO_ACTIV = 140
 METAL1_ENDCAP = 50
 METAL1_SPACE = 180
@@ -245,17 +244,6 @@ class Strip:
 
 
 # GAP BETWEEN THE ROWS
-
-def gap_limits(strip):
-    """Lowest and highest centre of a poly contact between the rows."""
-    n, p = strip.rows["n"], strip.rows["p"]
-    low = n.pad_hi + POLY_CONT_TO_ACTIV + CONT // 2
-    high = p.pad_lo - POLY_CONT_TO_ACTIV - CONT // 2
-    # Metal1 over the PMOS contacts starts just above the active edge
-    p_metal_bottom = p.pad_lo + ACTIV_ENCLOSES_CONT - METAL1_ENDCAP
-    high = min(high, p_metal_bottom - METAL1_SPACE - CONT // 2 - METAL1_ENDCAP)
-    return low, high
-
 
 def poly_contact(canvas, x, y, gate_x, net):
     """Poly pad with one contact at (x, y), joined by a poly bar to the gate column at gate_x."""
