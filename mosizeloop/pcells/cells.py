@@ -1,6 +1,6 @@
 from .. import template as tp
 from .draw import (CONT, CONTACT_PAD, METAL1_ENDCAP, METAL1_SPACE, POLY_CONT_TO_ACTIV,
-                   Canvas, LayoutError, Row, Strip, cell_width, contact_stack, draw_frame,
+                   Canvas, LayoutError, NoLandingError, Row, Strip, cell_width, contact_stack, draw_frame,
                    lowest_track, pin_landing, poly_contact, sizes_nm)
 
 PAD_METAL_HALF = CONT // 2 + METAL1_ENDCAP
@@ -57,10 +57,8 @@ def _roomier(draw):
     def attempt(layout, cell, sizes):
         try:
             return draw(layout, cell, sizes, 0)
-        except LayoutError as error:
-            if "landing" not in str(error):
-                raise
-        cell.clear()
+        except NoLandingError:
+            cell.clear()
         return draw(layout, cell, sizes, PAD_BESIDE_STRIP)
     attempt.__name__ = draw.__name__
     return attempt

@@ -41,6 +41,10 @@ class LayoutError(ValueError):
     pass
 
 
+class NoLandingError(LayoutError):
+    pass
+
+
 def layer_indexes(layout):
     table = kit.layers()
     return {key: layout.layer(*table[name]) for key, name in LAYER_NAMES.items()}
@@ -288,7 +292,7 @@ def pin_landing(canvas, net, x, y):
             canvas.regions["metal1"] += landing
             canvas.label(net, gx, gy)
             return gx, gy
-    raise LayoutError(f"no free Via1 landing for pin {net}")
+    raise NoLandingError(f"no free Via1 landing for pin {net}")
 
 
 def lowest_track(low, high):
