@@ -152,3 +152,15 @@ def tech_lef():
                 ""]
     out.append("END LIBRARY")
     return "\n".join(out) + "\n"
+
+
+def macro_size(path, name):
+    """SIZE of one MACRO in a LEF file as (width, height) in um, or None when the file lacks it."""
+    text = Path(path).read_text()
+    block = re.search(rf"^MACRO\s+{re.escape(name)}\s*$(.*?)^END\s+{re.escape(name)}\s*$", text, re.M | re.S)
+    if not block:
+        return None
+    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", block.group(1), re.M)
+    if not size:
+        raise LefError(f"{path}: MACRO {name} has no SIZE")
+    return float(size.group(1)), float(size.group(2))

@@ -1,0 +1,378 @@
+import math
+import re
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit, logic, spice
+
+UNIT_CELL = "inv_1"
+GRID_SIZE = 7
+LOAD_SPAN = 16.0
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# A straight input ramp whose 20 % to 80 % time is the table's slew runs rail to rail in slew / 0.6.
+RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)
+# Each half period lasts this many times the estimated settling time, and its last tenth gives
+# the leakage that the energy integral is corrected by.
+HALF_PER_SETTLE = 3.0
+TAIL = 0.1
+STEPS_PER_SETTLE = 100
+SCALE_TRIES = 7
+SETTLED = 0.99
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+# CELLS AND NETLISTS
+
+_LINE_START = re.compile(r"^([xXcCrRmMdD]\S*\s|\+|\.subckt\s|\.ends\b|\.SUBCKT\s|\.ENDS\b)")
+
+
+@dataclass
+class Cell:
+    name: str
+    netlist: str
+    ports: list
+    voltages: dict
+    functions: dict
+    inputs: list
+    arcs: list
+
+    @property
+    def outputs(self):
+        return list(self.functions)
+
+
+def read_netlist(path, name):
+    """Ports of the subcircuit in a netlist from `signoff extract`; refuses anything it cannot read."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{name}: netlist missing: {path} (run signoff extract first)")
+    text = path.read_text()
+    ports, ended = None, False
+    for number, line in enumerate(text.splitlines(), start=1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if not _LINE_START.match(stripped + " "):
+            raise CharacteriseError(f"{name}: {path} line {number} is not a netlist line: {stripped[:60]!r}")
+        fields = stripped.split()
+        if fields[0].lower() == ".subckt":
+            if ports is not None:
+                raise CharacteriseError(f"{name}: {path} holds a second .subckt at line {number}")
+            if len(fields) < 2 or fields[1] != name:
+                raise CharacteriseError(f"{name}: {path} line {number} opens subcircuit "
+                                        f"{fields[1] if len(fields) > 1 else '(none)'}, not {name}")
+            ports = fields[2:]
+        elif fields[0].lower() == ".ends":
+            ended = True
+        elif ports is None or ended:
+            raise CharacteriseError(f"{name}: {path} line {number} lies outside the subcircuit")
+    if ports is None or not ended:
+        raise CharacteriseError(f"{name}: {path} has no complete .subckt {name} ... .ends")
+    return text, ports
+
+
+def load_cell(config, name, root="."):
+    netlist_path = Path(root) / config.setting(name, "extracted", f"build/extracted/{name}.spice")
+    text, ports = read_netlist(netlist_path, name)
+    signals = [p for p in ports if p not in logic.SUPPLIES]
+    texts = logic.FUNCTIONS.get(name, {})
+    if signals and not texts:
+        raise CharacteriseError(f"{name}: signal ports {signals} but no function is known for the cell")
+    functions = {out: logic.Function(expr) for out, expr in texts.items()}
+    missing = [out for out in functions if out not in signals]
+    if missing:
+        raise CharacteriseError(f"{name}: outputs {missing} are not ports of {netlist_path}")
+    inputs = [p for p in signals if p not in functions]
+    for out, function in functions.items():
+        stray = [i for i in function.inputs if i not in inputs]
+        if stray:
+            raise CharacteriseError(f"{name}: function of {out} names {stray}, which are not input ports")
+    arcs = [a for out, f in functions.items() for a in logic.arcs(f, out, inputs)]
+    return Cell(name, text, ports, {}, functions, inputs, arcs)
+
+
+def supply_voltages(config, cell, corner):
+    values = config.bias(cell.name, corner)
+    for port in cell.ports:
+        if port in logic.SUPPLIES and port not in values:
+            raise CharacteriseError(f"{cell.name}: supply port {port} has no value at {corner.name}; "
+                                    "give it in the configuration's bias key")
+    return {p: values[p] for p in cell.ports if p in logic.SUPPLIES}
+
+
+# DECKS
+
+def _node(port):
+    return port.lower()
+
+
+def _deck_head(cell, corner, voltages, inputs_driven, loaded):
+    lines = [spice.header(corner.process, corner.vdd, corner.temp,
+                          f"{cell.name} at {corner.name}").rstrip("\n")]
+    params = ["cload=1f", "ramp=1n", "half=10n", "t1=1n"] + [f"lvl_{p.lower()}=0" for p in cell.inputs]
+    lines.append(".param " + " ".join(params))
+    lines.append(spice.subcircuits(cell.netlist).rstrip("\n"))
+    lines.append("Xdut " + " ".join(_node(p) for p in cell.ports) + f" {cell.name}")
+    for port, volts in voltages.items():
+        lines.append(f"V{port.lower()} {_node(port)} 0 {volts:.6g}")
+    for pin in cell.inputs:
+        if pin in inputs_driven:
+            lines.append(f"Vin_{pin.lower()} {_node(pin)} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} "
+                         f"{{t1+half}} {{vdd}} {{t1+half+ramp}} 0)")
+        else:
+            lines.append(f"Vin_{pin.lower()} {_node(pin)} 0 {{lvl_{pin.lower()}*vdd}}")
+    for out in cell.outputs:
+        if out in loaded:
+            lines.append(f"Cload_{out.lower()} {_node(out)} 0 {{cload}}")
+    return lines
+
+
+def _power(voltages, inputs=()):
+    """Power delivered into the cell by its supplies and, for leakage, by the sources that hold its inputs."""
+    terms = [f"{volts:.6g}*i(v{port.lower()})" for port, volts in voltages.items() if volts != 0]
+    terms += [f"v({_node(pin)})*i(vin_{pin.lower()})" for pin in inputs]
+    return "-(" + " + ".join(terms) + ")" if terms else "0"
+
+
+def _g(value):
+    return f"{value:.6e}"
+
+
+@dataclass
+class Point:
+    """One transient: the pin rises at t1 and falls half a period later."""
+    key: str
+    pin: str
+    output: str
+    sense: str
+    side: tuple
+    slew: float
+    load: float
+    settle: float
+
+    @property
+    def ramp(self):
+        return self.slew * RAMP_PER_SLEW
+
+    @property
+    def half(self):
+        return HALF_PER_SETTLE * self.settle + self.ramp
+
+    @property
+    def t1(self):
+        return self.ramp
+
+
+def _point_lines(point, cell, voltages, figures):
+    vdd = voltages["VDD"]
+    out, pin = _node(point.output), _node(point.pin)
+    first = "rise" if point.sense == "positive_unate" else "fall"
+    second = "fall" if first == "rise" else "rise"
+    lines = [f"echo \"point {point.key}\""]
+    for name, level in point.side:
+        lines.append(f"alterparam lvl_{name.lower()}={level}")
+    lines += [f"alterparam cload={_g(point.load)}", f"alterparam ramp={_g(point.ramp)}",
+              f"alterparam half={_g(point.half)}", f"alterparam t1={_g(point.t1)}", "reset"]
+    step = point.settle / STEPS_PER_SETTLE
+    stop = point.t1 + 2 * point.half
+    lines.append(f"tran {_g(step)} {_g(stop)} 0 {_g(step)}")
+    lines.append(f"let p = {_power(voltages)}")
+    mid, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    for edge, (in_edge, out_edge) in enumerate((("rise", first), ("fall", second)), start=1):
+        start = point.t1 + (edge - 1) * point.half
+        tail = start + (1 - TAIL) * point.half
+        end = start + point.half
+        k = f"{point.key}_{edge}"
+        lines.append(f"meas tran md_{k} trig v({pin}) val={mid:.6g} {in_edge}=1 "
+                     f"targ v({out}) val={mid:.6g} {out_edge}=1")
+        if out_edge == "rise":
+            lines.append(f"meas tran ms_{k} trig v({out}) val={low:.6g} rise=1 targ v({out}) val={high:.6g} rise=1")
+            lines.append(f"meas tran mu_{k} when v({out})={SETTLED * vdd:.6g} rise=1")
+        else:
+            lines.append(f"meas tran ms_{k} trig v({out}) val={high:.6g} fall=1 targ v({out}) val={low:.6g} fall=1")
+            lines.append(f"meas tran mu_{k} when v({out})={(1 - SETTLED) * vdd:.6g} fall=1")
+        lines.append(f"meas tran me_{k} integ p from={_g(start)} to={_g(tail)}")
+        lines.append(f"meas tran ml_{k} avg p from={_g(tail)} to={_g(end)}")
+        lines.append(f"meas tran mq_{k} integ i(vin_{pin}) from={_g(start)} to={_g(tail)}")
+        lines.append(f"meas tran mg_{k} avg i(vin_{pin}) from={_g(tail)} to={_g(end)}")
+        for figure in "dsuelqg":
+            name = f"{figure}_{k}"
+            lines.append(f"echo \"{name} = $&m{name}\"")
+            figures.append(name)
+    lines.append("destroy all")
+    return lines
+
+
+def timing_deck(cell, corner, voltages, points):
+    pins = {p.pin for p in points}
+    outputs = {p.output for p in points}
+    lines = _deck_head(cell, corner, voltages, pins, outputs)
+    lines.append(".control")
+    figures = []
+    for point in points:
+        lines += _point_lines(point, cell, voltages, figures)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", figures
+
+
+def leakage_deck(cell, corner, voltages):
+    lines = _deck_head(cell, corner, voltages, (), ())
+    lines.append(".control")
+    figures = []
+    for index, state in enumerate(logic.states(cell.inputs)):
+        lines.append(f"echo \"point leak{index}\"")
+        lines += [f"alterparam lvl_{pin.lower()}={level}" for pin, level in state.items()]
+        lines += ["reset", "op", f"let p = {_power(voltages, cell.inputs)}", f"echo \"leak{index} = $&p\"", "destroy all"]
+        figures.append(f"leak{index}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", figures
+
+
+# RUNS
+
+@dataclass
+class Stats:
+    processes: int = 0
+    points: int = 0
+    seconds: float = 0.0
+
+
+class Runner:
+    """Runs ngspice decks, each in its own folder, `jobs` at a time, and counts them per cell and corner."""
+
+    def __init__(self, folder, jobs=1):
+        self.folder = Path(folder)
+        self.jobs = max(1, int(jobs))
+        self.pool = ThreadPoolExecutor(max_workers=self.jobs)
+        self.stats = {}
+        self._lock = threading.Lock()
+
+    def close(self):
+        self.pool.shutdown(wait=True)
+
+    def submit(self, key, name, deck, figures, points):
+        return self.pool.submit(self._run, key, name, deck, figures, points)
+
+    def _run(self, key, name, deck, figures, points):
+        folder = self.folder / key[1] / key[0] / name
+        start = time.monotonic()
+        try:
+            log = spice.run(deck, folder)
+            values = spice.printed(log, figures)
+        except spice.SetupError:
+            raise
+        except spice.SpiceError as error:
+            raise CharacteriseError(f"{key[0]} at {key[1]}: {_failed_point(folder, points)}: {error}") from None
+        finally:
+            with self._lock:
+                stats = self.stats.setdefault(key, Stats())
+                stats.processes += 1
+                stats.points += len(points)
+                stats.seconds += time.monotonic() - start
+        return values
+
+
+def _failed_point(folder, points):
+    """The point whose block the log was in when the first trouble came."""
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        return "no log written"
+    current = None
+    for line in log_path.read_text().splitlines():
+        marker = re.match(r"^point (\S+)$", line.strip())
+        if marker:
+            current = marker.group(1)
+        elif spice._TROUBLE.match(line) and current is not None:
+            break
+    if current is None:
+        return "before the first point"
+    described = points.get(current)
+    return f"point {current} ({described})" if described else f"point {current}"
+
+
+# MEASUREMENTS OF ONE POINT
+
+@dataclass
+class Edge:
+    delay: float
+    slew: float
+    settle: float
+    energy: float
+    charge: float
+
+
+def edges(values, point, voltages):
+    """Delay, slew and settling (ns), internal energy (pJ) and input charge (pC) of both edges."""
+    vdd = voltages["VDD"]
+    result = []
+    first_out = "rise" if point.sense == "positive_unate" else "fall"
+    for edge in (1, 2):
+        k = f"{point.key}_{edge}"
+        start = point.t1 + (edge - 1) * point.half
+        window = (1 - TAIL) * point.half
+        out_rises = (first_out == "rise") == (edge == 1)
+        energy = values[f"e_{k}"] - values[f"l_{k}"] * window
+        if out_rises:
+            energy -= point.load * vdd * vdd
+        charge = values[f"q_{k}"] - values[f"g_{k}"] * window
+        # the source's current flows into its + node while the pin charges, so rising input charge is -q
+        charge = -charge if edge == 1 else charge
+        settle = values[f"u_{k}"] - start
+        for label, number in (("delay", values[f"d_{k}"]), ("slew", values[f"s_{k}"])):
+            if not number > 0:
+                raise CharacteriseError(f"point {point.key}: {label} {number} s is not positive")
+        result.append(Edge(values[f"d_{k}"] * 1e9, values[f"s_{k}"] * 1e9, settle * 1e9,
+                           energy * 1e12, charge * 1e12))
+    return result
+
+
+def output_edges(sense, pair):
+    """The two edges of a point as (output rise, output fall)."""
+    return (pair[0], pair[1]) if sense == "positive_unate" else (pair[1], pair[0])
+
+
+# GRIDS
+
+def geometric(low, high, count=GRID_SIZE):
+    if not (0 < low < high):
+        raise CharacteriseError(f"grid from {low} to {high} is not rising")
+    return [low * (high / low) ** (i / (count - 1)) for i in range(count)]
+
+
+def rounded(value, digits=4):
+    return float(f"{value:.{digits}g}")
+
+
+@dataclass
+class Grid:
+    slews: list
+    loads: list
+    unit_load: float = 0.0
+    scale: float = 0.0
+    kit: bool = False
+
+    def middle(self):
+        return self.slews[len(self.slews) // 2], self.loads[len(self.loads) // 2]
+
+
+@dataclass
+class Table:
+    """One arc's figures over its grid, [slew index][load index]."""
+    slews: list
+    loads: list
+    rise_delay: list = field(default_factory=list)
+    fall_delay: list = field(default_factory=list)
+    rise_slew: list = field(default_factory=list)
+    fall_slew: list = field(default_factory=list)
+    rise_energy: list = field(default_factory=list)
+    fall_energy: list = field(default_factory=list)
+    rise_charge: list = field(default_factory=list)
+    fall_charge: list = field(default_factory=list)
+    rise_side: tuple = ()
+    fall_side: tuple = ()

@@ -1,0 +1,318 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import logic
+
+
+class LibertyError(ValueError):
+    pass
+
+
+# READING
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attrs: dict = field(default_factory=dict)
+    complex: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, name=None):
+        return [g for g in self.groups if g.kind == kind and (name is None or (g.args and g.args[0] == name))]
+
+    def one(self, kind, name=None):
+        found = self.find(kind, name)
+        if len(found) != 1:
+            label = f"{kind} ({name})" if name else kind
+            raise LibertyError(f"{self.kind} ({', '.join(self.args)}): {len(found)} groups {label}, expected one")
+        return found[0]
+
+    def number(self, key):
+        if key not in self.attrs:
+            raise LibertyError(f"{self.kind} ({', '.join(self.args)}): no attribute {key}")
+        try:
+            return float(self.attrs[key])
+        except ValueError:
+            raise LibertyError(f"{self.kind}: {key} is {self.attrs[key]!r}, not a number") from None
+
+    def numbers(self, key):
+        if key not in self.complex:
+            raise LibertyError(f"{self.kind} ({', '.join(self.args)}): no {key}")
+        rows = []
+        for text in self.complex[key]:
+            try:
+                rows.append([float(x) for x in text.replace(",", " ").split()])
+            except ValueError:
+                raise LibertyError(f"{self.kind}: {key} holds {text!r}, not numbers") from None
+        return rows
+
+
+_TOKENS = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
+
+
+def _strip(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    return text.replace("\\\n", " ")
+
+
+def parse(text):
+    tokens = _TOKENS.findall(_strip(text))
+    at = 0
+
+    def take(expected=None):
+        nonlocal at
+        if at >= len(tokens):
+            raise LibertyError(f"text ends where {expected or 'more'} was expected")
+        token = tokens[at]
+        if expected is not None and token != expected:
+            raise LibertyError(f"expected {expected!r} at token {at}, found {token!r}")
+        at += 1
+        return token
+
+    def unquote(token):
+        return token[1:-1] if token.startswith('"') else token
+
+    def body(group):
+        while True:
+            token = take()
+            if token == "}":
+                return group
+            name = token
+            mark = take()
+            if mark == ":":
+                parts = []
+                while tokens[at] != ";":
+                    parts.append(unquote(take()))
+                    if at >= len(tokens):
+                        raise LibertyError(f"attribute {name} has no ;")
+                take(";")
+                group.attrs[name] = " ".join(parts)
+            elif mark == "(":
+                args = []
+                while tokens[at] != ")":
+                    token = take()
+                    if token != ",":
+                        args.append(unquote(token))
+                take(")")
+                if at < len(tokens) and tokens[at] == "{":
+                    take("{")
+                    group.groups.append(body(Group(name, args)))
+                else:
+                    if at < len(tokens) and tokens[at] == ";":
+                        take(";")
+                    group.complex.setdefault(name, []).extend(args)
+            else:
+                raise LibertyError(f"after {name!r} came {mark!r}, not ':' or '('")
+
+    if not tokens or tokens[0] != "library":
+        raise LibertyError("no library group")
+    try:
+        take("library")
+        take("(")
+        args = []
+        while tokens[at] != ")":
+            token = take()
+            if token != ",":
+                args.append(unquote(token))
+        take(")")
+        take("{")
+        library = body(Group("library", args))
+    except IndexError:
+        raise LibertyError("text ends inside a group") from None
+    if at != len(tokens):
+        raise LibertyError(f"text after the library group, at token {at}")
+    return library
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"Liberty file missing: {path}")
+    try:
+        return parse(path.read_text())
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def cell_text(path, name):
+    """One cell of a large Liberty file, wrapped as a library, so only that part is parsed."""
+    text = Path(path).read_text()
+    start = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(name)}\"?\s*\)\s*{{", text, re.M)
+    if not start:
+        raise LibertyError(f"{path}: no cell {name}")
+    depth, at = 0, start.end() - 1
+    while True:
+        if text[at] == "{":
+            depth += 1
+        elif text[at] == "}":
+            depth -= 1
+            if depth == 0:
+                break
+        at += 1
+    return parse("library (part) {\n" + text[start.start():at + 1] + "\n}\n").one("cell", name)
+
+
+def table(group, kind):
+    """index_1, index_2 and values of one table group inside a timing or internal_power group."""
+    found = group.one(kind)
+    slews = found.numbers("index_1")[0] if "index_1" in found.complex else None
+    loads = found.numbers("index_2")[0] if "index_2" in found.complex else None
+    values = found.numbers("values")
+    return slews, loads, values
+
+
+def interpolate(slews, loads, values, slew, load):
+    """Bilinear interpolation, extrapolating linearly beyond the edges, as timers do."""
+    def bracket(axis, x):
+        i = 0
+        while i < len(axis) - 2 and x > axis[i + 1]:
+            i += 1
+        return i, (x - axis[i]) / (axis[i + 1] - axis[i])
+    i, u = bracket(slews, slew)
+    j, v = bracket(loads, load)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+# WRITING
+
+PG_TYPES = {"VDD": "primary_power", "VDDAO": "nwell", "VSS": "primary_ground"}
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
+    "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
+    "slew_derate_from_library": 1,
+}
+
+
+def _num(value):
+    return f"{value:.6g}"
+
+
+def _index(values):
+    return '"' + ", ".join(_num(v) for v in values) + '"'
+
+
+def _table_lines(kind, template, slews, loads, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f"{pad}  index_1 ({_index(slews)});",
+             f"{pad}  index_2 ({_index(loads)});",
+             f"{pad}  values ( \\"]
+    body = [f'{pad}    "{", ".join(_num(v) for v in row)}"' for row in rows]
+    lines += [line + ", \\" for line in body[:-1]] + [body[-1] + " \\", f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def library_text(title, name, corner, voltages, cells, first_line):
+    """A whole Liberty library: one corner, with every result of mosize lib for it."""
+    out = [f"/* {first_line} */", f"library ({name}) {{",
+           "  technology (cmos);",
+           "  delay_model : table_lookup;",
+           '  time_unit : "1ns";',
+           '  voltage_unit : "1V";',
+           '  current_unit : "1uA";',
+           '  pulling_resistance_unit : "1kohm";',
+           '  leakage_power_unit : "1nW";',
+           "  capacitive_load_unit (1, pf);",
+           f'  comment : "{title}";',
+           "  nom_process : 1;",
+           f"  nom_temperature : {_num(corner.temp)};",
+           f"  nom_voltage : {_num(corner.vdd)};",
+           f"  operating_conditions ({corner.name}) {{",
+           "    process : 1;",
+           f"    temperature : {_num(corner.temp)};",
+           f"    voltage : {_num(corner.vdd)};",
+           "  }",
+           f"  default_operating_conditions : {corner.name};"]
+    out += [f"  {key} : {value};" for key, value in THRESHOLDS.items()]
+    for port, volts in voltages.items():
+        out.append(f"  voltage_map ({port}, {_num(volts)});")
+    sizes = sorted({(len(t.slews), len(t.loads)) for r in cells for t in r.tables.values()})
+    for rows, columns in sizes:
+        out += [f"  lu_table_template (delay_{rows}x{columns}) {{",
+                "    variable_1 : input_net_transition;",
+                "    variable_2 : total_output_net_capacitance;",
+                f"    index_1 ({_index(range(1, rows + 1))});",
+                f"    index_2 ({_index(range(1, columns + 1))});",
+                "  }",
+                f"  power_lut_template (energy_{rows}x{columns}) {{",
+                "    variable_1 : input_transition_time;",
+                "    variable_2 : total_output_net_capacitance;",
+                f"    index_1 ({_index(range(1, rows + 1))});",
+                f"    index_2 ({_index(range(1, columns + 1))});",
+                "  }"]
+    for result in cells:
+        out += cell_lines(result)
+    out.append("}")
+    return "\n".join(out) + "\n"
+
+
+def cell_lines(result):
+    cell = result.cell
+    out = [f"  cell ({cell.name}) {{", f"    area : {_num(result.area)};"]
+    supplies = [p for p in cell.ports if p in logic.SUPPLIES]
+    if not cell.functions:
+        out += ["    dont_touch : true;", "    dont_use : true;"]
+    for port in supplies:
+        out += [f"    pg_pin ({port}) {{",
+                f"      voltage_name : {port};",
+                f"      pg_type : {PG_TYPES[port]};",
+                "    }"]
+    if result.leakage:
+        mean = sum(value for _, value in result.leakage) / len(result.leakage)
+        out.append(f"    cell_leakage_power : {_num(mean)};")
+        for state, value in result.leakage:
+            out += ["    leakage_power () {",
+                    f'      when : "{logic.when(state)}";',
+                    f"      value : {_num(value)};",
+                    "    }"]
+    related = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    for pin in cell.inputs:
+        rise, fall = result.capacitance[pin]
+        out += [f"    pin ({pin}) {{",
+                "      direction : input;",
+                *related,
+                f"      capacitance : {_num((rise + fall) / 2)};",
+                f"      rise_capacitance : {_num(rise)};",
+                f"      fall_capacitance : {_num(fall)};",
+                "    }"]
+    for output, function in cell.functions.items():
+        out += [f"    pin ({output}) {{",
+                "      direction : output;",
+                *related,
+                f'      function : "{function.text}";']
+        arcs = [a for a in cell.arcs if a.output == output]
+        if arcs:
+            largest = max(max(t.loads) for a, t in result.tables.items() if a.output == output)
+            out.append(f"      max_capacitance : {_num(largest)};")
+        for arc in arcs:
+            table = result.tables[arc]
+            size = f"{len(table.slews)}x{len(table.loads)}"
+            out += ["      timing () {",
+                    f'        related_pin : "{arc.pin}";',
+                    f"        timing_sense : {arc.sense};",
+                    "        timing_type : combinational;"]
+            if logic.needs_when(cell.arcs, arc):
+                out.append(f'        when : "{arc.when}";')
+                out.append(f'        sdf_cond : "{arc.when}";')
+            for kind, rows in (("cell_rise", table.rise_delay), ("rise_transition", table.rise_slew),
+                               ("cell_fall", table.fall_delay), ("fall_transition", table.fall_slew)):
+                out += _table_lines(kind, f"delay_{size}", table.slews, table.loads, rows, 8)
+            out.append("      }")
+        for arc in arcs:
+            table = result.tables[arc]
+            size = f"{len(table.slews)}x{len(table.loads)}"
+            out += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            if logic.needs_when(cell.arcs, arc):
+                out.append(f'        when : "{arc.when}";')
+            out += _table_lines("rise_power", f"energy_{size}", table.slews, table.loads, table.rise_energy, 8)
+            out += _table_lines("fall_power", f"energy_{size}", table.slews, table.loads, table.fall_energy, 8)
+            out.append("      }")
+        out.append("    }")
+    out.append("  }")
+    return out

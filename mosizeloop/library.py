@@ -1,0 +1,438 @@
+import os
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import characterise as ch
+from . import config as cf
+from . import kit, lef, liberty, logic, pcells, verilog
+
+VERILOG_CORNER = "tt_0p35V_25C"
+# a midpoint between grid points that interpolation misses by more than this gets its own index
+REFINE_PCT = 2.5
+REFINE_PS = 1.0
+REFINE_ROUNDS = 3
+PROBE_TRIES = 3
+
+
+@dataclass
+class CellResult:
+    cell: ch.Cell
+    corner: cf.Corner
+    voltages: dict
+    area: float
+    tables: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    added_points: int = 0
+
+
+def kit_liberty(corner):
+    return kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{corner.name}.lib"
+
+
+def kit_grid(cell, corner):
+    """The kit's own grid for a kit cell at a corner where the kit ships Liberty, else None."""
+    path = kit_liberty(corner)
+    if not cell.name.startswith("sg13g2_") or not path.is_file():
+        return None
+    group = liberty.cell_text(path, cell.name)
+    for pin in group.find("pin"):
+        for timing in pin.find("timing"):
+            slews, loads, _ = liberty.table(timing, "cell_rise")
+            if slews and loads:
+                return ch.Grid(slews, loads, scale=max(slews) * 1e-9, kit=True)
+    raise ch.CharacteriseError(f"{cell.name}: the kit's Liberty at {corner.name} has no timing table")
+
+
+def cell_area(config, cell, root):
+    """Area from the LEF views named by the configuration, else from the kit's LEF for kit cells."""
+    paths = [Path(root) / p for p in config.setting(cell.name, "lef", []) or []]
+    if cell.name.startswith("sg13g2_"):
+        paths.append(kit.kit_dir() / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef")
+    for path in paths:
+        if path.is_file():
+            size = lef.macro_size(path, cell.name)
+            if size:
+                return round(size[0] * size[1], 6)
+    raise ch.CharacteriseError(f"{cell.name}: no LEF macro gives its area (looked in {', '.join(map(str, paths))})")
+
+
+# ONE CORNER
+
+class CornerRun:
+    def __init__(self, config, corner, cells, grid_cells, runner, root, log):
+        self.config, self.corner, self.cells = config, corner, cells
+        self.grid_cells = grid_cells
+        self.runner, self.root, self.log = runner, root, log
+        self.walls = {}
+        self._grid = None
+        self._lock = threading.Lock()
+
+    def voltages(self, cell):
+        return ch.supply_voltages(self.config, cell, self.corner)
+
+    def run_points(self, cell, name, points, owner=None):
+        deck, figures = ch.timing_deck(cell, self.corner, self.voltages(cell), points)
+        described = {p.key: f"{p.pin} to {p.output}, slew {p.slew * 1e9:.4g} ns, load {p.load * 1e12:.4g} pF"
+                     for p in points}
+        return self.runner.submit((owner or cell.name, self.corner.name), name, deck, figures, described)
+
+    def measure(self, cell, name, points, owner=None):
+        values = self.run_points(cell, name, points, owner).result()
+        volts = self.voltages(cell)
+        return {p.key: ch.edges(values, p, volts) for p in points}
+
+    def probe(self, cell, name, points_for, owner=None, tries=PROBE_TRIES):
+        """Points whose window is not known yet: widen it tenfold until every edge settles inside."""
+        scale = None
+        for attempt in range(tries):
+            points = points_for(attempt)
+            try:
+                found = self.measure(cell, f"{name}{attempt}", points, owner)
+            except ch.CharacteriseError as error:
+                scale = error
+                continue
+            late = [p for p in points for e in found[p.key] if e.settle * 1e-9 > 0.5 * p.half]
+            if not late:
+                return found
+            scale = ch.CharacteriseError(f"{cell.name} at {self.corner.name}: {name} still settling at the end of "
+                                         f"its window")
+        raise ch.CharacteriseError(f"{cell.name} at {self.corner.name}: {name} found no window in which the output "
+                                   f"crosses and settles; last: {scale}")
+
+    # grid
+
+    def grid(self, cell):
+        fixed = kit_grid(cell, self.corner)
+        if fixed is not None:
+            return fixed
+        with self._lock:
+            if self._grid is None:
+                begun = time.monotonic()
+                self._grid = self.scaled_grid()
+                self.walls[("grid", self.corner.name)] = time.monotonic() - begun
+        return self._grid
+
+    def scaled_grid(self):
+        unit = next((c for c in self.grid_cells if c.name == ch.UNIT_CELL), None)
+        if unit is None:
+            raise ch.CharacteriseError(f"the load grid at {self.corner.name} needs {ch.UNIT_CELL}, "
+                                       "which the configuration does not list with logic")
+        arc = unit.arcs[0]
+
+        def boot(attempt):
+            settle = 1e-9 * 10 ** attempt
+            return [ch.Point("boot", arc.pin, arc.output, arc.sense, arc.sides[0], settle / 300,
+                             1e-15, settle)]
+        edges = self.probe(unit, "grid_unit", boot, owner="grid", tries=ch.SCALE_TRIES)["boot"]
+        vdd = self.voltages(unit)["VDD"]
+        unit_load = sum(e.charge for e in edges) / 2 / vdd * 1e-12
+        boot_slew = sum(e.slew for e in edges) / 2 * 1e-9
+        boot_settle = max(e.settle for e in edges) * 1e-9
+        heavy = unit_load * ch.LOAD_SPAN
+        settle_guess = boot_settle * max(1.0, heavy / 1e-15) * 2
+
+        def spread(cell):
+            def points(attempt):
+                found = []
+                for n, arc in enumerate(cell.arcs):
+                    for m, side in enumerate(arc.sides):
+                        for tag, load in (("light", unit_load), ("heavy", heavy)):
+                            found.append(ch.Point(f"a{n}s{m}{tag}", arc.pin, arc.output, arc.sense, side,
+                                                  boot_slew, load, settle_guess * 10 ** attempt))
+                return found
+            return self.probe(cell, f"grid_{cell.name}_", points, owner="grid")
+
+        with ThreadPoolExecutor(max_workers=len(self.grid_cells)) as pool:
+            spreads = list(pool.map(spread, self.grid_cells))
+        light = [e.slew for found in spreads for key, pair in found.items() if key.endswith("light") for e in pair]
+        heavy_slews = [e.slew for found in spreads for key, pair in found.items() if key.endswith("heavy") for e in pair]
+        slews = [ch.rounded(s) for s in ch.geometric(min(light), max(heavy_slews))]
+        loads = [ch.rounded(c * 1e12) for c in ch.geometric(unit_load, heavy)]
+        self.log(f"{self.corner.name}: grid slews {slews[0]:.4g} to {slews[-1]:.4g} ns, "
+                 f"loads {loads[0]:.4g} to {loads[-1]:.4g} pF")
+        return ch.Grid(slews, loads, unit_load=unit_load * 1e12, scale=max(heavy_slews) * 1e-9)
+
+    # one cell
+
+    def run_cell(self, cell):
+        area = cell_area(self.config, cell, self.root)
+        result = CellResult(cell, self.corner, self.voltages(cell), area)
+        if not cell.arcs:
+            return result
+        grid = self.grid(cell)
+        leak_deck, leak_figures = ch.leakage_deck(cell, self.corner, result.voltages)
+        leak_future = self.runner.submit((cell.name, self.corner.name), "leakage", leak_deck, leak_figures,
+                                         {f"leak{i}": logic.when(s) for i, s in enumerate(logic.states(cell.inputs))})
+        chosen, settle_models = self.choose_sides(cell, grid)
+        tables, result.added_points = self.tables(cell, grid, chosen, settle_models)
+        result.tables = tables
+        values = leak_future.result()
+        for index, state in enumerate(logic.states(cell.inputs)):
+            result.leakage.append((state, values[f"leak{index}"] * 1e9))
+        result.capacitance = self.capacitance(cell, tables)
+        return result
+
+    def choose_sides(self, cell, grid):
+        s_lo, s_hi = grid.slews[0] * 1e-9, grid.slews[-1] * 1e-9
+        c_lo, c_hi = grid.loads[0] * 1e-12, grid.loads[-1] * 1e-12
+        s_mid, c_mid = (x * f for x, f in zip(grid.middle(), (1e-9, 1e-12)))
+        corners = {"lo": (s_lo, c_lo), "slew": (s_hi, c_lo), "load": (s_lo, c_hi), "mid": (s_mid, c_mid)}
+
+        def points(attempt):
+            found = []
+            guess = (grid.scale * 4 + s_hi * ch.RAMP_PER_SLEW) * 10 ** attempt
+            for n, arc in enumerate(cell.arcs):
+                for m, side in enumerate(arc.sides):
+                    for tag, (slew, load) in corners.items():
+                        if tag == "mid" and len(arc.sides) == 1:
+                            continue
+                        found.append(ch.Point(f"a{n}s{m}{tag}", arc.pin, arc.output, arc.sense, side,
+                                              slew, load, guess))
+            return found
+
+        found = self.probe(cell, "probe", points)
+        chosen, models = {}, {}
+        for n, arc in enumerate(cell.arcs):
+            if len(arc.sides) == 1:
+                chosen[arc] = (arc.sides[0], arc.sides[0])
+            else:
+                mids = [ch.output_edges(arc.sense, found[f"a{n}s{m}mid"]) for m in range(len(arc.sides))]
+                rise = slowest([m[0].delay for m in mids])
+                fall = slowest([m[1].delay for m in mids])
+                chosen[arc] = (arc.sides[rise], arc.sides[fall])
+            for m, side in enumerate(arc.sides):
+                settle = {tag: max(e.settle for e in found[f"a{n}s{m}{tag}"]) * 1e-9
+                          for tag in ("lo", "slew", "load")}
+                models[(arc, side)] = SettleModel(s_lo, s_hi, c_lo, c_hi, settle)
+        return chosen, models
+
+    def tables(self, cell, grid, chosen, models):
+        slews, loads = list(grid.slews), list(grid.loads)
+        cache = {}
+        added = 0
+        for round_number in range(REFINE_ROUNDS + 1):
+            self.fill(cell, slews, loads, chosen, models, cache, f"table{round_number}")
+            tables = {arc: self.assemble(arc, chosen[arc], slews, loads, cache) for arc in cell.arcs}
+            if not grid.kit or round_number == REFINE_ROUNDS:
+                break
+            more_slews, more_loads = self.refine(cell, slews, loads, tables, chosen, models, round_number)
+            if not more_slews and not more_loads:
+                break
+            added += (len(slews) + len(more_slews)) * (len(loads) + len(more_loads)) - len(slews) * len(loads)
+            slews = sorted(set(slews) | set(more_slews))
+            loads = sorted(set(loads) | set(more_loads))
+            self.log(f"{cell.name} at {self.corner.name}: {len(more_slews)} slews and {len(more_loads)} loads "
+                     "added between the kit's points")
+        return tables, added
+
+    def fill(self, cell, slews, loads, chosen, models, cache, name):
+        wanted = {}
+        for arc in cell.arcs:
+            for side in set(chosen[arc]):
+                for slew in slews:
+                    for load in loads:
+                        key = (arc.pin, arc.output, arc.sense, side, slew, load)
+                        if key not in cache:
+                            wanted.setdefault(arc.pin, []).append((key, arc, side, slew, load))
+        futures = []
+        for pin, entries in wanted.items():
+            points = []
+            for index, (key, arc, side, slew, load) in enumerate(entries):
+                settle = models[(arc, side)].estimate(slew * 1e-9, load * 1e-12)
+                points.append(ch.Point(f"p{index}", arc.pin, arc.output, arc.sense, side,
+                                       slew * 1e-9, load * 1e-12, settle))
+            futures.append((entries, points, self.run_points(cell, f"{name}_{pin}", points)))
+        volts = self.voltages(cell)
+        for entries, points, future in futures:
+            values = future.result()
+            for (key, *_), point in zip(entries, points):
+                cache[key] = ch.edges(values, point, volts)
+
+    def assemble(self, arc, sides, slews, loads, cache):
+        table = ch.Table(list(slews), list(loads), rise_side=sides[0], fall_side=sides[1])
+        names = ("rise_delay", "rise_slew", "rise_energy", "fall_delay", "fall_slew", "fall_energy",
+                 "rise_charge", "fall_charge")
+        for slew in slews:
+            rows = {name: [] for name in names}
+            for load in loads:
+                at_rise = cache[(arc.pin, arc.output, arc.sense, sides[0], slew, load)]
+                at_fall = cache[(arc.pin, arc.output, arc.sense, sides[1], slew, load)]
+                for edge, label in ((ch.output_edges(arc.sense, at_rise)[0], "rise"),
+                                    (ch.output_edges(arc.sense, at_fall)[1], "fall")):
+                    rows[f"{label}_delay"].append(edge.delay)
+                    rows[f"{label}_slew"].append(edge.slew)
+                    rows[f"{label}_energy"].append(edge.energy)
+                # each point's first edge is the input rising, its second the input falling
+                rows["rise_charge"].append(at_rise[0].charge)
+                rows["fall_charge"].append(at_rise[1].charge)
+            for name in names:
+                getattr(table, name).append(rows[name])
+        return table
+
+    def refine(self, cell, slews, loads, tables, chosen, models, round_number):
+        """Midpoints along each axis that the table's linear interpolation misses, on a kit grid."""
+        between = [("slew", (slews[i] + slews[i + 1]) / 2, load) for i in range(len(slews) - 1) for load in loads]
+        between += [("load", slew, (loads[j] + loads[j + 1]) / 2) for slew in slews for j in range(len(loads) - 1)]
+        more = {"slew": set(), "load": set()}
+        for n, arc in enumerate(cell.arcs):
+            for m, side in enumerate(dict.fromkeys(chosen[arc])):
+                points = [ch.Point(f"c{k}", arc.pin, arc.output, arc.sense, side, s * 1e-9, c * 1e-12,
+                                   models[(arc, side)].estimate(s * 1e-9, c * 1e-12))
+                          for k, (_, s, c) in enumerate(between)]
+                found = self.measure(cell, f"between{round_number}_a{n}s{m}", points)
+                labels = [(index, label) for index, label in enumerate(("rise", "fall")) if chosen[arc][index] == side]
+                for k, (axis, s, c) in enumerate(between):
+                    for index, label in labels:
+                        edge = ch.output_edges(arc.sense, found[f"c{k}"])[index]
+                        for figure, simulated in (("delay", edge.delay), ("slew", edge.slew)):
+                            values = getattr(tables[arc], f"{label}_{figure}")
+                            miss = abs(liberty.interpolate(slews, loads, values, s, c) - simulated)
+                            if miss > REFINE_PCT / 100 * simulated and miss > REFINE_PS * 1e-3:
+                                more[axis].add(ch.rounded(s if axis == "slew" else c))
+        return sorted(more["slew"]), sorted(more["load"])
+
+    def capacitance(self, cell, tables):
+        found = {}
+        for pin in cell.inputs:
+            arcs = [a for a in cell.arcs if a.pin == pin]
+            if not arcs:
+                raise ch.CharacteriseError(f"{cell.name}: input {pin} drives no output, so no capacitance is measured")
+            table = tables[arcs[0]]
+            i, j = len(table.slews) // 2, len(table.loads) // 2
+            vdd = self.voltages(cell)["VDD"]
+            found[pin] = (table.rise_charge[i][j] / vdd, table.fall_charge[i][j] / vdd)
+        return found
+
+
+def slowest(delays):
+    """Index of the largest delay; the first of equal ones."""
+    best = 0
+    for index, delay in enumerate(delays):
+        if delay > delays[best]:
+            best = index
+    return best
+
+
+@dataclass
+class SettleModel:
+    """Settling time as a plane in slew and load through three probes."""
+    s_lo: float
+    s_hi: float
+    c_lo: float
+    c_hi: float
+    settle: dict
+
+    def estimate(self, slew, load):
+        base = self.settle["lo"]
+        per_slew = (self.settle["slew"] - base) / (self.s_hi - self.s_lo) if self.s_hi > self.s_lo else 0.0
+        per_load = (self.settle["load"] - base) / (self.c_hi - self.c_lo) if self.c_hi > self.c_lo else 0.0
+        plane = base + per_slew * (slew - self.s_lo) + per_load * (load - self.c_lo)
+        return max(plane, min(self.settle.values()))
+
+
+# THE COMMAND
+
+def drawn_cells(config):
+    """Cells that `mosize lib` characterises by default: for a library of our own the drawn ones."""
+    if config.kind == "cells":
+        return [c for c in config.cells if c in pcells.DRAWERS]
+    return list(config.cells)
+
+
+def output_path(out, config, corner):
+    if len(corner.lib) != 1:
+        raise ch.CharacteriseError(f"{config.path}: corner {corner.name} must name one lib file, "
+                                   f"it names {len(corner.lib)}")
+    return Path(out) / "lib" / Path(corner.lib[0]).name
+
+
+def run(config_path, corners=None, cells=None, jobs=None, root=".", out="build", log=print):
+    root = Path(root)
+    config = cf.load(config_path, root)
+    return characterise(config, corners, cells, jobs, root, out, log, f"mosize lib --config {config_path}")
+
+
+def characterise(config, corners, cells, jobs, root, out, log, command):
+    """Characterise a configuration's cells at its corners and write its Liberty and Verilog under out."""
+    kit.kit_dir(config.kit)
+    chosen_corners = config.select(corners)
+    drawn = drawn_cells(config)
+    left_out = [c for c in config.cells if c not in drawn]
+    if left_out:
+        log(f"mosize lib: not drawn yet, so left out: {', '.join(left_out)}")
+    if cells:
+        unknown = [c for c in cells if c not in drawn]
+        if unknown:
+            raise ch.CharacteriseError(f"cells {unknown} are not drawn cells of {config.path}; "
+                                       f"known: {', '.join(drawn)}")
+        names = [c for c in drawn if c in cells]
+    else:
+        names = drawn
+    loaded = {name: ch.load_cell(config, name, root) for name in drawn}
+    grid_cells = [loaded[n] for n in drawn if loaded[n].arcs]
+    for corner in chosen_corners:
+        output_path(out, config, corner)
+
+    jobs = jobs or os.cpu_count() or 1
+    runner = ch.Runner(Path(out) / "lib" / "run" / config.name, jobs)
+    started = time.monotonic()
+    walls = {}
+
+    def one_corner(corner):
+        corner_run = CornerRun(config, corner, [loaded[n] for n in names], grid_cells, runner, root, log)
+        corner_run.walls = walls
+
+        def one_cell(name):
+            begun = time.monotonic()
+            result = corner_run.run_cell(loaded[name])
+            walls[(name, corner.name)] = time.monotonic() - begun
+            stats = runner.stats.get((name, corner.name), ch.Stats())
+            log(f"{name} at {corner.name}: {stats.points} points in {stats.processes} ngspice runs, "
+                f"{walls[(name, corner.name)]:.1f} s")
+            return result
+
+        with ThreadPoolExecutor(max_workers=len(names)) as pool:
+            return list(pool.map(one_cell, names))
+
+    try:
+        with ThreadPoolExecutor(max_workers=len(chosen_corners)) as pool:
+            results = dict(zip((c.name for c in chosen_corners), pool.map(one_corner, chosen_corners)))
+    finally:
+        runner.close()
+
+    for corner in chosen_corners:
+        voltages = {}
+        for result in results[corner.name]:
+            voltages.update(result.voltages)
+        path = output_path(out, config, corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(liberty.library_text(
+            f"{config.name} cells at {corner.name}, characterised on the netlists of signoff extract",
+            path.stem, corner, voltages, results[corner.name], f"generated by {command}"))
+        log(f"wrote {path}")
+    verilog_path = config.library.get("verilog")
+    if verilog_path:
+        if VERILOG_CORNER in results:
+            path = Path(out) / "verilog" / Path(verilog_path).name
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(verilog.text(results[VERILOG_CORNER], f"generated by {command}"))
+            log(f"wrote {path}")
+        else:
+            log(f"verilog not written: its delays come from {VERILOG_CORNER}, which this run left out")
+
+    log("")
+    log(f"{'cell':<16} {'corner':<18} {'runs':>5} {'points':>7} {'wall s':>7}")
+    for corner in chosen_corners:
+        for name in ["grid"] + names:
+            if (name, corner.name) not in runner.stats:
+                continue
+            stats = runner.stats.get((name, corner.name), ch.Stats())
+            log(f"{name:<16} {corner.name:<18} {stats.processes:>5} {stats.points:>7} "
+                f"{walls.get((name, corner.name), 0.0):>7.1f}")
+    total = sum(s.processes for s in runner.stats.values())
+    log(f"{total} ngspice runs, {time.monotonic() - started:.1f} s wall with {jobs} jobs")
+    return results
