@@ -11,8 +11,9 @@ What is built now:
 - PCells and layouts of inv_1, nand2_1, buf_2, tap_1 and fill_1
 - their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
 - the DC benches for signoff, and the DC sweep of our own that chose the starting sizes
+- the characteriser mosize lib, the Liberty and Verilog views of the drawn cells, and the kit reference configuration signoff/kitref.toml
 
-The sweep, pick, qcrit, the Liberty, the flip-flops, the header and the block are open.
+The sweep, pick, qcrit, the flip-flops, the header and the block are open.
 
 Findings of the design review
 -----------------------------
@@ -147,3 +148,57 @@ The subthreshold law with a slope factor of 1.3 gives 1.86 times, and the test h
      - A, B and Op map to rdff_1 as well. A block simulation lets the unretained state go unknown in sleep and checks R on the first edges after restore.
      - open
      - ``review:block:first_edge_after_restore``
+
+Third review
+------------
+
+A third review, the section "Review of the turn-2 changes" of "Design review of the mosizeloop plan", worked cases through the plan's later changes, which took in the second review's cases, the kit reference for the characteriser and two patches per fault.
+Its figures are hand calculations from the device table, and R3-6 comes from a probe of pdngen on the five drawn cells.
+We keep a fix for each finding, listed below with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 28 28 16 13
+
+   * - id
+     - severity
+     - failing case
+     - fix we keep
+     - covered by
+     - state
+   * - R3-1
+     - serious
+     - Only a configuration of kind models has a reference check, and signoff/mosize.limits.toml is of kind cells. The kit's cells cannot be listed in signoff/mosize.toml, because the original check fails on them. With no second configuration, a characteriser whose tables are 30 % off the kit's would still sign off.
+     - signoff/kitref.toml is of kind models and includes the locked signoff/kitref.limits.toml. It lists sg13g2_inv_1 and sg13g2_nand2_1 with parasitics "c", and ``make check`` runs it whole.
+     - ``signoff run signoff/kitref.toml`` in ``make check``
+     - Built for sg13g2_inv_1 and sg13g2_nand2_1. sg13g2_dfrbp_1 joins the list later.
+   * - R3-2
+     - serious
+     - The sweep's only slow row is ss_0p35V_m40C at 0.35 V, while the stage budget of about 1.2 us has to hold at 0.3325 V. An inverter stage of 0.8 us at 0.35 V takes about 1.44 us at 0.3325 V, so 26 stage delays need 37.4 us against the 31.25 us period and ``make block`` fails on a sizing that pick committed. A zero flag taken from R's next value would add three more levels of logic.
+     - The sweep adds a row at ss, -40 C with VDD at 0.3325 V and VDDAO at 0.35 V. pick judges the stage budget on that row and fails when the row is missing. Z registers whether R is zero one edge after R.
+     - a pick case that passes at 0.35 V and fails at 0.3325 V, and the block's setup check
+     - Open until the sweep and pick are written.
+   * - R3-3
+     - serious
+     - The 0.3325 V corner, the kit's cells at two corners and the added fault entries bring 12 to 18 more cell-corners at about 25 s each, and a second signoff run besides, so the 60-minute CI budget loses its margin.
+     - Each new stage gets a row in the CI time budget, measured on 2 cores by the change that adds it. The comparison with the kit's cells at 0.35 V runs outside CI.
+     - the 2-core wall times reported with each change that adds a stage
+     - In force. Each stage is measured on 2 cores when it lands.
+   * - R3-4
+     - moderate
+     - In the block VDDAO and the N-wells stay at 0.35 V while VDD sags to 0.3325 V, so every PMOS body sits 17.5 mV above its source and rising edges slow by about 1.28 times. A 0.3325 V Liberty characterised with VDDAO at VDD is up to 28 % optimistic, and arcs never re-simulates a corner that is not signed off.
+     - The 0.3325 V corner is a signed-off corner of signoff/mosize.toml that holds VDDAO at 0.35 V through signoff's bias key. The sweep's 0.3325 V row uses the same bias.
+     - signoff arcs at the 0.3325 V corner, and the block's setup check on that Liberty
+     - Open until the 0.3325 V corner is characterised and the block is built.
+   * - R3-5
+     - moderate
+     - A Verilog model of rdff_1 taken from a plain ff Liberty has a single state register. If it is treated as unretained, R is random after every restore, and if it is treated as retained, R survives even when SAVE was never pulsed. With legal = "NRESTORE & !SAVE" the logic check never drives save or restore, so nothing ties the model's retention to the transistors.
+     - The model has its own balloon register, written while SAVE is high and copied into the slave while NRESTORE is low. A test runs the retention sequence on the model in Icarus and on the extracted cell in ngspice and compares Q.
+     - the retention comparison of the model and the extracted rdff_1
+     - Open until rdff_1 is drawn.
+   * - R3-6
+     - serious
+     - pdngen cannot draw our template. With Metal1 and Metal2 followpins for VDDAO and VSS it drew both nets on both layers, so a Metal1 VDDAO rail with Via1 on each switched VDD rail shorted VDD to VDDAO, and a 1.08 um Metal2 VSS rail left two Metal2 spacing violations after routing. In power-switch mode it meshed the switched VDD with via stacks through the VDDAO rail and drew nothing for VDDAO. Its double rows start on a VSS edge unless the first row is flipped, so a header with VDD at both edges lands on VSS.
+     - The block's grid comes from the flow's own power script. The floorplan is made with ``-flip_sites mosize_site``, headsw_8 stands in columns under the VDDAO stripes on the double rows, and Metal4 stripes carry VDDAO and VSS. Via stacks stand only where a stripe crosses a rail of its own net, the switched VDD gets no stripe and no via, and SLEEP is wired as a star.
+     - the block's routed LVS and DRC, and the flow's header count check
+     - Open until the block is built.

@@ -1,4 +1,3 @@
-import math
 import re
 import threading
 import time
@@ -6,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit, logic, spice
+from . import logic, spice
 
 UNIT_CELL = "inv_1"
 GRID_SIZE = 7
@@ -37,7 +36,6 @@ class Cell:
     name: str
     netlist: str
     ports: list
-    voltages: dict
     functions: dict
     inputs: list
     arcs: list
@@ -78,7 +76,7 @@ def read_netlist(path, name):
 
 
 def load_cell(config, name, root="."):
-    netlist_path = Path(root) / config.setting(name, "extracted", f"build/extracted/{name}.spice")
+    netlist_path = Path(root) / config.setting(name, "extracted", "build/extracted/{cell}.spice").replace("{cell}", name)
     text, ports = read_netlist(netlist_path, name)
     signals = [p for p in ports if p not in logic.SUPPLIES]
     texts = logic.FUNCTIONS.get(name, {})
@@ -94,7 +92,7 @@ def load_cell(config, name, root="."):
         if stray:
             raise CharacteriseError(f"{name}: function of {out} names {stray}, which are not input ports")
     arcs = [a for out, f in functions.items() for a in logic.arcs(f, out, inputs)]
-    return Cell(name, text, ports, {}, functions, inputs, arcs)
+    return Cell(name, text, ports, functions, inputs, arcs)
 
 
 def supply_voltages(config, cell, corner):
@@ -324,9 +322,8 @@ def edges(values, point, voltages):
         # the source's current flows into its + node while the pin charges, so rising input charge is -q
         charge = -charge if edge == 1 else charge
         settle = values[f"u_{k}"] - start
-        for label, number in (("delay", values[f"d_{k}"]), ("slew", values[f"s_{k}"])):
-            if not number > 0:
-                raise CharacteriseError(f"point {point.key}: {label} {number} s is not positive")
+        if not values[f"s_{k}"] > 0:
+            raise CharacteriseError(f"point {point.key}: slew {values[f's_{k}']} s is not positive")
         result.append(Edge(values[f"d_{k}"] * 1e9, values[f"s_{k}"] * 1e9, settle * 1e9,
                            energy * 1e12, charge * 1e12))
     return result

@@ -87,21 +87,21 @@ class CornerRun:
 
     def probe(self, cell, name, points_for, owner=None, tries=PROBE_TRIES):
         """Points whose window is not known yet: widen it tenfold until every edge settles inside."""
-        scale = None
+        last = None
         for attempt in range(tries):
             points = points_for(attempt)
             try:
                 found = self.measure(cell, f"{name}{attempt}", points, owner)
             except ch.CharacteriseError as error:
-                scale = error
+                last = error
                 continue
             late = [p for p in points for e in found[p.key] if e.settle * 1e-9 > 0.5 * p.half]
             if not late:
                 return found
-            scale = ch.CharacteriseError(f"{cell.name} at {self.corner.name}: {name} still settling at the end of "
-                                         f"its window")
+            last = ch.CharacteriseError(f"{cell.name} at {self.corner.name}: {name} still settling at the end of "
+                                        "its window")
         raise ch.CharacteriseError(f"{cell.name} at {self.corner.name}: {name} found no window in which the output "
-                                   f"crosses and settles; last: {scale}")
+                                   f"crosses and settles; last: {last}")
 
     # grid
 
