@@ -63,12 +63,12 @@ def cell_area(config, cell, root):
 # ONE CORNER
 
 class CornerRun:
-    def __init__(self, config, corner, cells, grid_cells, runner, root, log):
+    def __init__(self, config, corner, cells, grid_cells, runner, root, log, grid=None):
         self.config, self.corner, self.cells = config, corner, cells
         self.grid_cells = grid_cells
         self.runner, self.root, self.log = runner, root, log
         self.walls = {}
-        self._grid = None
+        self._grid = grid
         self._lock = threading.Lock()
 
     def voltages(self, cell):
@@ -213,13 +213,14 @@ class CornerRun:
     def tables(self, cell, grid, chosen, models):
         slews, loads = list(grid.slews), list(grid.loads)
         cache = {}
+        checked = set()
         added = 0
         for round_number in range(REFINE_ROUNDS + 1):
             self.fill(cell, slews, loads, chosen, models, cache, f"table{round_number}")
             tables = {arc: self.assemble(arc, chosen[arc], slews, loads, cache) for arc in cell.arcs}
             if not grid.kit or round_number == REFINE_ROUNDS:
                 break
-            more_slews, more_loads = self.refine(cell, slews, loads, tables, chosen, models, round_number)
+            more_slews, more_loads = self.refine(cell, slews, loads, tables, chosen, models, round_number, checked)
             if not more_slews and not more_loads:
                 break
             added += (len(slews) + len(more_slews)) * (len(loads) + len(more_loads)) - len(slews) * len(loads)
@@ -273,11 +274,16 @@ class CornerRun:
                 getattr(table, name).append(rows[name])
         return table
 
-    def refine(self, cell, slews, loads, tables, chosen, models, round_number):
-        """Midpoints along each axis that the table's linear interpolation misses, on a kit grid."""
+    def refine(self, cell, slews, loads, tables, chosen, models, round_number, checked):
+        """Midpoints along each axis that the table's linear interpolation misses, on a kit grid.
+        A midpoint that passed stays passed when points join other steps, so each is simulated once."""
         between = [("slew", (slews[i] + slews[i + 1]) / 2, load) for i in range(len(slews) - 1) for load in loads]
         between += [("load", slew, (loads[j] + loads[j + 1]) / 2) for slew in slews for j in range(len(loads) - 1)]
+        between = [b for b in between if b not in checked]
+        checked.update(between)
         more = {"slew": set(), "load": set()}
+        if not between:
+            return [], []
         for n, arc in enumerate(cell.arcs):
             for m, side in enumerate(dict.fromkeys(chosen[arc])):
                 points = [ch.Point(f"c{k}", arc.pin, arc.output, arc.sense, side, s * 1e-9, c * 1e-12,
@@ -356,8 +362,9 @@ def run(config_path, corners=None, cells=None, jobs=None, root=".", out="build",
     return characterise(config, corners, cells, jobs, root, out, log, f"mosize lib --config {config_path}")
 
 
-def characterise(config, corners, cells, jobs, root, out, log, command):
-    """Characterise a configuration's cells at its corners and write its Liberty and Verilog under out."""
+def characterise(config, corners, cells, jobs, root, out, log, command, grids=None):
+    """Characterise a configuration's cells at its corners and write its Liberty and Verilog under out.
+    grids may give a corner's grid, which our cells then take in place of the scaled one."""
     kit.kit_dir(config.kit)
     chosen_corners = config.select(corners)
     drawn = drawn_cells(config)
@@ -383,7 +390,8 @@ def characterise(config, corners, cells, jobs, root, out, log, command):
     walls = {}
 
     def one_corner(corner):
-        corner_run = CornerRun(config, corner, [loaded[n] for n in names], grid_cells, runner, root, log)
+        corner_run = CornerRun(config, corner, [loaded[n] for n in names], grid_cells, runner, root, log,
+                               (grids or {}).get(corner.name))
         corner_run.walls = walls
 
         def one_cell(name):

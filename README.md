@@ -4,7 +4,7 @@ mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up t
 
 ## Cells drawn now
 
-inv_1, nand2_1, buf_2, tap_1 and fill_1 have PCells, layouts and CDL templates. The other cells of the specification (nor2_1, xor2_1, aoi22_1, dff_1, rdff_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
+inv_1, nand2_1, buf_2, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. The other cells of the specification (nor2_1, xor2_1, aoi22_1, dff_1, rdff_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
 
 ## Tools
 
@@ -16,26 +16,30 @@ inv_1, nand2_1, buf_2, tap_1 and fill_1 have PCells, layouts and CDL templates. 
 | Magic | extraction, called by signoff |
 | Netgen | LVS, called by signoff |
 | IHP SG13G2 kit, ihp-sg13g2 under PDK_ROOT | models, layers, DRC deck |
-| signoff | the project's sign-off, on this machine's PATH from /opt/signoff |
+| signoff | the project's sign-off, on this machine's PATH from /opt/signoff; it also runs OpenSTA and Yosys on the Liberty |
 
 Every run on the kit needs `PDK_ROOT` (here /opt/pdk) and `PDK=ihp-sg13g2`. The Makefile exports both, and a shell that calls signoff directly should export them too.
 
 ## Build and sign off
 
-We install the package with its test extra, draw the default cells and run the sign-off:
+We install the package with its test extra, draw and extract the cells, characterise them and run the sign-off:
 
     pip install -e ".[test]"
-    make cells && signoff run signoff/mosize.toml
+    make cells extract
+    mosize lib
+    signoff run signoff/mosize.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, with its reason.
 
-`make cells` writes the GDS, the schematics and the LEF views under build/. The LEF views in lef/ are committed, and signoff's rebuilt check holds them to the ones just built, so after a change to a cell we run `make lef` and commit lef/.
+`make cells` writes the GDS, the schematics and the LEF views under build/. `make extract` has `signoff extract` write the netlists that signoff simulates, for our cells and for the kit's sg13g2_inv_1 and sg13g2_nand2_1. `mosize lib` characterises those netlists into build/lib/ and build/verilog/ (doc/characterisation.rst). The LEF, Liberty and Verilog views in lef/, lib/ and verilog/ are committed, and signoff's rebuilt check holds them to the ones just built, so after a change to a cell we run `make lef lib` and commit the three folders.
+
+signoff/kitref.toml runs the same characteriser on the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the two corners where the kit ships Liberty, and signoff compares our tables with the kit's (`make kitref`, then `signoff run signoff/kitref.toml`).
 
 ## Tests
 
     make check
 
-This runs pytest, `make cells` and the whole `signoff run signoff/mosize.toml`, then prints signoff/pending. Each stage prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH.
+This runs pytest, `make cells extract`, `mosize lib` on both configurations, the whole `signoff run signoff/kitref.toml` and the whole `signoff run signoff/mosize.toml`, then prints signoff/pending. It fails when either sign-off fails. Each stage prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH.
 
 ## Layout
 
@@ -45,8 +49,8 @@ This runs pytest, `make cells` and the whole `signoff run signoff/mosize.toml`, 
 | cells/CELL/ | the CDL template CELL.cdl and sizing.toml |
 | data/ | committed sweep tables behind each sizing, in data/sweep/CELL/ |
 | benches/ | the specification's benches for signoff, plain ngspice decks |
-| lef/ | committed LEF views |
-| signoff/ | mosize.toml, mosize.limits.toml, pending |
+| lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
+| signoff/ | mosize.toml, kitref.toml, their locked limits, pending |
 | tests/ | unit tests, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches) |
 | doc/ | notes, including the design review table |
 
