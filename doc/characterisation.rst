@@ -1,0 +1,202 @@
+Characterisation
+================
+
+``mosize lib`` turns each drawn cell into a Liberty library per corner and one Verilog model file.
+It simulates the netlist that ``signoff extract`` writes for the cell, which is the netlist that signoff's
+arcs check simulates again, with the kit's models of the corner's process, its temperature and its supply.
+VDD is the corner's vdd and VSS is 0 V. VDDAO and any other bias port take the value of the configuration's
+``bias`` key, so a corner can hold VDDAO apart from VDD.
+
+We run it from the project's root after ``make cells extract``::
+
+    mosize lib                                  every drawn cell of signoff/mosize.toml at each of its corners
+    mosize lib --corners tt --cells nand2_1     one cell at every tt corner
+    mosize lib --config signoff/kitref.toml     the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the kit's corners
+
+It writes build/lib/NAME_CORNER.lib for each corner and, for signoff/mosize.toml, build/verilog/mosize.v.
+``make lib`` copies them to lib/ and verilog/, which are committed, and signoff's rebuilt check holds the
+committed files to the ones that ``make check`` builds afresh.
+Cells that are not drawn yet are left out, and the command says so.
+A cell with no signal port, such as tap_1 and fill_1, gets its area and supply pins only.
+
+Measurement
+-----------
+
+Every table point is one transient in which the input rises and, half a period later, falls.
+Many points share one ngspice process, which changes the point's parameters and resets between them.
+Processes run ``--jobs`` at a time, each in its own folder under build/lib/run/, with one thread each.
+
+.. list-table:: Definitions
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - definition
+   * - delay
+     - from the input's 50 % crossing to the output's 50 % crossing, in ns
+   * - slew
+     - output from 20 % to 80 % of the swing, in ns, with ``slew_derate_from_library`` of 1
+   * - input ramp
+     - a straight ramp from rail to rail that takes the table's slew divided by 0.6, so that its 20 % to 80 % time is the table's slew
+   * - load
+     - an ideal capacitor on the output, in pF
+   * - half period
+     - three times the settling time that three probe points predict for this slew and load, plus the ramp
+   * - internal energy
+     - the energy from VDD and VDDAO over the first 90 % of the half period, less the leakage power of its last 10 % over the same time, and less C V\ :sup:`2` of the load on a rising output, in pJ
+   * - pin capacitance
+     - the charge that the input's source delivers over the same window, less its own leakage, divided by VDD, at the grid's middle point, in pF
+   * - leakage
+     - a DC operating point for each input state, summing the power that every port takes in, the inputs' sources included, in nW
+   * - cell_leakage_power
+     - the mean over all input states, each taken as equally likely
+
+The internal energy of a falling output is often negative.
+While the input rises, the charge it puts on the PMOS gates returns through the PMOS sources into VDD, and VDD gives it back on the next rising output.
+The pair of edges adds up to the cell's energy, and the arcs check compares that sum.
+
+The inputs' gate current counts in leakage, as it does in signoff's arcs check, because at 1.2 V it is a large part of the leakage of a cell whose inputs are high.
+
+Side states
+-----------
+
+An arc is taken at the slowest side state that its sense allows.
+Where an input has more than one sensitising state of the other inputs, we simulate each at the grid's middle point and keep the one with the longest delay, once for the rising output and once for the falling output.
+Inputs with both senses, as in xor2_1, get one timing group per sense with its ``when`` and ``sdf_cond``.
+The pin capacitance is taken at the side state of the rising output.
+
+Grids
+-----
+
+Our cells use one grid of seven slews by seven loads per corner, scaled to that corner.
+
+- The unit load is the input capacitance of inv_1 at the corner, from a near step into 1 fF.
+- Loads run from one unit load to sixteen in equal ratios, so the middle load is four inv_1 inputs.
+- Slews run in equal ratios from the fastest output edge that any drawn cell makes into one unit load to the slowest that any makes into sixteen, both driven by inv_1's own edge from the first step.
+- Index values are rounded to four significant figures.
+
+The grid does not depend on ``--cells``, since it is always found from every drawn cell.
+
+The kit's cells at the kit's corners start from the kit's own grid, so that the reference check compares like with like.
+signoff also checks a kit cell between grid points, so we simulate the midpoint of every step along each axis.
+Where linear interpolation misses the simulation by more than 2.5 % and 1 ps, the midpoint joins the index, for up to three rounds.
+
+Verilog
+-------
+
+verilog/mosize.v has one module per cell, with an ``assign`` from the Liberty function and a ``specify`` path for each arc.
+Each path's rise and fall delay is the middle entry of the tt_0p35V_25C cell_rise and cell_fall tables, the fourth slew into the fourth load, rounded to three significant figures.
+
+Failures
+--------
+
+The command stops and names the cell, the corner and the point for a missing or unreadable netlist, an unknown corner or kit, a corner with no lib path, an ngspice error, a measure that finds no crossing, and a run past its time-out.
+A probe whose output does not settle in its window is run again with a window ten times longer, up to a fixed count of tries, and then fails.
+Nothing is written for a corner that failed.
+
+Second computations
+-------------------
+
+``tests/test_library.py`` characterises inv_1 and nand2_1 from their schematics at tt_0p35V_25C and compares the Liberty with separate simulations of the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - figure
+     - second computation
+     - tolerance
+   * - nand2_1 leakage, states !A&B and A&B
+     - a DC operating point, two values more than 10 % apart
+     - 2 %
+   * - inv_1 rise and fall internal energy
+     - a transient with both edges whose supply current we integrate less its settled leakage and the load's C V\ :sup:`2`
+     - 5 %
+   * - nand2_1 rise and fall capacitance of A
+     - the integral of the input source's current over each edge
+     - 3 %
+   * - each specify delay
+     - the middle entry of its table, for the committed files and for the test's own run
+     - 0.6 %
+
+The rise and fall capacitances of our cells differ by under 1 %, so the capacitance test catches a wrong factor but not a swapped edge.
+The energy test does catch a swapped edge, since the two energies differ in sign.
+
+The run behind the committed files
+----------------------------------
+
+lib/ and verilog/ come from ``mosize lib --jobs 2`` run under ``taskset -c 0,1`` on 2026-12-20, so on two cores.
+It started 46 ngspice processes and took 41 s of wall time.
+The wall time of a cell includes the time its runs waited for a core, and the grid rows are the runs that found each corner's grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - ngspice runs
+     - points
+     - wall (s)
+   * - grid
+     - tt_0p35V_25C
+     - 5
+     - 10
+     - 1.5
+   * - inv_1
+     - tt_0p35V_25C
+     - 3
+     - 54
+     - 20.8
+   * - buf_2
+     - tt_0p35V_25C
+     - 3
+     - 54
+     - 20.5
+   * - nand2_1
+     - tt_0p35V_25C
+     - 4
+     - 108
+     - 26.5
+   * - grid
+     - ss_0p35V_m40C
+     - 7
+     - 12
+     - 26.7
+   * - inv_1
+     - ss_0p35V_m40C
+     - 3
+     - 54
+     - 31.0
+   * - buf_2
+     - ss_0p35V_m40C
+     - 3
+     - 54
+     - 40.7
+   * - nand2_1
+     - ss_0p35V_m40C
+     - 4
+     - 108
+     - 37.0
+   * - grid
+     - tt_1p20V_25C
+     - 4
+     - 9
+     - 1.1
+   * - inv_1
+     - tt_1p20V_25C
+     - 3
+     - 54
+     - 7.3
+   * - buf_2
+     - tt_1p20V_25C
+     - 3
+     - 54
+     - 11.7
+   * - nand2_1
+     - tt_1p20V_25C
+     - 4
+     - 108
+     - 17.3
+
+The same command with ``--config signoff/kitref.toml`` took 92 s on the same two cores, with 50 ngspice processes.
+sg13g2_inv_1 took 269 points a corner and sg13g2_nand2_1 538, of which the midpoints that decide where the kit's grid needs more points are the larger part.
