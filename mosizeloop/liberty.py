@@ -75,6 +75,15 @@ def parse(text):
     def unquote(token):
         return token[1:-1] if token.startswith('"') else token
 
+    def arguments():
+        found = []
+        while tokens[at] != ")":
+            token = take()
+            if token != ",":
+                found.append(unquote(token))
+        take(")")
+        return found
+
     def body(group):
         while True:
             token = take()
@@ -91,12 +100,7 @@ def parse(text):
                 take(";")
                 group.attrs[name] = " ".join(parts)
             elif mark == "(":
-                args = []
-                while tokens[at] != ")":
-                    token = take()
-                    if token != ",":
-                        args.append(unquote(token))
-                take(")")
+                args = arguments()
                 if at < len(tokens) and tokens[at] == "{":
                     take("{")
                     group.groups.append(body(Group(name, args)))
@@ -112,12 +116,7 @@ def parse(text):
     try:
         take("library")
         take("(")
-        args = []
-        while tokens[at] != ")":
-            token = take()
-            if token != ",":
-                args.append(unquote(token))
-        take(")")
+        args = arguments()
         take("{")
         library = body(Group("library", args))
     except IndexError:

@@ -109,37 +109,24 @@ echo "leak = $&p"
         assert table[when] == pytest.approx(watts * 1e9, rel=tolerance), when
 
 
-def supply_integral(folder, slew_ns, load_pf, settle_ns):
-    """inv_1 driven by one rising and one falling ramp: energy from VDD and VDDAO over each half period."""
+def two_edges(folder, cell, instance, slew_ns, load_pf, half_ns, step_ns, vectors):
+    """One rising and one falling ramp on A; the vectors written as a table, and the two edges' start times."""
     ramp = slew_ns / 0.6
-    half = 10 * settle_ns + ramp
-    deck = f"""
-Xdut a y vdd vddao 0 inv_1
+    run_deck(folder, cell, f"""
+{instance}
 Vvdd vdd 0 {VDD}
 Vvddao vddao 0 {VDD}
-Va a 0 pwl(0 0 {ramp}n 0 {2 * ramp}n {VDD} {ramp + half}n {VDD} {2 * ramp + half}n 0)
+Va a 0 pwl(0 0 {ramp}n 0 {2 * ramp}n {VDD} {ramp + half_ns}n {VDD} {2 * ramp + half_ns}n 0)
 Cload y 0 {load_pf}p
 .control
-tran {settle_ns / 200}n {ramp + 2 * half}n
+tran {step_ns}n {ramp + 2 * half_ns}n
 set wr_singlescale
 set wr_vecnames
-wrdata supply.txt i(vvdd) i(vvddao)
+wrdata edges.txt {vectors}
 .endc
 .end
-"""
-    run_deck(folder, "inv_1", deck)
-    data = spice.read_table(folder / "supply.txt")
-    time = data["time"]
-    power = -VDD * (data["i(vvdd)"] + data["i(vvddao)"])
-    energies = []
-    for start in (ramp * 1e-9, (ramp + half) * 1e-9):
-        inside = (time >= start) & (time <= start + half * 1e-9)
-        t, p = time[inside], power[inside]
-        # leakage of the settled state, taken over the last fifth of the half period
-        tail = t >= start + 0.8 * half * 1e-9
-        leak = trapezoid(p[tail], t[tail]) / (t[tail][-1] - t[tail][0])
-        energies.append(trapezoid(p - leak, t))
-    return energies
+""")
+    return spice.read_table(folder / "edges.txt"), (ramp * 1e-9, (ramp + half_ns) * 1e-9)
 
 
 def test_internal_energy_against_supply_integral(characterised, tmp_path):
@@ -149,10 +136,22 @@ def test_internal_energy_against_supply_integral(characterised, tmp_path):
     slew, load, rise = middle(power, "rise_power")
     _, _, fall = middle(power, "fall_power")
     _, _, delay = middle(pin.one("timing"), "cell_rise")
-    input_rise, input_fall = supply_integral(tmp_path, slew, load, 4 * delay)
+    half = 40 * delay
+    data, starts = two_edges(tmp_path, "inv_1", "Xdut a y vdd vddao 0 inv_1", slew, load, half, delay / 50,
+                             "i(vvdd) i(vvddao)")
+    time = data["time"]
+    power = -VDD * (data["i(vvdd)"] + data["i(vvddao)"])
+    energies = []
+    for start in starts:
+        inside = (time >= start) & (time <= start + half * 1e-9)
+        t, p = time[inside], power[inside]
+        # leakage of the settled state, taken over the last fifth of the half period
+        tail = t >= start + 0.8 * half * 1e-9
+        leak = trapezoid(p[tail], t[tail]) / (t[tail][-1] - t[tail][0])
+        energies.append(trapezoid(p - leak, t))
     # the load's share is the C V^2 that VDD gives while the output rises, on the input's fall
-    measured_rise = (input_fall - load * 1e-12 * VDD ** 2) * 1e12
-    measured_fall = input_rise * 1e12
+    measured_rise = (energies[1] - load * 1e-12 * VDD ** 2) * 1e12
+    measured_fall = energies[0] * 1e12
     assert abs(rise - fall) > 0.2 * abs(rise)
     assert rise == pytest.approx(measured_rise, rel=0.05, abs=2e-6)
     assert fall == pytest.approx(measured_fall, rel=0.05, abs=2e-6)
@@ -164,27 +163,12 @@ def test_input_capacitance_against_charge(characterised, tmp_path):
     a = cell.one("pin", "A")
     timing = [t for t in cell.one("pin", "Y").find("timing") if t.attrs["related_pin"] == "A"][0]
     slew, load, delay = middle(timing, "cell_rise")
-    ramp = slew / 0.6
-    half = 40 * delay + ramp
-    run_deck(tmp_path, "nand2_1", f"""
-Xdut a b y vdd vddao 0 nand2_1
-Vvdd vdd 0 {VDD}
-Vvddao vddao 0 {VDD}
-Vb b 0 {VDD}
-Va a 0 pwl(0 0 {ramp}n 0 {2 * ramp}n {VDD} {ramp + half}n {VDD} {2 * ramp + half}n 0)
-Cload y 0 {load}p
-.control
-tran {delay / 100}n {ramp + 2 * half}n
-set wr_singlescale
-set wr_vecnames
-wrdata charge.txt i(va)
-.endc
-.end
-""")
-    data = spice.read_table(tmp_path / "charge.txt")
+    half = 40 * delay
+    data, starts = two_edges(tmp_path, "nand2_1", f"Xdut a b y vdd vddao 0 nand2_1\nVb b 0 {VDD}", slew, load,
+                             half, delay / 100, "i(va)")
     time, current = data["time"], data["i(va)"]
     charges = []
-    for start in (ramp * 1e-9, (ramp + half) * 1e-9):
+    for start in starts:
         inside = (time >= start) & (time <= start + 0.9 * half * 1e-9)
         charges.append(trapezoid(current[inside], time[inside]))
     rise_pf = -charges[0] / VDD * 1e12
@@ -410,3 +394,27 @@ def test_interpolation_between_and_beyond_points():
     values = [[1.0, 2.0], [3.0, 4.0]]
     assert liberty.interpolate(slews, loads, values, 1.5, 15.0) == pytest.approx(2.5)
     assert liberty.interpolate(slews, loads, values, 3.0, 10.0) == pytest.approx(5.0)
+
+
+def test_bias_holds_vddao_apart_from_vdd(tmp_path):
+    folder = project(tmp_path)
+    text = (folder / "signoff" / "unit.toml").read_text()
+    text = text.replace('bias = {VDDAO = "vdd"}', 'bias = {VDDAO = "vddao"}')
+    text = text.replace("vdd = 0.35\n", "vdd = 0.3325\nparams = {vddao = 0.35}\n")
+    (folder / "signoff" / "unit.toml").write_text(text)
+    config = load(folder)
+    cell = ch.load_cell(config, "inv_1", folder)
+    voltages = ch.supply_voltages(config, cell, config.corners[0])
+    assert voltages == {"VDD": 0.3325, "VDDAO": 0.35, "VSS": 0.0}
+    deck, _ = ch.leakage_deck(cell, config.corners[0], voltages)
+    assert "Vvddao vddao 0 0.35\n" in deck and "Vvdd vdd 0 0.3325\n" in deck
+
+
+def test_supply_without_a_value_fails(tmp_path):
+    folder = project(tmp_path)
+    text = (folder / "signoff" / "unit.toml").read_text().replace('bias = {VDDAO = "vdd"}\n', "")
+    (folder / "signoff" / "unit.toml").write_text(text)
+    config = load(folder)
+    cell = ch.load_cell(config, "inv_1", folder)
+    with pytest.raises(ch.CharacteriseError, match="VDDAO has no value"):
+        ch.supply_voltages(config, cell, config.corners[0])
