@@ -1,5 +1,4 @@
-# The specify delays are the tables' middle entry: the middle slew of the grid into the middle load,
-# which on the scaled grid is four inv_1 inputs.
+from . import logic
 
 
 def _ns(value):
@@ -14,18 +13,18 @@ def module_lines(result):
     lines += [f"  output {pin};" for pin in cell.outputs]
     for output, function in cell.functions.items():
         lines.append(f"  assign {output} = {function.verilog()};")
-    arcs = [a for a in cell.arcs]
+    arcs = cell.arcs
     if arcs:
         lines.append("  specify")
         for arc in arcs:
             table = result.tables[arc]
+            # the middle slew into the middle load, which on our scaled grid is four inv_1 inputs
             i, j = len(table.slews) // 2, len(table.loads) // 2
             rise, fall = table.rise_delay[i][j], table.fall_delay[i][j]
             polarity = {"positive_unate": "+", "negative_unate": "-"}[arc.sense]
             path = f"({arc.pin} {polarity}=> {arc.output}) = ({_ns(rise)}, {_ns(fall)});"
-            if len([a for a in arcs if (a.pin, a.output) == (arc.pin, arc.output)]) > 1:
-                condition = arc.when.replace("!", "~")
-                path = f"if ({condition}) {path}"
+            if logic.needs_when(arcs, arc):
+                path = f"if ({arc.when.replace('!', '~')}) {path}"
             lines.append(f"    {path}")
         lines.append("  endspecify")
     lines.append("endmodule")
