@@ -26,7 +26,6 @@ class CellResult:
     tables: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
-    added_points: int = 0
 
 
 def kit_liberty(corner):
@@ -168,7 +167,7 @@ class CornerRun:
         leak_future = self.runner.submit((cell.name, self.corner.name), "leakage", leak_deck, leak_figures,
                                          {f"leak{i}": logic.when(s) for i, s in enumerate(logic.states(cell.inputs))})
         chosen, settle_models = self.choose_sides(cell, grid)
-        tables, result.added_points = self.tables(cell, grid, chosen, settle_models)
+        tables = self.tables(cell, grid, chosen, settle_models)
         result.tables = tables
         values = leak_future.result()
         for index, state in enumerate(logic.states(cell.inputs)):
@@ -214,7 +213,6 @@ class CornerRun:
         slews, loads = list(grid.slews), list(grid.loads)
         cache = {}
         checked = set()
-        added = 0
         for round_number in range(REFINE_ROUNDS + 1):
             self.fill(cell, slews, loads, chosen, models, cache, f"table{round_number}")
             tables = {arc: self.assemble(arc, chosen[arc], slews, loads, cache) for arc in cell.arcs}
@@ -223,17 +221,16 @@ class CornerRun:
             more_slews, more_loads = self.refine(cell, slews, loads, tables, chosen, models, round_number, checked)
             if not more_slews and not more_loads:
                 break
-            added += (len(slews) + len(more_slews)) * (len(loads) + len(more_loads)) - len(slews) * len(loads)
             slews = sorted(set(slews) | set(more_slews))
             loads = sorted(set(loads) | set(more_loads))
             self.log(f"{cell.name} at {self.corner.name}: {len(more_slews)} slews and {len(more_loads)} loads "
                      "added between the kit's points")
-        return tables, added
+        return tables
 
     def fill(self, cell, slews, loads, chosen, models, cache, name):
         wanted = {}
         for arc in cell.arcs:
-            for side in set(chosen[arc]):
+            for side in dict.fromkeys(chosen[arc]):
                 for slew in slews:
                     for load in loads:
                         key = (arc.pin, arc.output, arc.sense, side, slew, load)
