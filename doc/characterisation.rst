@@ -90,7 +90,8 @@ Each path's rise and fall delay is the middle entry of the tt_0p35V_25C cell_ris
 Failures
 --------
 
-The command stops and names the cell, the corner and the point for a missing or unreadable netlist, an unknown corner or kit, a corner with no lib path, an ngspice error, a measure that finds no crossing, and a run past its time-out.
+The command stops for a missing or unreadable netlist, an unknown corner or kit, a corner with no lib path, an ngspice error, a measure that finds no crossing, and a run past its time-out of 300 s.
+It names the cell and the corner, and for the last three the point that the run was in.
 A probe whose output does not settle in its window is run again with a window ten times longer, up to a fixed count of tries, and then fails.
 Nothing is written for a corner that failed.
 

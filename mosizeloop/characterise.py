@@ -244,9 +244,10 @@ class Stats:
 class Runner:
     """Runs ngspice decks, each in its own folder, `jobs` at a time, and counts them per cell and corner."""
 
-    def __init__(self, folder, jobs=1):
+    def __init__(self, folder, jobs=1, timeout=spice.TIMEOUT_S):
         self.folder = Path(folder)
         self.jobs = max(1, int(jobs))
+        self.timeout = timeout
         self.pool = ThreadPoolExecutor(max_workers=self.jobs)
         self.stats = {}
         self._lock = threading.Lock()
@@ -261,7 +262,7 @@ class Runner:
         folder = self.folder / key[1] / key[0] / name
         start = time.monotonic()
         try:
-            log = spice.run(deck, folder)
+            log = spice.run(deck, folder, self.timeout)
             values = spice.printed(log, figures)
         except spice.SetupError:
             raise

@@ -84,15 +84,19 @@ def run(deck, folder, timeout=TIMEOUT_S):
     if not spiceinit.is_file():
         raise SetupError(f"kit .spiceinit missing: {spiceinit}")
     (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
-    if shutil.which("ngspice") is None:
-        raise SetupError("ngspice is not on PATH")
+    for tool in ("ngspice", "stdbuf"):
+        if shutil.which(tool) is None:
+            raise SetupError(f"{tool} is not on PATH")
+    # line-buffered, so that a run stopped at its time-out leaves its log up to the point it was in
     try:
         done = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+            ["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             text=True, timeout=timeout,
         )
-    except subprocess.TimeoutExpired:
+    except subprocess.TimeoutExpired as expired:
+        partial = expired.stdout or ""
+        (folder / "run.log").write_text(partial if isinstance(partial, str) else partial.decode(errors="replace"))
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
     log = done.stdout
     (folder / "run.log").write_text(log)

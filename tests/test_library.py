@@ -418,3 +418,21 @@ def test_supply_without_a_value_fails(tmp_path):
     cell = ch.load_cell(config, "inv_1", folder)
     with pytest.raises(ch.CharacteriseError, match="VDDAO has no value"):
         ch.supply_voltages(config, cell, config.corners[0])
+
+
+def test_run_past_its_time_out_fails_and_names_the_point(tmp_path):
+    folder = project(tmp_path)
+    config = load(folder)
+    cell = ch.load_cell(config, "inv_1", folder)
+    arc = cell.arcs[0]
+    # a one-second ramp resolved in femtosecond steps does not finish
+    points = [ch.Point("p0", "A", "Y", arc.sense, (), 1e-9, 2e-15, 1e-7),
+              ch.Point("p1", "A", "Y", arc.sense, (), 1.0, 2e-15, 1e-13)]
+    runner = ch.Runner(folder / "build", 1, timeout=5)
+    run = library.CornerRun(config, config.corners[0], [cell], [cell], runner, folder, print)
+    try:
+        with pytest.raises(ch.CharacteriseError, match=r"inv_1 at tt_0p35V_25C: point p1 \(A to Y, slew 1e\+09 ns.*"
+                                                      r"ran past 5 s"):
+            run.measure(cell, "endless", points)
+    finally:
+        runner.close()
