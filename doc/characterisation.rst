@@ -201,3 +201,13 @@ The wall time of a cell includes the time its runs waited for a core, and the gr
 
 The same command with ``--config signoff/kitref.toml`` took 92 s on the same two cores, with 50 ngspice processes.
 sg13g2_inv_1 took 269 points a corner and sg13g2_nand2_1 538, of which the midpoints that decide where the kit's grid needs more points are the larger part.
+
+Against the kit's own Liberty
+-----------------------------
+
+``signoff run signoff/kitref.toml`` in ``make check`` on a clean clone on 2026-12-20 compared our tables of sg13g2_inv_1 and sg13g2_nand2_1 with the kit's.
+The median error of delays and slews was 4.54 % at typ_1p20V_25C and 3.53 % at slow_1p08V_125C, against the specification's 10 %, each over 1080 entries.
+The error is not spread evenly.
+Into the heaviest loads our slews are up to 19 % faster than the kit's, and at the slow slews into light loads our delays are up to 22 % slower.
+Many of the largest errors stand at the loads we add at the light end, where the reference interpolates the kit's coarser table.
+We have not found what else the kit's characterisation did differently, and we tuned nothing to the kit's tables.
