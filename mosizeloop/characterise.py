@@ -1,6 +1,5 @@
 import re
 import threading
-import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -238,7 +237,6 @@ def leakage_deck(cell, corner, voltages):
 class Stats:
     processes: int = 0
     points: int = 0
-    seconds: float = 0.0
 
 
 class Runner:
@@ -260,7 +258,6 @@ class Runner:
 
     def _run(self, key, name, deck, figures, points):
         folder = self.folder / key[1] / key[0] / name
-        start = time.monotonic()
         try:
             log = spice.run(deck, folder, self.timeout)
             values = spice.printed(log, figures)
@@ -273,7 +270,6 @@ class Runner:
                 stats = self.stats.setdefault(key, Stats())
                 stats.processes += 1
                 stats.points += len(points)
-                stats.seconds += time.monotonic() - start
         return values
 
 
@@ -351,7 +347,6 @@ def rounded(value, digits=4):
 class Grid:
     slews: list
     loads: list
-    unit_load: float = 0.0
     scale: float = 0.0
     kit: bool = False
 
@@ -372,5 +367,3 @@ class Table:
     fall_energy: list = field(default_factory=list)
     rise_charge: list = field(default_factory=list)
     fall_charge: list = field(default_factory=list)
-    rise_side: tuple = ()
-    fall_side: tuple = ()

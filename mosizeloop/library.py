@@ -20,7 +20,6 @@ PROBE_TRIES = 3
 @dataclass
 class CellResult:
     cell: ch.Cell
-    corner: cf.Corner
     voltages: dict
     area: float
     tables: dict = field(default_factory=dict)
@@ -62,8 +61,8 @@ def cell_area(config, cell, root):
 # ONE CORNER
 
 class CornerRun:
-    def __init__(self, config, corner, cells, grid_cells, runner, root, log, grid=None):
-        self.config, self.corner, self.cells = config, corner, cells
+    def __init__(self, config, corner, grid_cells, runner, root, log, grid=None):
+        self.config, self.corner = config, corner
         self.grid_cells = grid_cells
         self.runner, self.root, self.log = runner, root, log
         self.walls = {}
@@ -153,13 +152,13 @@ class CornerRun:
         loads = [ch.rounded(c * 1e12) for c in ch.geometric(unit_load, heavy)]
         self.log(f"{self.corner.name}: grid slews {slews[0]:.4g} to {slews[-1]:.4g} ns, "
                  f"loads {loads[0]:.4g} to {loads[-1]:.4g} pF")
-        return ch.Grid(slews, loads, unit_load=unit_load * 1e12, scale=max(heavy_slews) * 1e-9)
+        return ch.Grid(slews, loads, scale=max(heavy_slews) * 1e-9)
 
     # one cell
 
     def run_cell(self, cell):
         area = cell_area(self.config, cell, self.root)
-        result = CellResult(cell, self.corner, self.voltages(cell), area)
+        result = CellResult(cell, self.voltages(cell), area)
         if not cell.arcs:
             return result
         grid = self.grid(cell)
@@ -251,7 +250,7 @@ class CornerRun:
                 cache[key] = ch.edges(values, point, volts)
 
     def assemble(self, arc, sides, slews, loads, cache):
-        table = ch.Table(list(slews), list(loads), rise_side=sides[0], fall_side=sides[1])
+        table = ch.Table(list(slews), list(loads))
         names = ("rise_delay", "rise_slew", "rise_energy", "fall_delay", "fall_slew", "fall_energy",
                  "rise_charge", "fall_charge")
         for slew in slews:
@@ -387,8 +386,7 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
     walls = {}
 
     def one_corner(corner):
-        corner_run = CornerRun(config, corner, [loaded[n] for n in names], grid_cells, runner, root, log,
-                               (grids or {}).get(corner.name))
+        corner_run = CornerRun(config, corner, grid_cells, runner, root, log, (grids or {}).get(corner.name))
         corner_run.walls = walls
 
         def one_cell(name):

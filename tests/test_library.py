@@ -265,7 +265,7 @@ def stuck_run(folder):
     cell = ch.Cell("inv_1", STUCK, ["A", "Y", "VDD", "VDDAO", "VSS"], {"Y": logic.Function("!A")}, ["A"],
                    logic.arcs(logic.Function("!A"), "Y", ["A"]))
     runner = ch.Runner(folder / "build", 1)
-    return library.CornerRun(config, config.corners[0], [cell], [cell], runner, folder, print), cell, runner
+    return library.CornerRun(config, config.corners[0], [cell], runner, folder, print), cell, runner
 
 
 def test_point_that_never_crosses_fails_and_is_named(tmp_path):
@@ -320,7 +320,7 @@ def test_side_state_is_the_slowest_in_either_order(tmp_path, order):
     config = load(folder)
     corner = cf.Corner("tt_1p20V_25C", "tt", 1.2, 25)
     runner = ch.Runner(folder / "build", 2)
-    run = library.CornerRun(config, corner, [cell], [cell], runner, folder, print)
+    run = library.CornerRun(config, corner, [cell], runner, folder, print)
     grid = ch.Grid([0.05, 0.2, 0.8], [0.002, 0.01, 0.04], scale=1e-9)
     try:
         chosen, _ = run.choose_sides(cell, grid)
@@ -429,7 +429,7 @@ def test_run_past_its_time_out_fails_and_names_the_point(tmp_path):
     points = [ch.Point("p0", "A", "Y", arc.sense, (), 1e-9, 2e-15, 1e-7),
               ch.Point("p1", "A", "Y", arc.sense, (), 1.0, 2e-15, 1e-13)]
     runner = ch.Runner(folder / "build", 1, timeout=5)
-    run = library.CornerRun(config, config.corners[0], [cell], [cell], runner, folder, print)
+    run = library.CornerRun(config, config.corners[0], [cell], runner, folder, print)
     try:
         with pytest.raises(ch.CharacteriseError, match=r"inv_1 at tt_0p35V_25C: point p1 \(A to Y, slew 1e\+09 ns.*"
                                                       r"ran past 5 s"):
