@@ -72,14 +72,102 @@ Our cells use one grid of seven slews by seven loads per corner, scaled to that 
 
 - The unit load is the input capacitance of inv_1 at the corner, from a near step into 1 fF.
 - Loads run from one unit load to sixteen in equal ratios, so the middle load is four inv_1 inputs.
-- Slews run in equal ratios from the fastest output edge that any drawn cell makes into one unit load to the slowest that any makes into sixteen, both driven by inv_1's own edge from the first step.
+- Slews run in equal ratios from the fastest output edge that any drawn logic cell makes into one unit load to the slowest that any makes into sixteen, both driven by inv_1's own edge from the first step.
 - Index values are rounded to four significant figures.
 
-The grid does not depend on ``--cells``, since it is always found from every drawn cell.
+The grid does not depend on ``--cells``, since it is always found from every drawn logic cell.
+Flip-flops take the grid of their corner and do not shape it, so a flop that lands leaves the other cells' tables as they were.
 
 The kit's cells at the kit's corners start from the kit's own grid, so that the reference check compares like with like.
 signoff also checks a kit cell between grid points, so we simulate the midpoint of every step along each axis.
 Where linear interpolation misses the simulation by more than 2.5 % and 1 ps, the midpoint joins the index, for up to three rounds.
+
+Flip-flops
+----------
+
+dff_1 is a master-slave flop that stores D on the rising edge of CLK.
+``logic.FLOPS`` names the clock and the data pin of each flop, and the function of its output names the state IQ.
+The Liberty cell has an ``ff (IQ, IQN)`` group with ``next_state : "D"`` and ``clocked_on : "CLK"``.
+CLK carries ``clock : true``, and Q has one ``rising_edge`` arc from CLK, ``non_unate``, with the function IQ.
+
+.. list-table:: Definitions for flip-flops
+   :header-rows: 1
+   :widths: 22 78
+
+   * - figure
+     - definition
+   * - CLK-to-Q delay and slew
+     - from CLK's 50 % crossing to Q's 50 % crossing, and Q from 20 % to 80 %, on the corner's grid of CLK slews by Q loads, with D far from the edge
+   * - D far from the edge
+     - D turns once the falling CLK edge before has ended, and a settling time passes before the rising edge starts
+   * - stored
+     - Q lies past 50 % toward the new level at 1.1 times the far delay after the storing CLK edge's 50 % crossing, and ends within 10 % of its rail
+   * - far delay
+     - the CLK-to-Q table's entry at the same CLK slew into the middle load, for Q's edge toward the level stored
+   * - setup
+     - the shortest time from D's 50 % crossing to CLK's at which the new level of D is stored
+   * - hold
+     - the shortest time from CLK's 50 % crossing to D's turning away at which the level D had at the edge is stored
+   * - high pulse width
+     - the shortest time from CLK's rising to its falling 50 % crossing after which D, settled long before, is stored
+   * - low pulse width
+     - the shortest time from CLK's falling to its rising 50 % crossing after which the rising edge stores a D that turned while CLK was high, so the master must open and take D within it
+   * - internal energy of Q
+     - over the CLK edge that switches Q, as for logic cells, less C V\ :sup:`2` of the load on a rising Q, and so with the clock pin's own energy of that edge in it
+   * - internal energy of CLK
+     - over a rising and a falling CLK edge with D held at Q's level, so that Q does not move, with ``when`` !D&!Q and D&Q
+   * - internal energy of D
+     - over D turning while CLK is low, with ``when`` !CLK
+   * - pin capacitance
+     - as for logic cells, at the grid's middle slew, for CLK the mean of its two held states
+   * - leakage
+     - a DC operating point for each of the eight states of CLK, D and the stored Q, with ``when`` on the pins
+
+The bound on the delay stands for a CLK-to-Q delay of at most 1.1 times the far delay, since Q moves one way unless the flop is disturbed.
+A high pulse is judged by Q's delay from its rising edge and a low pulse by the delay from the rising edge that ends it.
+
+Tables and energies
+~~~~~~~~~~~~~~~~~~~
+
+Each table point is one transient with three rising CLK edges.
+The first stores 0, the second makes Q rise and the third makes Q fall.
+D turns with the CLK slew, far from each edge, and each measured edge has a half period before CLK falls again, three settling times and the ramp as for logic cells.
+A probe at three corners of the grid gives the settling times, and the rows of the table run as seven processes, one per CLK slew.
+
+Seven more transients, one per grid slew into the middle load, give the energies of CLK and D.
+Each stores 0, takes a falling and a rising CLK edge with D low, turns D high while CLK is low, stores it, and does the same with D high before D falls again.
+
+Leakage needs two runs.
+A transient walks through the eight states and prints every net of the netlist at the end of each.
+A second run then takes one DC operating point per state, on its own copy of the cell, with ``.nodeset`` at those levels.
+A plain operating point cannot tell which level a latch holds, and at the end of a transient the nets between two off devices are still far from their DC levels.
+The run stops when an operating point loses the stored level.
+
+Setup, hold and pulse widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each limit comes from a bisection over the gap, once for each level stored.
+A trial is one transient that first stores the other level, waits 1.5 settling times after each edge that leads up to the one tried, and judges Q at two times.
+It has a time step of a fiftieth of the settling time, half that of a table point, since it only asks on which side of 50 % Q lies.
+The brackets are
+
+- setup and hold, from minus to plus half the sum of both ramps and 1.5 far delays, so that at one end D moves 1.5 delays after the CLK ramp has ended and at the other it has settled 1.5 delays before it begins,
+- pulse widths, from zero to one ramp and three far delays.
+
+A CLK pulse shorter than its ramps is the sum of a rising and a falling ramp, so it flattens out below the rail, as two drivers' edges superpose.
+
+We first try both ends of every bracket.
+The search stops with a ``CharacteriseError`` that names the cell, the corner, the arc and the bracket when the flop does not store at the widest gap, and when it stores even at the narrowest, since then the bracket does not hold the limit.
+Six steps then halve the bracket, each step one ngspice process per kind of limit with every search of that kind in it.
+The result is the shortest gap that passed, so it lies at most 1/64 of the bracket above the limit.
+It is never a bracket end, and a flop that stores only in the last step below the widest gap stops the run too, since then the widest gap is no safe distance from the limit.
+A pulse width is the longer of those that store 0 and 1.
+
+The constraint tables are 2 by 2, D's slew by CLK's slew at the grid's fastest and slowest slew, and the pulse widths take the same two slews.
+Rising D gives ``rise_constraint`` and falling D ``fall_constraint``, for ``setup_rising`` as for ``hold_rising``, and the high pulse is the ``rise_constraint`` of ``min_pulse_width``.
+Two slews are enough here.
+signoff's arcs check simulates each constraint at one point of its table, and the block is timed with one clock slew, that of its clock tree, so a timer reads the tables along D's slew only.
+The limits depend on Q's load through the bound on the delay, and we take all of them into the grid's middle load, four inv_1 inputs.
 
 Verilog
 -------
@@ -87,12 +175,18 @@ Verilog
 verilog/mosize.v has one module per cell, with an ``assign`` from the Liberty function and a ``specify`` path for each arc.
 Each path's rise and fall delay is the middle entry of the tt_0p35V_25C cell_rise and cell_fall tables, the fourth slew into the fourth load, rounded to three significant figures.
 
+A flop's module stores D in a ``reg`` on ``posedge CLK`` and drives Q from it.
+Its path ``(posedge CLK => (Q +: D))`` takes the middle entries in the same way.
+``$setuphold`` for each edge of D and ``$width`` for each edge of CLK take the first entry of their tt_0p35V_25C tables, at the fastest slew of both pins.
+``$setuphold`` carries a negative hold as it is, where ``$hold`` would need a clamp to zero.
+
 Failures
 --------
 
 The command stops for a missing or unreadable netlist, an unknown corner or kit, a corner with no lib path, an ngspice error, a measure that finds no crossing, and a run past its time-out of 300 s.
 It names the cell and the corner, and for the last three the point that the run was in.
 A probe whose output does not settle in its window is run again with a window ten times longer, up to a fixed count of tries, and then fails.
+For a flop it also stops when a search finds no limit in its bracket, as set out above.
 Nothing is written for a corner that failed.
 
 Second computations
@@ -119,9 +213,17 @@ Second computations
    * - each specify delay
      - the middle entry of its table, for the committed files and for the test's own run
      - 0.6 %
+   * - dff_1 setup and hold of rising and falling D
+     - a sweep of the D edge on a timeline and waveforms of the test's own, read with wrdata, nine gaps across the bracket and seven more inside the step where the flop starts to fail, with the far delay taken at the widest gap
+     - 1.5 steps of the bisection, 3/128 of the bracket
 
 The rise and fall capacitances of our cells differ by under 1 %, so the capacitance test catches a wrong factor but not a swapped edge.
 The energy test does catch a swapped edge, since the two energies differ in sign.
+
+``tests/test_sequential.py`` takes dff_1 at the committed tt_0p35V_25C grid's fastest D slew, its slowest CLK slew and its middle load.
+That entry lies off the diagonal of the 2 by 2 tables, so exchanged axes would show.
+Both methods stop at the shortest passing gap on the same lattice of 1/64 of the bracket, so they agree within one step, and the tolerance adds half a step for the different time steps.
+There the limits of rising and falling D lie more than two tolerances apart, for setup and for hold, so a swapped edge fails the test.
 
 The run behind the committed files
 ----------------------------------

@@ -38,6 +38,7 @@ class Cell:
     functions: dict
     inputs: list
     arcs: list
+    flop: logic.Flop = None
 
     @property
     def outputs(self):
@@ -86,12 +87,29 @@ def load_cell(config, name, root="."):
     if missing:
         raise CharacteriseError(f"{name}: outputs {missing} are not ports of {netlist_path}")
     inputs = [p for p in signals if p not in functions]
+    flop = logic.FLOPS.get(name)
+    if flop:
+        return _flop_cell(name, text, ports, functions, inputs, flop)
     for out, function in functions.items():
         stray = [i for i in function.inputs if i not in inputs]
         if stray:
             raise CharacteriseError(f"{name}: function of {out} names {stray}, which are not input ports")
     arcs = [a for out, f in functions.items() for a in logic.arcs(f, out, inputs)]
     return Cell(name, text, ports, functions, inputs, arcs)
+
+
+def _flop_cell(name, text, ports, functions, inputs, flop):
+    wanted = {flop.clocked_on, flop.next_state}
+    if set(inputs) != wanted:
+        raise CharacteriseError(f"{name}: a flop with inputs {sorted(wanted)} has input ports {inputs}")
+    for out, function in functions.items():
+        stray = [i for i in function.inputs if i not in (flop.state, flop.inverse)]
+        if stray:
+            raise CharacteriseError(f"{name}: function of {out} names {stray}, not the state {flop.state} or "
+                                    f"{flop.inverse}")
+    if len(functions) != 1:
+        raise CharacteriseError(f"{name}: a flop is characterised with one output, it has {list(functions)}")
+    return Cell(name, text, ports, functions, inputs, flop.arcs(list(functions)), flop)
 
 
 def supply_voltages(config, cell, corner):

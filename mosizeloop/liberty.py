@@ -232,6 +232,8 @@ def library_text(title, name, corner, voltages, cells, first_line):
     for port, volts in voltages.items():
         out.append(f"  voltage_map ({port}, {_num(volts)});")
     sizes = sorted({(len(t.slews), len(t.loads)) for r in cells for t in r.tables.values()})
+    limits = sorted({len(r.limits.slews) for r in cells if r.limits})
+    passive = sorted({len(slews) for r in cells for slews, _, _ in r.passive.values()})
     for rows, columns in sizes:
         out += [f"  lu_table_template (delay_{rows}x{columns}) {{",
                 "    variable_1 : input_net_transition;",
@@ -244,6 +246,22 @@ def library_text(title, name, corner, voltages, cells, first_line):
                 "    variable_2 : total_output_net_capacitance;",
                 f"    index_1 ({_index(range(1, rows + 1))});",
                 f"    index_2 ({_index(range(1, columns + 1))});",
+                "  }"]
+    for count in limits:
+        out += [f"  lu_table_template (constraint_{count}x{count}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                "    variable_2 : related_pin_transition;",
+                f"    index_1 ({_index(range(1, count + 1))});",
+                f"    index_2 ({_index(range(1, count + 1))});",
+                "  }",
+                f"  lu_table_template (width_{count}) {{",
+                "    variable_1 : constrained_pin_transition;",
+                f"    index_1 ({_index(range(1, count + 1))});",
+                "  }"]
+    for count in passive:
+        out += [f"  power_lut_template (passive_{count}) {{",
+                "    variable_1 : input_transition_time;",
+                f"    index_1 ({_index(range(1, count + 1))});",
                 "  }"]
     for result in cells:
         out += cell_lines(result)
@@ -271,15 +289,24 @@ def cell_lines(result):
                     f"      value : {_num(value)};",
                     "    }"]
     related = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    if cell.flop:
+        out += [f"    ff ({cell.flop.state}, {cell.flop.inverse}) {{",
+                f'      next_state : "{cell.flop.next_state}";',
+                f'      clocked_on : "{cell.flop.clocked_on}";',
+                "    }"]
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
         out += [f"    pin ({pin}) {{",
                 "      direction : input;",
-                *related,
-                f"      capacitance : {_num((rise + fall) / 2)};",
+                *related]
+        if cell.flop and pin == cell.flop.clocked_on:
+            out.append("      clock : true;")
+        out += [f"      capacitance : {_num((rise + fall) / 2)};",
                 f"      rise_capacitance : {_num(rise)};",
-                f"      fall_capacitance : {_num(fall)};",
-                "    }"]
+                f"      fall_capacitance : {_num(fall)};"]
+        if cell.flop:
+            out += flop_pin_lines(result, pin)
+        out.append("    }")
     for output, function in cell.functions.items():
         out += [f"    pin ({output}) {{",
                 "      direction : output;",
@@ -295,7 +322,7 @@ def cell_lines(result):
             out += ["      timing () {",
                     f'        related_pin : "{arc.pin}";',
                     f"        timing_sense : {arc.sense};",
-                    "        timing_type : combinational;"]
+                    f"        timing_type : {arc.kind};"]
             if logic.needs_when(cell.arcs, arc):
                 out.append(f'        when : "{arc.when}";')
                 out.append(f'        sdf_cond : "{arc.when}";')
@@ -314,4 +341,44 @@ def cell_lines(result):
             out.append("      }")
         out.append("    }")
     out.append("  }")
+    return out
+
+
+def _row_lines(kind, template, slews, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{",
+            f"{pad}  index_1 ({_index(slews)});",
+            f'{pad}  values ("{", ".join(_num(v) for v in values)}");',
+            f"{pad}}}"]
+
+
+def flop_pin_lines(result, pin):
+    """Constraints and internal energy of a flop's input. The data pin has setup and hold and the clock
+    its pulse widths, each with the energy of its edges that leave Q as it is."""
+    flop, limits = result.cell.flop, result.limits
+    count = len(limits.slews)
+    out = []
+    if pin == flop.next_state:
+        for kind, tables in (("setup", limits.setup), ("hold", limits.hold)):
+            out += ["      timing () {",
+                    f'        related_pin : "{flop.clocked_on}";',
+                    f"        timing_type : {kind}_rising;"]
+            for edge in ("rise", "fall"):
+                out += _table_lines(f"{edge}_constraint", f"constraint_{count}x{count}", limits.slews, limits.slews,
+                                    tables[edge], 8)
+            out.append("      }")
+    else:
+        out += ["      timing () {",
+                f'        related_pin : "{pin}";',
+                "        timing_type : min_pulse_width;"]
+        for edge in ("rise", "fall"):
+            out += _row_lines(f"{edge}_constraint", f"width_{count}", limits.slews, limits.pulse[edge], 8)
+        out.append("      }")
+    for (owner, when), (slews, rise, fall) in result.passive.items():
+        if owner != pin:
+            continue
+        out += ["      internal_power () {", f'        when : "{when}";']
+        out += _row_lines("rise_power", f"passive_{len(slews)}", slews, rise, 8)
+        out += _row_lines("fall_power", f"passive_{len(slews)}", slews, fall, 8)
+        out.append("      }")
     return out

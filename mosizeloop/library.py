@@ -8,6 +8,7 @@ from pathlib import Path
 from . import characterise as ch
 from . import config as cf
 from . import kit, lef, liberty, logic, pcells, verilog
+from . import sequential as sq
 
 VERILOG_CORNER = "tt_0p35V_25C"
 # a midpoint between grid points that interpolation misses by more than this gets its own index
@@ -25,6 +26,8 @@ class CellResult:
     tables: dict = field(default_factory=dict)
     capacitance: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    limits: sq.Limits = None
+    passive: dict = field(default_factory=dict)
 
 
 def kit_liberty(corner):
@@ -83,13 +86,13 @@ class CornerRun:
         volts = self.voltages(cell)
         return {p.key: ch.edges(values, p, volts) for p in points}
 
-    def probe(self, cell, name, points_for, owner=None, tries=PROBE_TRIES):
+    def probe(self, cell, name, points_for, owner=None, tries=PROBE_TRIES, measure=None):
         """Points whose window is not known yet: widen it tenfold until every edge settles inside."""
         last = None
         for attempt in range(tries):
             points = points_for(attempt)
             try:
-                found = self.measure(cell, f"{name}{attempt}", points, owner)
+                found = (measure or self.measure)(cell, f"{name}{attempt}", points, owner)
             except ch.CharacteriseError as error:
                 last = error
                 continue
@@ -161,6 +164,8 @@ class CornerRun:
         result = CellResult(cell, self.voltages(cell), area)
         if not cell.arcs:
             return result
+        if cell.flop:
+            return self.run_flop(cell, result)
         grid = self.grid(cell)
         leak_deck, leak_figures = ch.leakage_deck(cell, self.corner, result.voltages)
         leak_future = self.runner.submit((cell.name, self.corner.name), "leakage", leak_deck, leak_figures,
@@ -309,6 +314,134 @@ class CornerRun:
             found[pin] = (table.rise_charge[i][j] / vdd, table.fall_charge[i][j] / vdd)
         return found
 
+    # flip-flops
+
+    def flop_submit(self, cell, name, points):
+        deck, figures = sq.deck(cell, self.corner, self.voltages(cell), points)
+        described = {p.key: flop_point_text(p) for p in points}
+        return self.runner.submit((cell.name, self.corner.name), name, deck, figures, described)
+
+    def flop_measure(self, cell, name, points, owner=None):
+        values = self.flop_submit(cell, name, points).result()
+        volts = self.voltages(cell)
+        return {p.key: p.read(values, volts) for p in points}
+
+    def flop_settle(self, cell, grid):
+        s_lo, s_hi = grid.slews[0] * 1e-9, grid.slews[-1] * 1e-9
+        c_lo, c_hi = grid.loads[0] * 1e-12, grid.loads[-1] * 1e-12
+        corners = {"lo": (s_lo, c_lo), "slew": (s_hi, c_lo), "load": (s_lo, c_hi)}
+
+        def points(attempt):
+            guess = (grid.scale * 4 + sq.ramp(s_hi)) * 10 ** attempt
+            return [sq.ClockPoint(tag, slew, load, guess) for tag, (slew, load) in corners.items()]
+
+        found = self.probe(cell, "probe", points, measure=self.flop_measure)
+        return SettleModel(s_lo, s_hi, c_lo, c_hi, {tag: max(e.settle for e in found[tag]) * 1e-9 for tag in corners})
+
+    def run_flop(self, cell, result):
+        grid = self.grid(cell)
+        volts = result.voltages
+        model = self.flop_settle(cell, grid)
+        slews, loads = list(grid.slews), list(grid.loads)
+        middle = loads[len(loads) // 2] * 1e-12
+
+        def settle(slew, load=middle):
+            return model.estimate(slew, load)
+
+        walk = sq.HoldPoint("walk", slews[len(slews) // 2] * 1e-9, settle(slews[len(slews) // 2] * 1e-9),
+                            sq.states(cell), sq.held_nodes(cell))
+        walk_run = self.flop_submit(cell, "leakage_walk", [walk])
+        rows = []
+        for i, slew in enumerate(slews):
+            points = [sq.ClockPoint(f"p{i}_{j}", slew * 1e-9, load * 1e-12, settle(slew * 1e-9, load * 1e-12))
+                      for j, load in enumerate(loads)]
+            rows.append((points, self.flop_submit(cell, f"table_s{i}", points)))
+        quiet = [sq.QuietPoint(f"q{i}", slew * 1e-9, middle, settle(slew * 1e-9)) for i, slew in enumerate(slews)]
+        quiet_run = self.flop_submit(cell, "quiet", quiet)
+
+        levels = walk.read(walk_run.result())
+        held_deck, held_figures = sq.held_deck(cell, self.corner, volts, walk.states, walk.nodes, levels)
+        held_run = self.runner.submit((cell.name, self.corner.name), "leakage", held_deck, held_figures,
+                                      {f"leak{i}": logic.when(s) for i, s in enumerate(walk.states)})
+
+        arc = cell.arcs[0]
+        table = ch.Table(list(slews), list(loads))
+        for points, future in rows:
+            values = future.result()
+            edges = [p.read(values, volts) for p in points]
+            for name, index, figure in (("rise_delay", 0, "delay"), ("fall_delay", 1, "delay"),
+                                        ("rise_slew", 0, "slew"), ("fall_slew", 1, "slew"),
+                                        ("rise_energy", 0, "energy"), ("fall_energy", 1, "energy")):
+                getattr(table, name).append([getattr(pair[index], figure) for pair in edges])
+        result.tables = {arc: table}
+        result.limits = self.flop_limits(cell, table, settle)
+
+        values = quiet_run.result()
+        found = [q.read(values) for q in quiet]
+        vdd = volts["VDD"]
+        flop = cell.flop
+        for pin, role, held in ((flop.clocked_on, "clock", ("low", "high")), (flop.next_state, "data", ("open",))):
+            for kept in held:
+                rises = [f[(role, "rise", kept)][0] for f in found]
+                falls = [f[(role, "fall", kept)][0] for f in found]
+                result.passive[(pin, sq.quiet_when(cell, kept))] = (list(slews), rises, falls)
+            at = found[len(slews) // 2]
+            result.capacitance[pin] = tuple(sum(at[(role, edge, kept)][1] for kept in held) / len(held) / vdd
+                                            for edge in ("rise", "fall"))
+
+        values = held_run.result()
+        output = cell.outputs[0]
+        for index, state in enumerate(walk.states):
+            level = values[f"out{index}"] / vdd
+            if abs(level - state[output]) > sq.STORED:
+                raise ch.CharacteriseError(f"{cell.name} at {self.corner.name}: the operating point of leakage state "
+                                           f"{logic.when(state)} lost the stored value ({output} at {level:.3g} VDD)")
+            result.leakage.append((state, values[f"leak{index}"] * 1e9))
+        return result
+
+    def flop_limits(self, cell, table, settle):
+        """Setup, hold and pulse widths at the grid's fastest and slowest slew, into the middle load."""
+        middle = table.loads[len(table.loads) // 2] * 1e-12
+        slews = [table.slews[0] * 1e-9, table.slews[-1] * 1e-9]
+        found = sq.limits(cell, f"{cell.name} at {self.corner.name}", slews, middle, settle, sq.far_delay(table))
+        self.flop_search(cell, found)
+        return sq.collect(found, slews)
+
+    def flop_search(self, cell, found):
+        """Every search at once, first both ends of each bracket and then its bisection steps."""
+        outcomes = self.flop_round(cell, "bracket", [(limit, gap) for limit in found for gap in limit.search.ends()])
+        for n, limit in enumerate(found):
+            limit.search.bracket(outcomes[2 * n], outcomes[2 * n + 1])
+        for step in range(max(limit.search.steps for limit in found)):
+            gaps = [(limit, limit.search.next()) for limit in found if not limit.search.done]
+            for (limit, gap), passed in zip(gaps, self.flop_round(cell, f"search{step}", gaps)):
+                limit.search.take(gap, passed)
+        return found
+
+    def flop_round(self, cell, name, tries):
+        """Whether the flop stores in each (limit, gap), one ngspice run for each kind of limit."""
+        trials = [limit.trial(f"t{n}", gap) for n, (limit, gap) in enumerate(tries)]
+        runs = []
+        for kind in sq.KINDS:
+            chosen = [trial for trial in trials if trial.kind == kind]
+            if chosen:
+                runs.append((chosen, self.flop_submit(cell, f"{name}_{kind}", chosen)))
+        volts = self.voltages(cell)
+        passed = {}
+        for chosen, future in runs:
+            values = future.result()
+            passed.update({trial.key: trial.read(values, volts) for trial in chosen})
+        return [passed[trial.key] for trial in trials]
+
+
+def flop_point_text(point):
+    if isinstance(point, sq.Trial):
+        return (f"{point.kind} storing {point.level}, gap {point.gap * 1e9:.4g} ns, D slew "
+                f"{point.data_slew * 1e9:.4g} ns, CLK slew {point.clock_slew * 1e9:.4g} ns")
+    if isinstance(point, sq.HoldPoint):
+        return "leakage states"
+    return f"CLK slew {point.slew * 1e9:.4g} ns, load {point.load * 1e12:.4g} pF"
+
 
 def slowest(delays):
     """Index of the largest delay; the first of equal ones."""
@@ -376,7 +509,7 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
     else:
         names = drawn
     loaded = {name: ch.load_cell(config, name, root) for name in drawn}
-    grid_cells = [loaded[n] for n in drawn if loaded[n].arcs]
+    grid_cells = [loaded[n] for n in drawn if loaded[n].arcs and not loaded[n].flop]
     for corner in chosen_corners:
         output_path(out, config, corner)
 

@@ -12,11 +12,28 @@ FUNCTIONS = {
     "xor2_1": {"X": "A^B"},
     "aoi22_1": {"Y": "!((A1&A2)|(B1&B2))"},
     "tiehl": {"L_HI": "1", "L_LO": "0"},
+    "dff_1": {"Q": "IQ"},
     "sg13g2_inv_1": {"Y": "!A"},
     "sg13g2_nand2_1": {"Y": "!(A&B)"},
 }
 
 SUPPLIES = ("VDD", "VDDAO", "VSS")
+
+
+@dataclass(frozen=True)
+class Flop:
+    """An edge-triggered state pair as Liberty's ff group gives it. The state takes next_state on the
+    rising edge of clocked_on, and the outputs' functions name the state."""
+    clocked_on: str
+    next_state: str
+    state: str = "IQ"
+    inverse: str = "IQN"
+
+    def arcs(self, outputs):
+        return [Arc(self.clocked_on, output, "non_unate", (), "rising_edge") for output in outputs]
+
+
+FLOPS = {"dff_1": Flop("CLK", "D")}
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
@@ -147,6 +164,7 @@ class Arc:
     output: str
     sense: str
     sides: tuple
+    kind: str = "combinational"
 
     @property
     def when(self):

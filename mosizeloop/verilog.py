@@ -7,6 +7,8 @@ def _ns(value):
 
 def module_lines(result):
     cell = result.cell
+    if cell.flop:
+        return flop_lines(result)
     ports = cell.inputs + cell.outputs
     lines = [f"module {cell.name} ({', '.join(ports)});"]
     lines += [f"  input {pin};" for pin in cell.inputs]
@@ -28,6 +30,35 @@ def module_lines(result):
             lines.append(f"    {path}")
         lines.append("  endspecify")
     lines.append("endmodule")
+    return lines
+
+
+def flop_lines(result):
+    """A rising-edge flop. The path delay is the middle entry of its tables, as for logic cells. Setup,
+    hold and both pulse widths are the first entry of theirs, at the fastest slew of both pins."""
+    cell, flop, limits = result.cell, result.cell.flop, result.limits
+    lines = [f"module {cell.name} ({', '.join(cell.inputs + cell.outputs)});"]
+    lines += [f"  input {pin};" for pin in cell.inputs]
+    lines += [f"  output {pin};" for pin in cell.outputs]
+    lines.append(f"  reg {flop.state};")
+    if any(flop.inverse in function.inputs for function in cell.functions.values()):
+        lines.append(f"  wire {flop.inverse} = ~{flop.state};")
+    lines.append(f"  always @(posedge {flop.clocked_on}) {flop.state} <= {flop.next_state};")
+    for output, function in cell.functions.items():
+        lines.append(f"  assign {output} = {function.verilog()};")
+    lines.append("  specify")
+    for arc in cell.arcs:
+        table = result.tables[arc]
+        i, j = len(table.slews) // 2, len(table.loads) // 2
+        lines.append(f"    (posedge {arc.pin} => ({arc.output} +: {flop.next_state})) = "
+                     f"({_ns(table.rise_delay[i][j])}, {_ns(table.fall_delay[i][j])});")
+    # $setuphold takes the negative hold of a flop whose input inverter delays D
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        lines.append(f"    $setuphold(posedge {flop.clocked_on}, {word} {flop.next_state}, "
+                     f"{_ns(limits.setup[edge][0][0])}, {_ns(limits.hold[edge][0][0])});")
+    for edge, word in (("rise", "posedge"), ("fall", "negedge")):
+        lines.append(f"    $width({word} {flop.clocked_on}, {_ns(limits.pulse[edge][0])});")
+    lines += ["  endspecify", "endmodule"]
     return lines
 
 
