@@ -2,13 +2,13 @@ sleep_dff_1 current drawn from D held at VDDAO while the switched VDD is collaps
 * SUPPLIES AND SLEEP FIXTURE
 * The header opens at 10 us and a 10 kOhm switch pulls the switched VDD to VSS,
 * as a whole sleeping domain would; CLK stays low and D stays at VDDAO throughout.
+* Both switches are conductances that follow their control linearly, since ngspice's
+* hysteretic switch stopped at tt_1p20V_25C, -40 C with a time step too small.
 Vddao vddao 0 {vdd}
 Vawake awake 0 pwl(0 1 10u 1 10.1u 0)
 Vasleep asleep 0 pwl(0 0 10u 0 10.1u 1)
-Sheader vddao vdd awake 0 header
-Scollapse vdd 0 asleep 0 collapse
-.model header sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.model collapse sw vt=0.5 vh=0.1 ron=10k roff=1e12
+Bheader vddao vdd I = V(vddao,vdd)*(v(awake) + 1e-12)
+Bcollapse vdd 0 I = V(vdd)*(v(asleep)*1e-4 + 1e-12)
 Vd d 0 {vdd}
 Vclk clk 0 0
 Xdut d clk q vdd vddao 0 dff_1

@@ -56,6 +56,9 @@ def test_sleep_bench_holds_d_current_and_catches_straight_d(tmp_path):
     ours = spice.printed(spice.run(bench_deck("sleep_dff_1", cells()), tmp_path / "ours"), figures)
     straight = cells(patched_template(tmp_path, "dff_1_straight_d.patch"))
     planted = spice.printed(spice.run(bench_deck("sleep_dff_1", straight), tmp_path / "straight"), figures)
+    print(f"sleep bench at {PROCESS}, {VDD} V, {TEMP} C: d_current_na {ours['d_current_na']:.4g} with the input "
+          f"inverter, {planted['d_current_na']:.4g} with D straight to the master gate "
+          f"(vdd_sleep_pct {planted['vdd_sleep_pct']:.3g})")
     assert ours["d_current_na"] < limit
     assert planted["d_current_na"] > 10 * limit
     assert ours["vdd_sleep_pct"] <= spec_row("dff_1_sleep_collapse")["max"]

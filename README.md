@@ -4,7 +4,7 @@ mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up t
 
 ## Cells drawn now
 
-inv_1, nand2_1, buf_2, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. The other cells of the specification (nor2_1, xor2_1, aoi22_1, dff_1, rdff_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
+inv_1, nand2_1, buf_2, dff_1, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. dff_1 is the first flip-flop (doc/dff_1.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1, rdff_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
 
 ## Tools
 
@@ -47,7 +47,7 @@ This runs pytest, `make cells extract`, `mosize lib` on both configurations, the
 |---|---|
 | mosizeloop/ | the package, with PCells in pcells/ |
 | cells/CELL/ | the CDL template CELL.cdl and sizing.toml |
-| data/ | committed sweep tables behind each sizing, in data/sweep/CELL/ |
+| data/ | committed sweep tables behind each sizing, in data/dcstart/ and data/flopsize/ |
 | benches/ | the specification's benches for signoff, plain ngspice decks |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | mosize.toml, kitref.toml, their locked limits, pending |
