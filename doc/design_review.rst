@@ -8,12 +8,13 @@ Open parts fail in ``signoff run signoff/mosize.toml`` and stand in signoff/pend
 What is built now:
 
 - the row template
-- PCells and layouts of inv_1, nand2_1, buf_2, tap_1 and fill_1
+- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, tap_1 and fill_1
 - their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
 - the DC benches for signoff, and the DC sweep of our own that chose the starting sizes
-- the characteriser mosize lib, the Liberty and Verilog views of the drawn cells, and the kit reference configuration signoff/kitref.toml
+- the characteriser mosize lib, with setup, hold and pulse width for the flip-flop, the Liberty and Verilog views of the drawn cells, and the kit reference configuration signoff/kitref.toml
+- the sizing sweep of dff_1 and its hold and sleep benches
 
-The sweep, pick, qcrit, the flip-flops, the header and the block are open.
+The sweep, pick, qcrit, rdff_1, the header and the block are open.
 
 Findings of the design review
 -----------------------------
@@ -118,7 +119,8 @@ Second review
 
 A second review of the plan raised three more cases.
 We keep a rule for each, listed below with the signoff/pending key under which it stands.
-R2-1 and R2-3 have not been simulated, because dff_1, rdff_1 and the block are not built.
+We simulated R2-1 on dff_1 with its sleep bench (doc/dff_1.rst). With D at VDDAO, CLK low and VDD collapsed, ``python3 -m pytest -s tests/test_dff_benches.py`` printed 0.00067 nA drawn from D at tt_0p35V_25C and 25 C, and 65 nA for a copy of the schematic whose D goes straight to the master's transmission gate, the case of the review.
+R2-1 on rdff_1 and R2-3 have not been simulated, because rdff_1 and the block are not built.
 For R2-2 we ran the shortest simulation that shows it, an FO3 chain of inv_1 at its starting sizes at ss, -40 C, once at 0.35 V and once at 0.3325 V (``python3 -m pytest -s tests/test_review_cases.py``).
 Both edges slowed 1.90 times, tphl from 715 ns to 1361 ns and tplh from 851 ns to 1615 ns.
 The case holds. The rising edge slows as the review estimated, and the falling edge slows as much, since the NMOS is below threshold too.
@@ -136,7 +138,7 @@ The subthreshold law with a slope factor of 1.3 gives 1.86 times, and the test h
    * - R2-1
      - In sleep, always-on logic may hold D at VDDAO while VDD, CLK and the inverted clock sit near 0. D enters dff_1 and rdff_1 straight through a transmission gate, whose PMOS then conducts and pulls the master node high. The PMOS of the master's feedback inverter conduct from that node onto the switched VDD, so a high D lifts the collapsed rail and feeds the domain's leakage around the headers. The retention bench does not show it, because its fixture switch holds VDD low.
      - dff_1 and rdff_1 put an inverter between D and the master's transmission gate, with the polarity corrected inside the cell. A sleep bench holds D high and limits the current drawn from D.
-     - open
+     - Built in dff_1. Its sleep bench benches/sleep_dff_1.sp runs in ``signoff run signoff/mosize.toml`` as the rows dff_1_sleep_d_current and dff_1_sleep_collapse, on the extracted netlist at every corner at -40, 25 and 85 C (doc/dff_1.rst). Open for rdff_1.
      - ``review:dff:d_input_sleep_path``
    * - R2-2
      - The headers may drop VDD by 5 % of VDDAO, 17.5 mV at 0.35 V. The block is timed on a Liberty characterised at the full 0.35 V, and pick's budget of about 1.2 us a stage rests on the same supply. At ss, -40 C the PMOS current changes by a factor of e for about 28 mV, so the full drop slows rising edges by about 1.9 times (e to the 17.5/28) and a quarter of it by about 17 %.

@@ -90,6 +90,9 @@ Pins
 * VDD and VSS pins are the Metal1 rails and VDDAO is the Metal2 rail.
 * No via stack lands on a VDD edge. The only Via1 near a VDD edge is the one in tap_1, which joins
   the well tie to VDDAO and touches no VDD metal. VSS edges keep their via stacks.
+* Logic cells route in Metal1 alone, except dff_1, which cannot. It crosses its own Metal1 with
+  vertical Metal2 jumpers, each with a Via1 at both ends, kept one Metal2 space (Mn.b, 0.21 um) below
+  the VDDAO rail and inside the cell. Its LEF covers them with OBS, so the router sees them.
 
 Taps and the tap pitch
 ----------------------

@@ -105,7 +105,8 @@ def macro(gds_path, cdl_path):
              f"  SIZE {um(boundary.width())} BY {um(boundary.height())} ;",
              "  SYMMETRY X Y ;",
              f"  SITE {site} ;"]
-    for net in sorted(pins, key=lambda n: (n in POWER, n)):
+    order = list(directions)
+    for net in sorted(pins, key=lambda n: (n in POWER, order.index(n))):
         lines.append(f"  PIN {net}")
         lines.append(f"    DIRECTION {directions[net]} ;")
         lines.append(f"    USE {POWER.get(net, 'SIGNAL')} ;")

@@ -10,6 +10,10 @@ from mosizeloop import build, dcstart, kit, lef, pcells, sizing, template
 
 ROOT = Path(__file__).resolve().parents[1]
 DRAWN = list(pcells.DRAWERS)
+# cells that jump over their own Metal1 in Metal2; every other logic cell has no Via1 at all
+METAL2_INSIDE = ("dff_1",)
+# Mn.b, "SG13G2 Layout Rules" section 5.17
+METAL2_SPACE = 210
 
 
 def template_table():
@@ -49,6 +53,28 @@ def read_cell(path):
         return [(s.text_string, s.text_pos) for s in cell.each_shape(index) if s.is_text()]
 
     return cell, region, texts
+
+
+def jumper_problems(metal2, width):
+    """What is wrong with the Metal2 of a cell beside its VDDAO rail."""
+    vddao = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], width, NOTE["vddao_rail_top"]))
+    inside = metal2 - vddao
+    problems = []
+    if not (inside.sized(METAL2_SPACE) & vddao).is_empty():
+        problems.append("Metal2 jumper within a space of the VDDAO rail")
+    if not (inside - db.Region(db.Box(0, 0, width, NOTE["row_height"]))).is_empty():
+        problems.append("Metal2 jumper outside the cell")
+    return problems
+
+
+def test_jumper_one_space_below_the_rail_passes_and_one_nm_more_fails():
+    rail = db.Box(0, NOTE["vddao_rail_bottom"], 4800, NOTE["vddao_rail_top"])
+    top = NOTE["vddao_rail_bottom"] - METAL2_SPACE
+    assert jumper_problems(db.Region(rail) + db.Region(db.Box(1000, 300, 1200, top)), 4800) == []
+    near = db.Region(rail) + db.Region(db.Box(1000, 300, 1200, top + 1))
+    assert jumper_problems(near, 4800) == ["Metal2 jumper within a space of the VDDAO rail"]
+    outside = db.Region(rail) + db.Region(db.Box(4700, 300, 4900, 1000))
+    assert jumper_problems(outside, 4800) == ["Metal2 jumper outside the cell"]
 
 
 # TEMPLATE NUMBERS
@@ -96,7 +122,10 @@ def test_cell_frame(built, name):
     vddao = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], width, NOTE["vddao_rail_top"]))
     metal2 = region("Metal2.drawing")
     assert (vddao - metal2).is_empty(), "VDDAO rail incomplete"
-    assert (metal2 - vddao).is_empty(), "Metal2 off the VDDAO rail"
+    if name in METAL2_INSIDE:
+        assert not jumper_problems(metal2, width)
+    else:
+        assert (metal2 - vddao).is_empty(), "Metal2 off the VDDAO rail"
     well = region("NWell.drawing")
     side = NOTE["nwell_side"]
     assert (db.Region(db.Box(-side, NOTE["nwell_bottom"], width + side, NOTE["nwell_top"])) - well).is_empty()
@@ -110,7 +139,10 @@ def test_no_via_on_vdd_rail(built, name):
         db.Region(db.Box(0, NOTE["row_height"] - 1, 1, NOTE["row_height"] + 1)))
     assert (region("Via1.drawing") & vdd_metal).is_empty()
     assert not vdd_metal.is_empty()
-    if name != "tap_1":
+    if name in METAL2_INSIDE:
+        jumpers = region("Metal2.drawing") - db.Region(db.Box(0, NOTE["vddao_rail_bottom"], 10**6, 10**6))
+        assert (region("Via1.drawing") - jumpers).is_empty(), "Via1 outside the Metal2 jumpers"
+    elif name != "tap_1":
         assert region("Via1.drawing").is_empty()
 
 

@@ -30,6 +30,22 @@ module nand2_1 (A, B, Y);
   endspecify
 endmodule
 
+module dff_1 (D, CLK, Q);
+  input D;
+  input CLK;
+  output Q;
+  reg IQ;
+  always @(posedge CLK) IQ <= D;
+  assign Q = IQ;
+  specify
+    (posedge CLK => (Q +: D)) = (54.7, 43.9);
+    $setuphold(posedge CLK, posedge D, 19.5, -1.94);
+    $setuphold(posedge CLK, negedge D, 25.3, -2.44);
+    $width(posedge CLK, 23.4);
+    $width(negedge CLK, 23.4);
+  endspecify
+endmodule
+
 module tap_1 ();
 endmodule
 

@@ -8,28 +8,48 @@ LIBRARY_NAME = "mosize"
 __all__ = ["DRAWERS", "SIZED", "LayoutError", "draw", "register"]
 
 
+INVERTER_SIZES = [("wn", "NMOS width (um)", 0.15), ("ln", "NMOS length (um)", 0.25),
+                  ("wp", "PMOS width (um)", 1.2), ("lp", "PMOS length (um)", 0.25)]
+
+PARAMETERS = {
+    "inv_1": INVERTER_SIZES,
+    "nand2_1": INVERTER_SIZES,
+    "buf_2": INVERTER_SIZES,
+    "dff_1": INVERTER_SIZES + [
+        ("wn_clock", "clock inverter NMOS width (um)", 0.6),
+        ("wp_clock", "clock inverter PMOS width (um)", 2.7),
+        ("wn_input", "input inverter NMOS width (um)", 0.3),
+        ("wp_input", "input inverter PMOS width (um)", 1.35),
+        ("wn_pass", "transmission gate NMOS width (um)", 0.3),
+        ("wp_pass", "transmission gate PMOS width (um)", 1.35),
+        ("l_pass", "transmission gate length (um)", 0.25),
+        ("wn_feedback", "feedback NMOS width (um)", 0.3),
+        ("wp_feedback", "feedback PMOS width (um)", 1.35),
+        ("l_feedback", "feedback length (um)", 0.35),
+    ],
+}
+
+
 class CellPCell(db.PCellDeclarationHelper):
-    """One library cell as a PCell; sizes in um."""
+    """One library cell as a PCell; sizes in um, named as in the cell's sizing.toml."""
 
     def __init__(self, name):
         super().__init__()
         self.cell_name = name
-        if name in SIZED:
-            self.param("wn", self.TypeDouble, "NMOS width (um)", default=0.15)
-            self.param("ln", self.TypeDouble, "NMOS length (um)", default=0.25)
-            self.param("wp", self.TypeDouble, "PMOS width (um)", default=1.2)
-            self.param("lp", self.TypeDouble, "PMOS length (um)", default=0.25)
+        self.size_names = [size for size, _, _ in PARAMETERS.get(name, [])]
+        for size, description, default in PARAMETERS.get(name, []):
+            self.param(size, self.TypeDouble, description, default=default)
+
+    def sizes(self):
+        return {size: getattr(self, size) for size in self.size_names}
 
     def display_text_impl(self):
-        if self.cell_name in SIZED:
-            return f"{self.cell_name}(wn={self.wn},ln={self.ln},wp={self.wp},lp={self.lp})"
-        return self.cell_name
+        if not self.size_names:
+            return self.cell_name
+        return f"{self.cell_name}(" + ",".join(f"{k}={v}" for k, v in self.sizes().items()) + ")"
 
     def produce_impl(self):
-        sizes = None
-        if self.cell_name in SIZED:
-            sizes = {"wn": self.wn, "ln": self.ln, "wp": self.wp, "lp": self.lp}
-        DRAWERS[self.cell_name](self.layout, self.cell, sizes)
+        DRAWERS[self.cell_name](self.layout, self.cell, self.sizes() if self.size_names else None)
 
 
 class MosizeLibrary(db.Library):

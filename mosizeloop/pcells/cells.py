@@ -1,7 +1,11 @@
+import klayout.db as db
+
 from .. import template as tp
-from .draw import (CONT, CONTACT_PAD, METAL1_ENDCAP, METAL1_SPACE, POLY_CONT_TO_ACTIV,
-                   Canvas, LayoutError, NoLandingError, Row, Strip, cell_width, contact_stack, draw_frame,
-                   lowest_track, pin_landing, poly_contact, sizes_nm)
+from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONTACT_PAD, GATE_SPACE, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
+                   PAD, POLY_CONT_TO_ACTIV, POLY_TO_ACTIV, STACK,
+                   Canvas, Gate, LayoutError, NoLandingError, Row, Slot, SlotStrip, Strip, cell_width,
+                   contact_stack, draw_frame, lowest_track, pin_landing, poly_contact, sizes_nm)
+from .route import M1, M2, Net, Router, RoutingError, Terminal
 
 PAD_METAL_HALF = CONT // 2 + METAL1_ENDCAP
 WIRE_HALF = 80
@@ -134,6 +138,419 @@ def draw_buf_2(layout, cell, sizes):
     return canvas.width
 
 
+# FLIP-FLOP
+
+DFF_SIZES = ("wn", "ln", "wp", "lp", "wn_clock", "wp_clock", "wn_input", "wp_input",
+             "wn_pass", "wp_pass", "l_pass", "wn_feedback", "wp_feedback", "l_feedback")
+# Widest finger per row. A PMOS finger stops at 1.35 um so that every PMOS row starts at 1.74 um; an NMOS
+# finger with a split clock gate stops at 0.30 um so that its row ends at 0.60 um, and the two gate
+# contacts of the split column fit on the lowest and highest tracks of the gap.
+FLOP_FINGER = {"n": 600, "split": 300, "p": 1350}
+# Metal1 tracks of the router, from the NMOS contacts up to the last track under the VDD contacts
+FLOP_TRACKS = [450, 820, 1170, 1520, 1890, 2260, 2600]
+FLOP_METAL2_TRACKS = 4
+VDD_CONTACT = 2940
+PINS = ("D", "CLK", "Q")
+STACK_NODES = ("master_n", "master_p", "slave_n", "slave_p")
+# tracks each net runs along by choice: clock_b in the gap, CLK over the PMOS, the latch nodes at the
+# PMOS drain contacts and the inverter outputs under the NMOS gate contacts
+FLOP_NET_TRACKS = {"master": {4}, "slave": {4}, "data_b": {4}, "master_b": {1}, "slave_b": {1}}
+# The clocks are laid before the rest: clock_b along the middle of the gap, with short stubs to its gate
+# contacts, and CLK along the top track, above every PMOS drain contact, dropping to its gate contacts.
+CLOCK_TRACKS = {"clock_b": 2, "CLK": 6}
+BRIDGED = ("CLK",)
+# Group placements tried in turn. A group that reaches into the next one first: a folded transmission gate
+# then keeps its latch node next to the feedback enable, where the clock bridge goes. Then one that merges
+# with the last group first, which suits a folded feedback stack.
+ONWARD = (11, 4)
+# Column pitches tried in turn: the narrowest that leaves a Via1 landing beside a wire, then one with room
+# for two landings side by side.
+FLOP_PITCH = (410, 480)
+# orders the router shuffles its nets into, tried in turn
+FLOP_SEEDS = (1, 2, 3)
+PIN_HALF_WIDTH = 145
+PIN_HALF_HEIGHT = 105
+# how far a pin's landing may lie from the routing node it hangs on
+PIN_REACH = (300, 450)
+
+
+def fingers(width, most):
+    """Fewest fingers no wider than most, equal to within one 5 nm step and adding up to width."""
+    count = -(-width // most)
+    base, extra = divmod(width // 5, count)
+    return [5 * (base + (1 if i < extra else 0)) for i in range(count)]
+
+
+def device_chain(start, end, gate, width, length, most):
+    chain = [start]
+    for i, w in enumerate(fingers(width, most)):
+        chain += [Gate(gate, w, length), end if i % 2 == 0 else start]
+    return chain
+
+
+def stack_chain(outer, first, middle, second, inner, width, length, most):
+    """Series pair outer -first- middle -second- inner, folded finger by finger."""
+    widths = fingers(width, most)
+    node = STACK if len(widths) == 1 else middle
+    chain = [outer]
+    for i, w in enumerate(widths):
+        if i % 2 == 0:
+            chain += [Gate(first, w, length), node, Gate(second, w, length), inner]
+        else:
+            chain += [Gate(second, w, length), node, Gate(first, w, length), outer]
+    return chain
+
+
+def device_options(start, end, gate, width, length, most):
+    return [device_chain(start, end, gate, width, length, most),
+            device_chain(end, start, gate, width, length, most)]
+
+
+def stack_options(outer, first, middle, second, inner, width, length, most):
+    chain = stack_chain(outer, first, middle, second, inner, width, length, most)
+    # a folded stack may also keep its outer node in the middle, between the two first gates
+    turned = stack_chain(inner, second, middle, first, outer, width, length, most)
+    return [chain, chain[::-1]] + ([turned] if len(chain) > 5 else [])
+
+
+def _group_slots(n_chain, p_chain, align_right):
+    size = max(len(n_chain), len(p_chain))
+    rows = []
+    for chain in (n_chain, p_chain):
+        pad = [None] * (size - len(chain))
+        rows.append(pad + chain if align_right else chain + pad)
+    return [Slot("diff" if i % 2 == 0 else "gate", n, p) for i, (n, p) in enumerate(zip(*rows))]
+
+
+def _mergeable(last, first):
+    if last is None or last.kind != "diff" or first.kind != "diff":
+        return False
+    for row in ("n", "p"):
+        a, b = last.item(row), first.item(row)
+        if STACK in (a, b) or (a is not None and b is not None and a != b):
+            return False
+    return True
+
+
+def _append_group(slots, n_options, p_options, right, onward, aligns=(False, True)):
+    """Add the orientation of one group that shares most diffusion with the slots before it.
+
+    onward weighs a group's far end reaching into the next group against its near end merging with the
+    last; a merge counts 10.
+    """
+    last = slots[-1] if slots else None
+    best = None
+    for n_chain in n_options:
+        for p_chain in p_options:
+            for align_right in aligns:
+                group = _group_slots(n_chain, p_chain, align_right)
+                merged = _mergeable(last, group[0])
+                shared = sum(1 for row in ("n", "p") if merged and last.item(row) == group[0].item(row))
+                ends = sum(1 for row, net in zip(("n", "p"), right) if group[-1].item(row) == net)
+                score = (10 * shared + onward * ends - len(group), -align_right)
+                if best is None or score > best[0]:
+                    best = (score, group, merged)
+    _, group, merged = best
+    if merged:
+        for row in ("n", "p"):
+            if last.item(row) is None:
+                setattr(last, row, group[0].item(row))
+        group = group[1:]
+    slots.extend(group)
+
+
+def flop_slots(s, onward):
+    n, split, p = FLOP_FINGER["n"], FLOP_FINGER["split"], FLOP_FINGER["p"]
+
+    def enable(n_options, p_options, right, n_width, p_width):
+        """A group with split gate columns; folded in both rows it goes NMOS part first, then PMOS part.
+
+        Two folded rows would stack two split columns side by side, each with both gate contacts and a clock
+        drop, and leave no track across the gap for the nodes between them.
+        """
+        if len(fingers(n_width, split)) > 1 and len(fingers(p_width, p)) > 1:
+            return [(n_options, [[]], (right[0], None)), ([[]], p_options, (None, right[1]))]
+        return [(n_options, p_options, right)]
+
+    groups = [
+        (device_options("VSS", "data_b", "D", s["wn_input"], s["ln"], n),
+         device_options("VDD", "data_b", "D", s["wp_input"], s["lp"], p), ("data_b", "data_b")),
+        *enable(device_options("data_b", "master", "clock_b", s["wn_pass"], s["l_pass"], split),
+                device_options("data_b", "master", "CLK", s["wp_pass"], s["l_pass"], p), ("master", "master"),
+                s["wn_pass"], s["wp_pass"]),
+        *enable(stack_options("master", "CLK", "master_n", "master_b", "VSS", s["wn_feedback"], s["l_feedback"],
+                              split),
+                stack_options("master", "clock_b", "master_p", "master_b", "VDD", s["wp_feedback"], s["l_feedback"],
+                              p),
+                ("VSS", "VDD"), s["wn_feedback"], s["wp_feedback"]),
+        (device_options("VSS", "master_b", "master", s["wn"], s["ln"], n),
+         device_options("VDD", "master_b", "master", s["wp"], s["lp"], p), ("master_b", "master_b")),
+        *enable(device_options("master_b", "slave", "CLK", s["wn_pass"], s["l_pass"], split),
+                device_options("master_b", "slave", "clock_b", s["wp_pass"], s["l_pass"], p), ("slave", "slave"),
+                s["wn_pass"], s["wp_pass"]),
+        *enable(stack_options("slave", "clock_b", "slave_n", "slave_b", "VSS", s["wn_feedback"], s["l_feedback"],
+                              split),
+                stack_options("slave", "CLK", "slave_p", "slave_b", "VDD", s["wp_feedback"], s["l_feedback"], p),
+                ("VSS", "VDD"), s["wn_feedback"], s["wp_feedback"]),
+        (device_options("VSS", "slave_b", "slave", s["wn"], s["ln"], n),
+         device_options("VDD", "slave_b", "slave", s["wp"], s["lp"], p), (None, None)),
+        (device_options("VSS", "clock_b", "CLK", s["wn_clock"], s["ln"], n),
+         device_options("VDD", "clock_b", "CLK", s["wp_clock"], s["lp"], p), ("VSS", "VDD")),
+        (device_options("VSS", "Q", "slave_b", s["wn"], s["ln"], n),
+         device_options("VDD", "Q", "slave_b", s["wp"], s["lp"], p), ("Q", "Q")),
+    ]
+    slots = []
+    for n_options, p_options, right in groups:
+        # the two rows of a stack line up at the latch node, so that both enable gates stand next to it
+        stack = any(item == STACK or item in STACK_NODES for chain in n_options + p_options for item in chain)
+        _append_group(slots, n_options, p_options, right, onward, (False,) if stack else (False, True))
+    return slots
+
+
+def _flop_nets(strip, index):
+    """Router nets of the flop: drain contacts, and one gate contact for each group of gates joined in poly."""
+    terminals = {}
+
+    def add(net, terminal):
+        terminals.setdefault(net, []).append(terminal)
+
+    for i, slot in enumerate(strip.slots):
+        if slot.kind == "diff":
+            if slot.contacted("n") and slot.n != "VSS":
+                add(slot.n, Terminal("n_contact", [(index[i], 0)]))
+            if slot.contacted("p") and slot.p != "VDD":
+                add(slot.p, Terminal("p_contact", [(index[i], r) for r in strip.contact_rows(i, "p", FLOP_TRACKS)]))
+    for net, members in _poly_groups(strip):
+        sides, spots = {}, []
+        for i in sorted({i for i, _ in members}):
+            side = "both" if (i, "n") in members and (i, "p") in members else next(s for j, s in members if j == i)
+            sides[index[i]] = side
+            spots += [(index[i], r) for r in strip.pad_rows(i, side, FLOP_TRACKS)]
+        add(net, Terminal("pad", spots, sides if len(sides) > 1 else next(iter(sides.values()))))
+    return [Net(name, found, FLOP_NET_TRACKS.get(name)) for name, found in sorted(terminals.items())]
+
+
+def _poly_groups(strip):
+    """Gates that one poly shape joins: through a shared column, a bridge or a join bar."""
+    parent = {}
+
+    def find(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    nets = {}
+    for i, slot in enumerate(strip.slots):
+        if slot.kind != "gate":
+            continue
+        for side in ("n", "p"):
+            if slot.item(side) is not None:
+                parent[(i, side)] = (i, side)
+                nets[(i, side)] = slot.item(side).net
+        if slot.n is not None and slot.p is not None and slot.n.net == slot.p.net:
+            parent[find((i, "n"))] = find((i, "p"))
+    for bridge in strip.bridges:
+        parent[find((bridge["first"], bridge["from"]))] = find((bridge["second"], bridge["to"]))
+    groups = {}
+    for node in parent:
+        groups.setdefault(find(node), set()).add(node)
+    return sorted((nets[next(iter(members))], members) for members in groups.values())
+
+
+def clock_paths(net, track, drop, prefer, alone=()):
+    """Wiring of a clock: a run along its track over all its columns, and a path from the track to each contact.
+
+    drop gives, for a contact's column, kind or side, tracks and the kinds of all contacts in that column,
+    the path from the clock's track to it; prefer names the sides a poly group is best contacted at, and
+    alone the columns whose gate has no other gate in its slot.
+    """
+    chosen = []
+    for t in net.terminals:
+        if t.kind == "pin":
+            continue
+        if t.kind == "pad" and isinstance(t.side, dict):
+            # gates joined in poly are contacted at the first column the clock reaches from its own side;
+            # a bridge so at its first gate, left of the latch node that runs to the right
+            c = min(t.side, key=lambda column: (t.side[column] not in prefer, column))
+            t.spots = [spot for spot in t.spots if spot[0] == c]
+            side = t.side[c]
+        else:
+            c, side = t.column, t.side if t.kind == "pad" else t.kind
+        chosen.append((t, c, side))
+    kinds = {}
+    for t, c, _ in chosen:
+        kinds.setdefault(c, set()).add(t.kind)
+        if c in alone:
+            kinds[c].add("alone")
+    columns = [c for _, c, _ in chosen]
+    paths = [[(c, track, M1) for c in range(min(columns), max(columns) + 1)]]
+    for t, c, side in chosen:
+        path = drop(c, side, [r for _, r in t.spots], kinds[c])
+        # the contact sits where its path ends
+        t.spots = [path[-1][:2]]
+        paths.append(path)
+    return paths
+
+
+def clock_b_drop(c, side, rows, kinds):
+    if side == "n_contact" and "p_contact" in kinds:
+        # the clock inverter's drains meet in Metal2, which leaves the lowest track free for slave_b
+        return [(c, 0, M1)] + [(c, r, M2) for r in range(0, 5)] + [(c, 4, M1)]
+    if side == "n_contact":
+        return [(c, r, M1) for r in (2, 1, 0)]
+    if side == "n" and "alone" in kinds and 2 in rows:
+        # an NMOS gate with no PMOS gate above takes its contact on the clock_b track itself
+        return [(c, 2, M1)]
+    if side == "n":
+        return [(c, r, M1) for r in range(2, min(rows) - 1, -1)]
+    if side == "p_contact":
+        return [(c, r, M1) for r in range(2, 5)] if 4 in rows else [(c, r, M1) for r in range(2, min(rows) + 1)]
+    # a PMOS gate contact takes the highest gap track, clear of whatever the NMOS gate below uses
+    target = 2 if side == "both" and 2 in rows else max(r for r in rows if r <= 3)
+    return [(c, r, M1) for r in range(2, target + 1)]
+
+
+def clock_drop(c, side, rows, kinds):
+    top = CLOCK_TRACKS["CLK"]
+    if side == "n" and "alone" in kinds and any(CLOCK_TRACKS["clock_b"] < r < top for r in rows):
+        # an NMOS gate with no PMOS gate above takes its contact above the clock_b track
+        side = "p"
+    if side == "n":
+        # an NMOS gate contact lies under the clock_b track: over it in Metal2
+        low = min(rows)
+        return [(c, r, M1) for r in range(top, 3, -1)] + [(c, r, M2) for r in range(4, low - 1, -1)] + [(c, low, M1)]
+    target = max(r for r in rows if r < top)
+    return [(c, r, M1) for r in range(top, target - 1, -1)]
+
+
+def pin_terminal(xs, width):
+    """Via1 landings on the Metal2 grid and the Metal1 tracks, each joined by a Metal1 L to a routing node in reach."""
+    landings = {}
+    half = CONT // 2
+    for gx in range(tp.COLUMN_PITCH, width, tp.COLUMN_PITCH):
+        if gx - PIN_HALF_WIDTH < METAL1_SPACE // 2 or gx + PIN_HALF_WIDTH > width - METAL1_SPACE // 2:
+            continue
+        for gy in range(tp.TRACK_PITCH, tp.ROW_HEIGHT - tp.TRACK_PITCH + 1, tp.TRACK_PITCH):
+            landing = db.Box(gx - PIN_HALF_WIDTH, gy - PIN_HALF_HEIGHT, gx + PIN_HALF_WIDTH, gy + PIN_HALF_HEIGHT)
+            for c, x in enumerate(xs):
+                for r, y in enumerate(FLOP_TRACKS[1:], start=1):
+                    if abs(x - gx) > PIN_REACH[0] or abs(y - gy) > PIN_REACH[1]:
+                        continue
+                    boxes = [landing, db.Box(x - half, min(y, gy) - half, x + half, max(y, gy) + half),
+                             db.Box(min(x, gx) - half, gy - half, max(x, gx) + half, gy + half)]
+                    landings.setdefault((c, r), []).append((boxes, db.Point(gx, gy)))
+    return Terminal("pin", sorted(landings), landings=landings)
+
+
+def draw_dff_1(layout, cell, sizes):
+    s = sizes_nm(sizes, DFF_SIZES)
+    failures = []
+    for pitch in FLOP_PITCH:
+        for seed in FLOP_SEEDS:
+            for onward in ONWARD:
+                try:
+                    return _draw_flop(layout, cell, s, pitch, onward, seed)
+                except RoutingError as error:
+                    failures.append(str(error))
+    raise RoutingError(f"dff_1 at these sizes has no wiring: {'; '.join(failures)}")
+
+
+def _draw_flop(layout, cell, s, pitch, onward, seed):
+    slots = flop_slots(s, onward)
+    # every PMOS contact region has the full row height, so that its drain contact sits on the contact
+    # track below the clock whatever the width of the fingers beside it
+    strip = SlotStrip(slots, tp.PPLUS_EDGE_MARGIN, pitch, {"n": PAD, "p": FLOP_FINGER["p"]})
+    width = cell_width(strip.right, tp.PPLUS_EDGE_MARGIN)
+    columns = [i for i, slot in enumerate(slots) if slot.routed()]
+    index = {slot_index: k for k, slot_index in enumerate(columns)}
+    xs = [slots[i].x for i in columns]
+
+    statics = [("m1", "VSS", db.Box(0, -tp.RAIL_WIDTH // 2, width, tp.RAIL_WIDTH // 2)),
+               ("m1", "VDD", db.Box(0, tp.ROW_HEIGHT - tp.RAIL_WIDTH // 2, width, tp.ROW_HEIGHT + tp.RAIL_WIDTH // 2)),
+               ("m2", "VDDAO", db.Box(0, tp.VDDAO_RAIL_BOTTOM, width, tp.VDDAO_RAIL_TOP))]
+    n_contact = FLOP_TRACKS[0]
+    for slot in slots:
+        if slot.kind == "diff" and slot.n == "VSS":
+            statics.append(("m1", "VSS", db.Box(slot.x - CONT // 2 - METAL1_ENDCAP, 0,
+                                                slot.x + CONT // 2 + METAL1_ENDCAP, n_contact + CONT // 2)))
+        if slot.kind == "diff" and slot.p == "VDD":
+            statics.append(("m1", "VDD", db.Box(slot.x - CONT // 2 - METAL1_ENDCAP, VDD_CONTACT - CONT // 2,
+                                                slot.x + CONT // 2 + METAL1_ENDCAP, tp.ROW_HEIGHT)))
+
+    strip.add_bridges(BRIDGED, tp.NMOS_BOTTOM + FLOP_FINGER["split"] + POLY_TO_ACTIV,
+                      FLOP_TRACKS[1] + PAD // 2 + GATE_SPACE)
+    strip.add_joins()
+    nets = _flop_nets(strip, index)
+    for net in nets:
+        if net.name in PINS:
+            net.terminals.append(pin_terminal(xs, width))
+    n_columns = {index[i] for i, slot in enumerate(slots) if slot.contacted("n")}
+    router = Router(xs, FLOP_TRACKS, FLOP_METAL2_TRACKS, statics, width, tp.VDDAO_RAIL_BOTTOM - METAL2_SPACE,
+                    n_columns)
+    by_name = {net.name: net for net in nets}
+    alone = {index[i] for i, slot in enumerate(slots) if slot.kind == "gate" and (slot.n is None or slot.p is None)}
+    laid = {"clock_b": clock_paths(by_name["clock_b"], CLOCK_TRACKS["clock_b"], clock_b_drop, ("n", "p", "both"),
+                                   alone),
+            "CLK": clock_paths(by_name["CLK"], CLOCK_TRACKS["CLK"], clock_drop, ("p", "both"), alone)}
+    router.route(nets, laid, seed)
+
+    canvas = Canvas(layout, cell, width)
+    draw_frame(canvas)
+    strip.draw_diffusion(canvas)
+    for layer, net, box in statics[3:]:
+        canvas.box("metal1", box.left, box.bottom, box.right, box.top, net=net)
+    for slot in slots:
+        if slot.kind != "diff":
+            continue
+        if slot.contacted("n"):
+            _cont(canvas, slot.x, n_contact)
+        if slot.p == "VDD":
+            _cont(canvas, slot.x, VDD_CONTACT)
+    pads = {}
+    for net in nets:
+        for t in net.terminals:
+            c, r = t.spot
+            x, y = xs[c], FLOP_TRACKS[r]
+            if t.kind == "p_contact":
+                _cont(canvas, x, y)
+            elif t.kind == "pin":
+                continue
+            elif t.kind == "pad":
+                pads.setdefault((columns[c], t.side_at(c)), []).append(y)
+        for box in net.m1:
+            canvas.box("metal1", box.left, box.bottom, box.right, box.top, net=net.name)
+        for polygon in _joined_metal2(net.m2):
+            canvas.regions["metal2"].insert(polygon)
+        for c, r, shift in net.vias:
+            box = router.via_box(c, r, shift)
+            canvas.box("via1", box.left, box.bottom, box.right, box.top)
+    strip.draw_gates(canvas, pads)
+    for net in nets:
+        for t in net.terminals:
+            if t.kind == "pin":
+                canvas.label(net.name, t.landing[1].x, t.landing[1].y)
+    canvas.write()
+    return canvas.width
+
+
+def _joined_metal2(boxes):
+    """Metal2 of one net with the gaps under the Metal2 space closed along each column and each track."""
+    region = db.Region()
+    for box in boxes:
+        region.insert(box)
+    for a in boxes:
+        for b in boxes:
+            in_line = (a.left, a.right) == (b.left, b.right) or (a.bottom, a.top) == (b.bottom, b.top)
+            if in_line and a != b and a.enlarged(METAL2_SPACE, METAL2_SPACE).overlaps(b):
+                region.insert(a + b)
+    return [polygon for polygon in region.merged().each()]
+
+
+def _cont(canvas, x, y):
+    canvas.box("cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
+
+
 # ROW SERVICE CELLS
 
 def draw_tap_1(layout, cell, sizes=None):
@@ -173,11 +590,12 @@ DRAWERS = {
     "inv_1": draw_inv_1,
     "nand2_1": draw_nand2_1,
     "buf_2": draw_buf_2,
+    "dff_1": draw_dff_1,
     "tap_1": draw_tap_1,
     "fill_1": draw_fill_1,
 }
 
-SIZED = ("inv_1", "nand2_1", "buf_2")
+SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1")
 
 
 def draw(layout, name, sizes=None):

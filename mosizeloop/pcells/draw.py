@@ -17,6 +17,8 @@ POLY_CONT_TO_ACTIV = 140
 METAL1_ENDCAP = 50
 METAL1_SPACE = 180
 METAL1_AREA = 90000
+METAL2_HALF_WIDTH = 100
+METAL2_SPACE = 210
 CONTACT_PAD = CONT + 2 * ACTIV_ENCLOSES_CONT
 WELL_TO_ACTIV = 310
 
@@ -99,7 +101,9 @@ class Canvas:
         for net, x, y, layer in self.labels:
             pin_shapes = self.nets.get(net) if layer == "metal1" else None
             if pin_shapes is not None:
-                self.cell.shapes(self.layers["metal1_pin"]).insert(pin_shapes.merged())
+                # a net joined through poly or Metal2 has Metal1 pieces apart from its pin
+                piece = pin_shapes.merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+                self.cell.shapes(self.layers["metal1_pin"]).insert(piece)
             self.cell.shapes(self.layers[f"{layer}_text"]).insert(db.Text(net, x, y))
         self.cell.shapes(self.layers["boundary"]).insert(db.Box(0, 0, self.width, tp.ROW_HEIGHT))
 
@@ -260,8 +264,12 @@ def poly_contact(canvas, x, y, gate_x, net):
                x + CONT // 2, y + CONT // 2 + METAL1_ENDCAP, net=net)
 
 
-def pin_landing(canvas, net, x, y):
-    """Metal1 landing for a Via1 on a grid point near (x, y), bridged along its track to the net."""
+def pin_landing(canvas, net, x, y, avoid=None):
+    """Metal1 landing for a Via1 on a grid point near (x, y), bridged along its track to the net.
+
+    Grid columns within a Metal2 wire and space of the Metal2 in avoid are skipped, so that the
+    router's Metal2 can reach the landing.
+    """
     others = db.Region()
     for other, region in canvas.nets.items():
         if other != net:
@@ -273,7 +281,10 @@ def pin_landing(canvas, net, x, y):
     points.sort(key=lambda p: (abs(p[1] - y), abs(p[0] - x)))
     shapes = sorted(((hx, hy) for hx in range(145, 246, 10) for hy in (105, 125, 145)),
                     key=lambda s: (s[0] * s[1], s[1]))
+    clear = METAL2_HALF_WIDTH + METAL2_SPACE
     for gx, gy in points:
+        if avoid is not None and not avoid.interacting(db.Region(db.Box(gx - clear, 0, gx + clear, tp.ROW_HEIGHT))).is_empty():
+            continue
         for half_x, half_y in shapes:
             landing = db.Region(db.Box(gx - half_x, gy - half_y, gx + half_x, gy + half_y))
             landing.insert(db.Box(min(gx, x) - CONT // 2, gy - 105, max(gx, x) + CONT // 2, gy + 105))
@@ -306,3 +317,362 @@ def lowest_track(low, high):
 def cell_width(right_edge, margin):
     sites = math.ceil((right_edge + margin) / tp.SITE_WIDTH)
     return sites * tp.SITE_WIDTH
+
+
+# SLOTTED STRIP
+
+GATE_SPACE = 180
+GATE_WIDTH = 130
+ACTIV_SPACE = 210
+POLY_CONT_ENCLOSURE = POLY_ENCLOSES_CONT
+PAD = CONT + 2 * POLY_ENCLOSES_CONT
+STACK = "stack"
+# a shared gate changes from the NMOS to the PMOS length at this height
+GATE_JOIN = 1180
+
+
+class Gate:
+    def __init__(self, net, width, length):
+        self.net = net
+        self.width = width
+        self.length = length
+
+
+class Slot:
+    """One column of the strip: a diffusion slot holds a net, STACK or None per row, a gate slot a Gate or None."""
+
+    def __init__(self, kind, n=None, p=None):
+        self.kind = kind
+        self.n = n
+        self.p = p
+        self.x = 0
+
+    def item(self, row):
+        return self.n if row == "n" else self.p
+
+    def contacted(self, row):
+        value = self.item(row)
+        return self.kind == "diff" and value is not None and value != STACK
+
+    def routed(self):
+        return self.kind == "gate" or self.contacted("n") or self.contacted("p")
+
+
+def _closed(region, space):
+    """Region with the notches and slots under space filled."""
+    half = space // 2
+    return region.sized(half, half, 2).sized(-half, -half, 2) + region
+
+
+def row_extent(row, width):
+    if row == "n":
+        return tp.NMOS_BOTTOM, tp.NMOS_BOTTOM + width
+    return tp.PMOS_TOP - width, tp.PMOS_TOP
+
+
+class SlotStrip:
+    """Diffusion, gates and contacts of a strip of slots; the wiring is left to the router."""
+
+    def __init__(self, slots, left, pitch, least=None):
+        """pitch is the least distance of two routed columns; least gives per row the least height of a
+        contacted diffusion slot."""
+        if not slots or slots[0].kind != "diff" or slots[-1].kind != "diff":
+            raise LayoutError("a strip starts and ends with a diffusion slot")
+        self.slots = slots
+        self.pitch = pitch
+        self.least = least or {"n": PAD, "p": PAD}
+        self._place(left)
+        self.left = slots[0].x - PAD // 2
+        self.right = slots[-1].x + PAD // 2
+        self.actives = {row: self._active(row) for row in ("n", "p")}
+        self.bridges = []
+        self.bridge_low = self.bridge_high = None
+
+    # PLACEMENT
+
+    def _neighbour_gates(self, index, row):
+        gates = []
+        for other in (index - 1, index + 1):
+            if 0 <= other < len(self.slots) and self.slots[other].kind == "gate":
+                gate = self.slots[other].item(row)
+                if gate is not None:
+                    gates.append(gate)
+        return gates
+
+    def contact_height(self, index, row):
+        return max([self.least[row]] + [g.width for g in self._neighbour_gates(index, row)])
+
+    def _diff_to_gate(self, diff_index, gate_index):
+        diff, gate_slot = self.slots[diff_index], self.slots[gate_index]
+        step = self.pitch if diff.routed() else 0
+        split = gate_slot.n is not None and gate_slot.p is not None and gate_slot.n.net != gate_slot.p.net
+        if split and diff.contacted("n") and diff.contacted("p"):
+            # room for a poly bridge stepping up beside the drain, clear of this gate's contact pads
+            step = max(step, self.pad_half(gate_slot) + GATE_WIDTH // 2 + GATE_SPACE)
+        for row in ("n", "p"):
+            gate = gate_slot.item(row)
+            if gate is None or not diff.contacted(row):
+                continue
+            if self.contact_height(diff_index, row) > gate.width:
+                need = PAD // 2 + POLY_TO_ACTIV + gate.length // 2
+            else:
+                need = CONT // 2 + CONT_TO_GATE + gate.length // 2
+            step = max(step, need)
+        return step
+
+    @staticmethod
+    def pad_half(slot):
+        return max([PAD] + [g.length for g in (slot.n, slot.p) if g is not None]) // 2
+
+    def _gate_to_gate(self, first, second, stack):
+        """Centre distance of two gate slots on either side of one diffusion slot."""
+        lengths = [g.length for s in (first, second) for g in (s.n, s.p) if g is not None]
+        need = max(self.pad_half(first) + self.pad_half(second) + GATE_SPACE,
+                   max(self.pad_half(first), self.pad_half(second)) + GATE_SPACE + max(lengths) // 2)
+        for row in ("n", "p"):
+            a, b = first.item(row), second.item(row)
+            if stack.item(row) == STACK and a is not None and b is not None:
+                need = max(need, a.length // 2 + GATE_SPACE + b.length - b.length // 2)
+        return need
+
+    def _place(self, left):
+        slots = self.slots
+        slots[0].x = left + PAD // 2
+        for i in range(1, len(slots)):
+            slot, previous = slots[i], slots[i - 1]
+            if slot.kind == previous.kind == "diff":
+                step = self.pitch
+                for row in ("n", "p"):
+                    if previous.item(row) is not None and slot.item(row) is not None:
+                        step = max(step, PAD + ACTIV_SPACE)
+                slot.x = previous.x + step
+            elif slot.kind == "gate" and previous.kind == "diff":
+                slot.x = previous.x + self._diff_to_gate(i - 1, i)
+                if i >= 2 and slots[i - 2].kind == "gate":
+                    slot.x = max(slot.x, slots[i - 2].x + self._gate_to_gate(slots[i - 2], slot, previous))
+                    if not previous.routed():
+                        previous.x = (slots[i - 2].x + slot.x) // 2
+            elif slot.kind == "diff" and previous.kind == "gate":
+                slot.x = previous.x + self._diff_to_gate(i, i - 1)
+            else:
+                raise LayoutError("two gate slots in a row need a diffusion slot between them")
+            slot.x = 5 * math.ceil(slot.x / 5)
+
+    # DIFFUSION
+
+    def _active(self, row):
+        region = db.Region()
+        for i, slot in enumerate(self.slots):
+            value = slot.item(row)
+            if value is None:
+                continue
+            lo, hi = None, None
+            if slot.kind == "gate":
+                lo, hi = row_extent(row, value.width)
+                region.insert(db.Box(self.slots[i - 1].x, lo, self.slots[i + 1].x, hi))
+            elif value != STACK:
+                lo, hi = row_extent(row, self.contact_height(i, row))
+                region.insert(db.Box(slot.x - PAD // 2, lo, slot.x + PAD // 2, hi))
+        return region.merged()
+
+    def all_actives(self):
+        return (self.actives["n"] + self.actives["p"]).merged()
+
+    def draw_diffusion(self, canvas):
+        for row in ("n", "p"):
+            for polygon in self.actives[row].each():
+                canvas.regions["activ"].insert(polygon)
+
+    # CANDIDATE ROWS
+
+    def contact_rows(self, index, row, rows):
+        """Track indexes whose contact lies inside the diffusion of one contacted slot."""
+        slot = self.slots[index]
+        lo, hi = row_extent(row, self.contact_height(index, row))
+        box = db.Box(slot.x - PAD // 2, lo, slot.x + PAD // 2, hi)
+        return [k for k, y in enumerate(rows)
+                if box.left + ACTIV_ENCLOSES_CONT <= slot.x - CONT // 2
+                and box.bottom + ACTIV_ENCLOSES_CONT <= y - CONT // 2
+                and y + CONT // 2 <= box.top - ACTIV_ENCLOSES_CONT]
+
+    def pad_rows(self, index, side, rows):
+        """Track indexes where a gate contact on this slot keeps Cnt.e and its pad Gat.d to every diffusion."""
+        slot = self.slots[index]
+        actives = self.all_actives()
+        half = self.pad_half(slot)
+        n_top = row_extent("n", slot.n.width)[1] if slot.n is not None else None
+        p_bottom = row_extent("p", slot.p.width)[0] if slot.p is not None else None
+        found = []
+        for k, y in enumerate(rows):
+            if k == 0:
+                continue
+            if side == "n" and (n_top is None or y <= n_top):
+                continue
+            if side == "p" and (p_bottom is None or y >= p_bottom):
+                continue
+            if side == "both" and not (n_top < y < p_bottom):
+                continue
+            contact = db.Region(db.Box(slot.x - CONT // 2, y - CONT // 2, slot.x + CONT // 2, y + CONT // 2))
+            pad = db.Region(db.Box(slot.x - half, y - PAD // 2, slot.x + half, y + PAD // 2))
+            if not (contact.sized(POLY_CONT_TO_ACTIV) & actives).is_empty():
+                continue
+            if not (pad.sized(POLY_TO_ACTIV) & actives).is_empty():
+                continue
+            stem = pad.bbox()
+            if side == "n":
+                stem = db.Box(stem.left, n_top, stem.right, stem.top)
+            elif side == "p":
+                stem = db.Box(stem.left, stem.bottom, stem.right, p_bottom)
+            if self._near_other_bridge(index, side, db.Region(stem)):
+                continue
+            found.append(k)
+        return found
+
+    def _near_other_bridge(self, index, side, pad):
+        nets = set()
+        slot = self.slots[index]
+        for s in (("n", "p") if side == "both" else (side,)):
+            if slot.item(s) is not None:
+                nets.add(slot.item(s).net)
+        others = [bridge for bridge in self.bridges if bridge["net"] not in nets]
+        box = pad.bbox()
+        for polygon in self.bridge_poly(others).each():
+            for part in polygon.decompose_trapezoids():
+                other = part.bbox()
+                dx = max(0, other.left - box.right, box.left - other.right)
+                dy = max(0, other.bottom - box.top, box.bottom - other.top)
+                if dx * dx + dy * dy < GATE_SPACE * GATE_SPACE:
+                    return True
+        return False
+
+    # BRIDGES
+
+    def add_bridges(self, nets, low, high):
+        """Join the two gates of one net that cross over a drain between two split gate slots with poly.
+
+        The bridge leaves the first gate's row, passes under the drain's Metal1 in the gap and enters the
+        second gate from the other row, so the net needs one contact for both gates. low and high are the
+        bottom edges of its two horizontal bars.
+        """
+        for i in range(len(self.slots) - 2):
+            first, drain, second = self.slots[i:i + 3]
+            if first.kind != "gate" or second.kind != "gate" or drain.kind != "diff":
+                continue
+            if not (drain.contacted("n") and drain.contacted("p")):
+                continue
+            for net in nets:
+                for start, end in (("p", "n"), ("n", "p")):
+                    a, b = first.item(start), second.item(end)
+                    # the gates left on the other rows belong to other nets
+                    c, d = first.item(end), second.item(start)
+                    if a is not None and b is not None and a.net == net == b.net \
+                            and (c is None or c.net != net) and (d is None or d.net != net):
+                        self.bridges.append({"first": i, "second": i + 2, "net": net, "from": start, "to": end})
+        self.bridge_low, self.bridge_high = low, high
+
+    def add_joins(self):
+        """Join gates of one net and row on either side of a diffusion slot with a poly bar along the gap.
+
+        A folded device then needs one gate contact for all its fingers.
+        """
+        drains = {bridge["first"] + 1 for bridge in self.bridges}
+        for i in range(len(self.slots) - 2):
+            first, between, second = self.slots[i:i + 3]
+            if first.kind != "gate" or second.kind != "gate" or between.kind != "diff" or i + 1 in drains:
+                continue
+            for side in ("n", "p"):
+                a, b = first.item(side), second.item(side)
+                if a is None or b is None or a.net != b.net:
+                    continue
+                self.bridges.append({"first": i, "second": i + 2, "net": a.net, "from": side, "to": side,
+                                     "join": True})
+
+    def join_bar(self, side):
+        """Bottom and top of a join bar: a poly space off the contact regions of its row."""
+        if side == "n":
+            bottom = tp.NMOS_BOTTOM + self.least["n"] + POLY_TO_ACTIV
+            return bottom, bottom + GATE_WIDTH
+        top = tp.PMOS_TOP - self.least["p"] - POLY_TO_ACTIV
+        return top - GATE_WIDTH, top
+
+    def bridged(self, index, side):
+        """The bridge or join bar that meets the gate of a slot's row, a bridge first."""
+        found = [bridge for bridge in self.bridges
+                 if (bridge["first"], bridge["from"]) == (index, side) or (bridge["second"], bridge["to"]) == (index, side)]
+        found.sort(key=lambda bridge: bool(bridge.get("join")))
+        return found[0] if found else None
+
+    def bridge_poly(self, bridges=None):
+        """Bars and steps of the bridges, without the gates they join."""
+        region = db.Region()
+        for bridge in self.bridges if bridges is None else bridges:
+            first, second = self.slots[bridge["first"]], self.slots[bridge["second"]]
+            if bridge.get("join"):
+                a, b = first.item(bridge["from"]), second.item(bridge["to"])
+                bottom, top = self.join_bar(bridge["from"])
+                region.insert(db.Box(first.x - a.length // 2, bottom, second.x + b.length - b.length // 2, top))
+                continue
+            middle = self.slots[bridge["first"] + 1].x
+            half = GATE_WIDTH // 2
+            low = (self.bridge_low, self.bridge_low + GATE_WIDTH)
+            high = (self.bridge_high, self.bridge_high + GATE_WIDTH)
+            near_first, near_second = (high, low) if bridge["from"] == "p" else (low, high)
+            a, b = first.item(bridge["from"]), second.item(bridge["to"])
+            region.insert(db.Box(first.x - a.length // 2, near_first[0], middle + half, near_first[1]))
+            region.insert(db.Box(middle - half, low[0], middle + half, high[1]))
+            region.insert(db.Box(middle - half, near_second[0], second.x + b.length - b.length // 2, near_second[1]))
+        return region.merged()
+
+    # GATES
+
+    def draw_gates(self, canvas, pads):
+        """Poly of every gate slot; pads maps (slot index, side) to the contact y of its pads."""
+        for i, slot in enumerate(self.slots):
+            if slot.kind != "gate":
+                continue
+            x = slot.x
+            shared = slot.n is not None and slot.p is not None and slot.n.net == slot.p.net
+            if shared:
+                n_top = p_bottom = GATE_JOIN
+            else:
+                n_top = max(pads.get((i, "n"), [0])) + PAD // 2
+                p_bottom = min(pads.get((i, "p"), [tp.ROW_HEIGHT])) - PAD // 2
+                for bridge in self.bridges:
+                    for index, side in ((bridge["first"], bridge["from"]), (bridge["second"], bridge["to"])):
+                        if index == i and side == "n":
+                            n_top = max(n_top, self._bar_edge(bridge, i, "n"))
+                        elif index == i and side == "p":
+                            p_bottom = min(p_bottom, self._bar_edge(bridge, i, "p"))
+            parts = {}
+            if slot.n is not None:
+                half = slot.n.length // 2
+                parts.setdefault(slot.n.net, db.Region()).insert(
+                    db.Box(x - half, tp.NMOS_BOTTOM - POLY_ENDCAP, x + slot.n.length - half, n_top))
+            if slot.p is not None:
+                half = slot.p.length // 2
+                parts.setdefault(slot.p.net, db.Region()).insert(
+                    db.Box(x - half, p_bottom, x + slot.p.length - half, tp.PMOS_TOP + POLY_ENDCAP))
+            half = self.pad_half(slot)
+            for side in ("n", "p", "both"):
+                gate = slot.p if side == "p" else slot.n
+                for y in pads.get((i, side), []):
+                    parts[gate.net].insert(db.Box(x - half, y - PAD // 2, x + half, y + PAD // 2))
+                    canvas.box("cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
+            for net, region in parts.items():
+                for bridge in self.bridges:
+                    if bridge["net"] == net and i in (bridge["first"], bridge["second"]):
+                        region += self.bridge_poly([bridge])
+                canvas.regions["poly"] += _closed(region, GATE_SPACE)
+        for polygon in self.bridge_poly().each():
+            canvas.regions["poly"].insert(polygon)
+
+    def _bar_edge(self, bridge, index, side):
+        """Where a gate meets the bar of a bridge or join: the bar's top for an NMOS gate, its bottom for a PMOS gate."""
+        if bridge.get("join"):
+            bottom, top = self.join_bar(side)
+            return top if side == "n" else bottom
+        near_first = bridge["from"] == "p"
+        at_first = bridge["first"] == index
+        high = near_first == at_first
+        bottom = self.bridge_high if high else self.bridge_low
+        return bottom + GATE_WIDTH if side == "n" else bottom
