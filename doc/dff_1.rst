@@ -200,3 +200,107 @@ After 1 ms it prints ``d_current_na``, the magnitude of the mean current from D'
    * - vdd_sleep_pct
      - 10 %
      - the architecture's bound on a collapsed VDD for every bench that sleeps
+
+At tt_0p35V_25C and 25 C the test ``python3 -m pytest -s tests/test_dff_benches.py`` printed 0.00067 nA
+drawn from D for dff_1 and 65 nA for the same schematic with D wired straight to the master's
+transmission gate, a deliberate test bug in tests/faults/dff_1_straight_d.patch.
+The test also solves the sleeping circuit as a DC point and holds the bench's figure to it within 20 %.
+In ``signoff run signoff/mosize.toml``, on the extracted netlist, the largest current from D over the
+nine conditions was 0.106 nA at tt_1p20V_25C and 85 C, and VDD ended below 0.001 % of VDDAO everywhere.
+
+Layout
+------
+
+draw_dff_1 in mosizeloop/pcells/cells.py draws the cell on the row template from the sizes in
+cells/dff_1/sizing.toml.
+The NMOS and PMOS of each stage share a gate column, and the two-times clock and input inverters are
+drawn as two fingers each, since a 2.70 um PMOS does not fit the row.
+The transmission gates and the enable devices of the clocked inverters have split gates, with the
+NMOS and the PMOS half each on its own clock.
+The stack nodes of the clocked inverters have no contact, so those gate pairs sit one poly space apart.
+CLK and clock_b run along Metal1 tracks between the device rows.
+Where a net must cross another's Metal1, a vertical Metal2 jumper with a Via1 at each end carries it,
+one Metal2 space below the VDDAO rail (doc/template.rst), and the LEF covers the jumpers with OBS.
+D, CLK and Q are Metal1 pins with Via1 landings on the track and column grid.
+
+.. list-table:: dff_1 beside the kit's flip-flop
+   :header-rows: 1
+
+   * - cell
+     - width (um)
+     - height (um)
+     - area (um2)
+   * - dff_1
+     - 11.52, 24 sites
+     - 3.36
+     - 38.71
+   * - sg13g2_dfrbp_1, with reset
+     - 13.92
+     - 3.78
+     - 52.62
+
+drc, abutment with every drawn cell, lvs, pex, lef and original passed for dff_1 in
+``signoff run signoff/mosize.toml`` at the commit that drew it.
+
+Timing views
+------------
+
+``mosize lib`` characterises dff_1 on the netlist that ``signoff extract`` writes (doc/characterisation.rst,
+section Flip-flops).
+Setup and hold come from a bisection on a 10 % clock-to-Q push-out, with six steps, in 2 by 2 tables over
+the fastest and the slowest slew of the corner's grid.
+signoff's arcs check simulated each of these tables again at one grid point and passed at all three
+corners, and it found the cell working at each setup, hold and pulse width and disturbed 30 % short of it.
+
+.. list-table:: dff_1 in the committed Liberty (ns; constraints at the fastest slew of D and CLK)
+   :header-rows: 1
+
+   * - figure
+     - tt_0p35V_25C
+     - ss_0p35V_m40C
+     - tt_1p20V_25C
+   * - CLK to Q, Q rising, grid middle
+     - 54.7
+     - 2430
+     - 0.493
+   * - CLK to Q, Q falling, grid middle
+     - 43.9
+     - 2202
+     - 0.467
+   * - setup, D rising / falling
+     - 19.5 / 25.3
+     - 855 / 1051
+     - 0.175 / 0.170
+   * - hold, D rising / falling
+     - -1.94 / -2.44
+     - -95.5 / -107
+     - -0.064 / -0.088
+   * - pulse width, CLK high / low
+     - 23.4 / 23.4
+     - 923 / 1036
+     - 0.228 / 0.186
+   * - D / CLK capacitance (fF)
+     - 5.69 / 12.5
+     - 5.39 / 12.0
+     - 8.75 / 17.0
+   * - mean leakage (nW)
+     - 0.0373
+     - 0.000140
+     - 0.639
+
+The grid middle is a CLK slew of 13.9 ns into 12.0 fF at tt_0p35V_25C, 532 ns into 11.2 fF at
+ss_0p35V_m40C and 0.259 ns into 18.2 fF at tt_1p20V_25C.
+At the slowest CLK slew the hold grows positive (18.6 ns for a rising D at tt_0p35V_25C), because
+clock_b, and with it the master's gate, turns late against a slow CLK.
+The block's clock tree sets that slew.
+The second computations of setup and hold, a brute-force sweep of the D edge, are in
+tests/test_sequential.py.
+
+Not done here
+-------------
+
+- dff_1 is not compared with the kit's sg13g2_dfrbp_1 at 0.35 V, because mosize lib does not yet
+  characterise that cell's asynchronous reset and Q_N output. The row stands in signoff/pending.
+- mosize qcrit, which would give the critical charge of each storage node, is not written.
+- The sizing sweep is our own small one. ``mosize sweep`` and ``pick`` are not written, and will
+  take over the flop's free sizes.

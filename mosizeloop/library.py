@@ -513,7 +513,7 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
     for corner in chosen_corners:
         output_path(out, config, corner)
 
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     runner = ch.Runner(Path(out) / "lib" / "run" / config.name, jobs)
     started = time.monotonic()
     walls = {}
