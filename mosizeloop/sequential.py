@@ -115,11 +115,8 @@ def _settled(values, name, length):
 # CLOCK-TO-Q POINTS
 
 @dataclass
-class ClockPoint:
-    """A transient with three rising CLK edges, the first to store 0, the second to make Q rise and the
-    third to make Q fall. D turns with the CLK slew once each falling CLK edge has ended, and a settling
-    time passes before the next rising edge starts, so D is settled long before that edge. Each
-    measured edge has a half period before CLK falls again."""
+class Window:
+    """A table point's slew and load, with the ramp and half period that follow from its settling time."""
     key: str
     slew: float
     load: float
@@ -132,6 +129,14 @@ class ClockPoint:
     @property
     def half(self):
         return ch.HALF_PER_SETTLE * self.settle + self.ramp
+
+
+@dataclass
+class ClockPoint(Window):
+    """A transient with three rising CLK edges, the first to store 0, the second to make Q rise and the
+    third to make Q fall. D turns with the CLK slew once each falling CLK edge has ended, and a settling
+    time passes before the next rising edge starts, so D is settled long before that edge. Each
+    measured edge has a half period before CLK falls again."""
 
     def starts(self):
         """Start of the ramps of the two measured CLK edges."""
@@ -210,20 +215,8 @@ def quiet_when(cell, held):
 
 
 @dataclass
-class QuietPoint:
+class QuietPoint(Window):
     """A transient of edges that leave Q as it is, CLK with D held at either level and D while CLK is low."""
-    key: str
-    slew: float
-    load: float
-    settle: float
-
-    @property
-    def ramp(self):
-        return ramp(self.slew)
-
-    @property
-    def half(self):
-        return ch.HALF_PER_SETTLE * self.settle + self.ramp
 
     def start(self, k):
         return self.ramp + k * self.half
