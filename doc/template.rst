@@ -31,6 +31,8 @@ every GDS, the LEF and ``mosizeloop/template.py`` to it, so each number is state
      - 2.82
    * - vddao_rail_top
      - 3.90
+   * - inner_metal2_top
+     - 2.61
    * - nwell_bottom
      - 1.38
    * - nwell_top
@@ -91,8 +93,9 @@ Pins
 * No via stack lands on a VDD edge. The only Via1 near a VDD edge is the one in tap_1, which joins
   the well tie to VDDAO and touches no VDD metal. VSS edges keep their via stacks.
 * Logic cells route in Metal1 alone, except dff_1, which cannot. It crosses its own Metal1 with
-  vertical Metal2 jumpers, each with a Via1 at both ends, kept one Metal2 space (Mn.b, 0.21 um) below
-  the VDDAO rail and inside the cell. Its LEF covers them with OBS, so the router sees them.
+  vertical Metal2 jumpers, each with a Via1 at both ends, inside the cell and no higher than
+  inner_metal2_top, one Metal2 space (Mn.b, 0.21 um) under the VDDAO rail. Vertical jumpers leave the
+  tracks along the row to the block router, and the LEF covers them with OBS.
 
 Taps and the tap pitch
 ----------------------

@@ -12,8 +12,6 @@ ROOT = Path(__file__).resolve().parents[1]
 DRAWN = list(pcells.DRAWERS)
 # cells that jump over their own Metal1 in Metal2; every other logic cell has no Via1 at all
 METAL2_INSIDE = ("dff_1",)
-# Mn.b, "SG13G2 Layout Rules" section 5.17
-METAL2_SPACE = 210
 
 
 def template_table():
@@ -60,7 +58,7 @@ def jumper_problems(metal2, width):
     vddao = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], width, NOTE["vddao_rail_top"]))
     inside = metal2 - vddao
     problems = []
-    if not (inside.sized(METAL2_SPACE) & vddao).is_empty():
+    if not inside.is_empty() and inside.bbox().top > NOTE["inner_metal2_top"]:
         problems.append("Metal2 jumper within a space of the VDDAO rail")
     if not (inside - db.Region(db.Box(0, 0, width, NOTE["row_height"]))).is_empty():
         problems.append("Metal2 jumper outside the cell")
@@ -69,7 +67,7 @@ def jumper_problems(metal2, width):
 
 def test_jumper_one_space_below_the_rail_passes_and_one_nm_more_fails():
     rail = db.Box(0, NOTE["vddao_rail_bottom"], 4800, NOTE["vddao_rail_top"])
-    top = NOTE["vddao_rail_bottom"] - METAL2_SPACE
+    top = NOTE["inner_metal2_top"]
     assert jumper_problems(db.Region(rail) + db.Region(db.Box(1000, 300, 1200, top)), 4800) == []
     near = db.Region(rail) + db.Region(db.Box(1000, 300, 1200, top + 1))
     assert jumper_problems(near, 4800) == ["Metal2 jumper within a space of the VDDAO rail"]
@@ -159,7 +157,7 @@ def test_active_margins(built, name):
         assert part.bbox().right <= width - margin
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "dff_1"])
 def test_pins_on_tracks(built, name):
     _, region, texts = read_cell(built / "gds" / f"{name}.gds")
     pins = region("Metal1.pin")
@@ -324,3 +322,20 @@ def test_pcells_refuse_a_device_past_the_well(name):
         pcells.draw(db.Layout(), name, {"wn": 0.775, "ln": 0.25, "wp": 0.5, "lp": 0.25})
     with pytest.raises(pcells.LayoutError, match="PMOS"):
         pcells.draw(db.Layout(), name, {"wn": 0.3, "ln": 0.25, "wp": 1.405, "lp": 0.25})
+
+
+# FLIP-FLOP SIZES
+
+@pytest.mark.parametrize("corner", ["smallest", "present", "largest"])
+def test_dff_draws_across_its_size_range(corner):
+    present = sizing.load(ROOT / "cells" / "dff_1" / "sizing.toml")
+    sizes = dict(present)
+    if corner != "present":
+        largest = corner == "largest"
+        for name, value in present.items():
+            if name.startswith("w"):
+                sizes[name] = round(value * (2 if largest else 1), 3)
+        enable = 0.5 if largest else 0.25
+        inverter = 0.35 if largest else 0.25
+        sizes.update(l_pass=enable, l_feedback=enable, ln=inverter, lp=inverter)
+    pcells.draw(db.Layout(), "dff_1", sizes)

@@ -15,7 +15,11 @@ PARAMETERS = {
     "inv_1": INVERTER_SIZES,
     "nand2_1": INVERTER_SIZES,
     "buf_2": INVERTER_SIZES,
-    "dff_1": INVERTER_SIZES + [
+    "dff_1": [
+        ("wn", "latch and output inverter NMOS width (um)", 0.3),
+        ("ln", "NMOS length (um)", 0.25),
+        ("wp", "latch and output inverter PMOS width (um)", 1.35),
+        ("lp", "PMOS length (um)", 0.25),
         ("wn_clock", "clock inverter NMOS width (um)", 0.6),
         ("wp_clock", "clock inverter PMOS width (um)", 2.7),
         ("wn_input", "input inverter NMOS width (um)", 0.3),

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import template as tp
-from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONTACT_PAD, GATE_SPACE, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
+from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
                    PAD, POLY_CONT_TO_ACTIV, POLY_TO_ACTIV, STACK,
                    Canvas, Gate, LayoutError, NoLandingError, Row, Slot, SlotStrip, Strip, cell_width,
                    contact_stack, draw_frame, lowest_track, pin_landing, poly_contact, sizes_nm)
@@ -142,22 +142,29 @@ def draw_buf_2(layout, cell, sizes):
 
 DFF_SIZES = ("wn", "ln", "wp", "lp", "wn_clock", "wp_clock", "wn_input", "wp_input",
              "wn_pass", "wp_pass", "l_pass", "wn_feedback", "wp_feedback", "l_feedback")
-# Widest finger per row. A PMOS finger stops at 1.35 um so that every PMOS row starts at 1.74 um; an NMOS
+# Widest finger per row. A PMOS finger stops at 1.35 um so that every PMOS row starts at 1.74 um. An NMOS
 # finger with a split clock gate stops at 0.30 um so that its row ends at 0.60 um, and the two gate
 # contacts of the split column fit on the lowest and highest tracks of the gap.
 FLOP_FINGER = {"n": 600, "split": 300, "p": 1350}
 # Metal1 tracks of the router, from the NMOS contacts up to the last track under the VDD contacts
 FLOP_TRACKS = [450, 820, 1170, 1520, 1890, 2260, 2600]
-FLOP_METAL2_TRACKS = 4
+N_CONTACT_TRACK = 0
+LOW_GAP_TRACK = 1
+# The clocks are laid before the rest: clock_b along the middle of the gap, with short stubs to its gate
+# contacts, and CLK along the top track, above every PMOS drain contact, dropping to its gate contacts.
+CLOCK_B_TRACK = 2
+HIGH_GAP_TRACK = 3
+P_CONTACT_TRACK = 4
+CLK_TRACK = 6
+# inner Metal2 reaches up to the PMOS drain contacts, well below the VDDAO rail
+FLOP_METAL2_TRACKS = P_CONTACT_TRACK
 VDD_CONTACT = 2940
 PINS = ("D", "CLK", "Q")
 STACK_NODES = ("master_n", "master_p", "slave_n", "slave_p")
-# tracks each net runs along by choice: clock_b in the gap, CLK over the PMOS, the latch nodes at the
-# PMOS drain contacts and the inverter outputs under the NMOS gate contacts
-FLOP_NET_TRACKS = {"master": {4}, "slave": {4}, "data_b": {4}, "master_b": {1}, "slave_b": {1}}
-# The clocks are laid before the rest: clock_b along the middle of the gap, with short stubs to its gate
-# contacts, and CLK along the top track, above every PMOS drain contact, dropping to its gate contacts.
-CLOCK_TRACKS = {"clock_b": 2, "CLK": 6}
+# tracks each net runs along by choice: the latch nodes at the PMOS drain contacts, the inverter outputs
+# under the clock_b track
+FLOP_NET_TRACKS = {"master": {P_CONTACT_TRACK}, "slave": {P_CONTACT_TRACK}, "data_b": {P_CONTACT_TRACK},
+                   "master_b": {LOW_GAP_TRACK}, "slave_b": {LOW_GAP_TRACK}}
 BRIDGED = ("CLK",)
 # Group placements tried in turn. A group that reaches into the next one first: a folded transmission gate
 # then keeps its latch node next to the feedback enable, where the clock bridge goes. Then one that merges
@@ -208,9 +215,7 @@ def device_options(start, end, gate, width, length, most):
 
 def stack_options(outer, first, middle, second, inner, width, length, most):
     chain = stack_chain(outer, first, middle, second, inner, width, length, most)
-    # a folded stack may also keep its outer node in the middle, between the two first gates
-    turned = stack_chain(inner, second, middle, first, outer, width, length, most)
-    return [chain, chain[::-1]] + ([turned] if len(chain) > 5 else [])
+    return [chain, chain[::-1]]
 
 
 def _group_slots(n_chain, p_chain, align_right):
@@ -236,7 +241,7 @@ def _append_group(slots, n_options, p_options, right, onward, aligns=(False, Tru
     """Add the orientation of one group that shares most diffusion with the slots before it.
 
     onward weighs a group's far end reaching into the next group against its near end merging with the
-    last; a merge counts 10.
+    last. A merge counts 10.
     """
     last = slots[-1] if slots else None
     best = None
@@ -259,16 +264,21 @@ def _append_group(slots, n_options, p_options, right, onward, aligns=(False, Tru
     slots.extend(group)
 
 
+def _parted(s, kind):
+    """Whether a group with split gate columns folds in both rows. It is then drawn NMOS part first, then PMOS part.
+
+    Two folded rows would put two split columns side by side, each with both gate contacts and a clock drop,
+    and leave no track across the gap for the nodes between them.
+    """
+    return (len(fingers(s[f"wn_{kind}"], FLOP_FINGER["split"])) > 1
+            and len(fingers(s[f"wp_{kind}"], FLOP_FINGER["p"])) > 1)
+
+
 def flop_slots(s, onward):
     n, split, p = FLOP_FINGER["n"], FLOP_FINGER["split"], FLOP_FINGER["p"]
 
-    def enable(n_options, p_options, right, n_width, p_width):
-        """A group with split gate columns; folded in both rows it goes NMOS part first, then PMOS part.
-
-        Two folded rows would stack two split columns side by side, each with both gate contacts and a clock
-        drop, and leave no track across the gap for the nodes between them.
-        """
-        if len(fingers(n_width, split)) > 1 and len(fingers(p_width, p)) > 1:
+    def enable(n_options, p_options, right, kind):
+        if _parted(s, kind):
             return [(n_options, [[]], (right[0], None)), ([[]], p_options, (None, right[1]))]
         return [(n_options, p_options, right)]
 
@@ -277,21 +287,21 @@ def flop_slots(s, onward):
          device_options("VDD", "data_b", "D", s["wp_input"], s["lp"], p), ("data_b", "data_b")),
         *enable(device_options("data_b", "master", "clock_b", s["wn_pass"], s["l_pass"], split),
                 device_options("data_b", "master", "CLK", s["wp_pass"], s["l_pass"], p), ("master", "master"),
-                s["wn_pass"], s["wp_pass"]),
+                "pass"),
         *enable(stack_options("master", "CLK", "master_n", "master_b", "VSS", s["wn_feedback"], s["l_feedback"],
                               split),
                 stack_options("master", "clock_b", "master_p", "master_b", "VDD", s["wp_feedback"], s["l_feedback"],
                               p),
-                ("VSS", "VDD"), s["wn_feedback"], s["wp_feedback"]),
+                ("VSS", "VDD"), "feedback"),
         (device_options("VSS", "master_b", "master", s["wn"], s["ln"], n),
          device_options("VDD", "master_b", "master", s["wp"], s["lp"], p), ("master_b", "master_b")),
         *enable(device_options("master_b", "slave", "CLK", s["wn_pass"], s["l_pass"], split),
                 device_options("master_b", "slave", "clock_b", s["wp_pass"], s["l_pass"], p), ("slave", "slave"),
-                s["wn_pass"], s["wp_pass"]),
+                "pass"),
         *enable(stack_options("slave", "clock_b", "slave_n", "slave_b", "VSS", s["wn_feedback"], s["l_feedback"],
                               split),
                 stack_options("slave", "CLK", "slave_p", "slave_b", "VDD", s["wp_feedback"], s["l_feedback"], p),
-                ("VSS", "VDD"), s["wn_feedback"], s["wp_feedback"]),
+                ("VSS", "VDD"), "feedback"),
         (device_options("VSS", "slave_b", "slave", s["wn"], s["ln"], n),
          device_options("VDD", "slave_b", "slave", s["wp"], s["lp"], p), (None, None)),
         (device_options("VSS", "clock_b", "CLK", s["wn_clock"], s["ln"], n),
@@ -317,7 +327,7 @@ def _flop_nets(strip, index):
     for i, slot in enumerate(strip.slots):
         if slot.kind == "diff":
             if slot.contacted("n") and slot.n != "VSS":
-                add(slot.n, Terminal("n_contact", [(index[i], 0)]))
+                add(slot.n, Terminal("n_contact", [(index[i], N_CONTACT_TRACK)]))
             if slot.contacted("p") and slot.p != "VDD":
                 add(slot.p, Terminal("p_contact", [(index[i], r) for r in strip.contact_rows(i, "p", FLOP_TRACKS)]))
     for net, members in _poly_groups(strip):
@@ -362,7 +372,7 @@ def clock_paths(net, track, drop, prefer, alone=()):
     """Wiring of a clock: a run along its track over all its columns, and a path from the track to each contact.
 
     drop gives, for a contact's column, kind or side, tracks and the kinds of all contacts in that column,
-    the path from the clock's track to it; prefer names the sides a poly group is best contacted at, and
+    the path from the clock's track to it. prefer names the sides a poly group is best contacted at, and
     alone the columns whose gate has no other gate in its slot.
     """
     chosen = []
@@ -370,8 +380,8 @@ def clock_paths(net, track, drop, prefer, alone=()):
         if t.kind == "pin":
             continue
         if t.kind == "pad" and isinstance(t.side, dict):
-            # gates joined in poly are contacted at the first column the clock reaches from its own side;
-            # a bridge so at its first gate, left of the latch node that runs to the right
+            # gates joined in poly are contacted at the first column the clock reaches from its own side, a
+            # bridge so at its first gate, left of the latch node that runs to the right
             c = min(t.side, key=lambda column: (t.side[column] not in prefer, column))
             t.spots = [spot for spot in t.spots if spot[0] == c]
             side = t.side[c]
@@ -393,35 +403,41 @@ def clock_paths(net, track, drop, prefer, alone=()):
     return paths
 
 
+def _column(c, start, end, layer=M1):
+    """Nodes of one column from track start to track end."""
+    step = 1 if end >= start else -1
+    return [(c, r, layer) for r in range(start, end + step, step)]
+
+
 def clock_b_drop(c, side, rows, kinds):
     if side == "n_contact" and "p_contact" in kinds:
-        # the clock inverter's drains meet in Metal2, which leaves the lowest track free for slave_b
-        return [(c, 0, M1)] + [(c, r, M2) for r in range(0, 5)] + [(c, 4, M1)]
+        # the clock inverter's drains meet in Metal2, which leaves the low gap track free for slave_b
+        return ([(c, N_CONTACT_TRACK, M1)] + _column(c, N_CONTACT_TRACK, P_CONTACT_TRACK, M2)
+                + [(c, P_CONTACT_TRACK, M1)])
     if side == "n_contact":
-        return [(c, r, M1) for r in (2, 1, 0)]
-    if side == "n" and "alone" in kinds and 2 in rows:
+        return _column(c, CLOCK_B_TRACK, N_CONTACT_TRACK)
+    if side == "n" and "alone" in kinds and CLOCK_B_TRACK in rows:
         # an NMOS gate with no PMOS gate above takes its contact on the clock_b track itself
-        return [(c, 2, M1)]
+        return [(c, CLOCK_B_TRACK, M1)]
     if side == "n":
-        return [(c, r, M1) for r in range(2, min(rows) - 1, -1)]
+        return _column(c, CLOCK_B_TRACK, min(rows))
     if side == "p_contact":
-        return [(c, r, M1) for r in range(2, 5)] if 4 in rows else [(c, r, M1) for r in range(2, min(rows) + 1)]
-    # a PMOS gate contact takes the highest gap track, clear of whatever the NMOS gate below uses
-    target = 2 if side == "both" and 2 in rows else max(r for r in rows if r <= 3)
-    return [(c, r, M1) for r in range(2, target + 1)]
+        return _column(c, CLOCK_B_TRACK, P_CONTACT_TRACK if P_CONTACT_TRACK in rows else min(rows))
+    if side == "both" and CLOCK_B_TRACK in rows:
+        return [(c, CLOCK_B_TRACK, M1)]
+    # a PMOS gate contact takes the high gap track, clear of whatever the NMOS gate below uses
+    return _column(c, CLOCK_B_TRACK, max(r for r in rows if r <= HIGH_GAP_TRACK))
 
 
 def clock_drop(c, side, rows, kinds):
-    top = CLOCK_TRACKS["CLK"]
-    if side == "n" and "alone" in kinds and any(CLOCK_TRACKS["clock_b"] < r < top for r in rows):
+    if side == "n" and "alone" in kinds and any(CLOCK_B_TRACK < r < CLK_TRACK for r in rows):
         # an NMOS gate with no PMOS gate above takes its contact above the clock_b track
         side = "p"
     if side == "n":
         # an NMOS gate contact lies under the clock_b track: over it in Metal2
         low = min(rows)
-        return [(c, r, M1) for r in range(top, 3, -1)] + [(c, r, M2) for r in range(4, low - 1, -1)] + [(c, low, M1)]
-    target = max(r for r in rows if r < top)
-    return [(c, r, M1) for r in range(top, target - 1, -1)]
+        return _column(c, CLK_TRACK, P_CONTACT_TRACK) + _column(c, P_CONTACT_TRACK, low, M2) + [(c, low, M1)]
+    return _column(c, CLK_TRACK, max(r for r in rows if r < CLK_TRACK))
 
 
 def pin_terminal(xs, width):
@@ -434,7 +450,7 @@ def pin_terminal(xs, width):
         for gy in range(tp.TRACK_PITCH, tp.ROW_HEIGHT - tp.TRACK_PITCH + 1, tp.TRACK_PITCH):
             landing = db.Box(gx - PIN_HALF_WIDTH, gy - PIN_HALF_HEIGHT, gx + PIN_HALF_WIDTH, gy + PIN_HALF_HEIGHT)
             for c, x in enumerate(xs):
-                for r, y in enumerate(FLOP_TRACKS[1:], start=1):
+                for r, y in enumerate(FLOP_TRACKS[LOW_GAP_TRACK:], start=LOW_GAP_TRACK):
                     if abs(x - gx) > PIN_REACH[0] or abs(y - gy) > PIN_REACH[1]:
                         continue
                     boxes = [landing, db.Box(x - half, min(y, gy) - half, x + half, max(y, gy) + half),
@@ -446,8 +462,10 @@ def pin_terminal(xs, width):
 def draw_dff_1(layout, cell, sizes):
     s = sizes_nm(sizes, DFF_SIZES)
     failures = []
-    for pitch in FLOP_PITCH:
-        for seed in FLOP_SEEDS:
+    # a group drawn in two parts makes the cell long anyway, and the wider pitch routes it sooner
+    pitches = FLOP_PITCH[::-1] if any(_parted(s, kind) for kind in ("pass", "feedback")) else FLOP_PITCH
+    for seed in FLOP_SEEDS:
+        for pitch in pitches:
             for onward in ONWARD:
                 try:
                     return _draw_flop(layout, cell, s, pitch, onward, seed)
@@ -469,7 +487,7 @@ def _draw_flop(layout, cell, s, pitch, onward, seed):
     statics = [("m1", "VSS", db.Box(0, -tp.RAIL_WIDTH // 2, width, tp.RAIL_WIDTH // 2)),
                ("m1", "VDD", db.Box(0, tp.ROW_HEIGHT - tp.RAIL_WIDTH // 2, width, tp.ROW_HEIGHT + tp.RAIL_WIDTH // 2)),
                ("m2", "VDDAO", db.Box(0, tp.VDDAO_RAIL_BOTTOM, width, tp.VDDAO_RAIL_TOP))]
-    n_contact = FLOP_TRACKS[0]
+    n_contact = FLOP_TRACKS[N_CONTACT_TRACK]
     for slot in slots:
         if slot.kind == "diff" and slot.n == "VSS":
             statics.append(("m1", "VSS", db.Box(slot.x - CONT // 2 - METAL1_ENDCAP, 0,
@@ -479,20 +497,18 @@ def _draw_flop(layout, cell, s, pitch, onward, seed):
                                                 slot.x + CONT // 2 + METAL1_ENDCAP, tp.ROW_HEIGHT)))
 
     strip.add_bridges(BRIDGED, tp.NMOS_BOTTOM + FLOP_FINGER["split"] + POLY_TO_ACTIV,
-                      FLOP_TRACKS[1] + PAD // 2 + GATE_SPACE)
+                      FLOP_TRACKS[LOW_GAP_TRACK] + PAD // 2 + GATE_SPACE)
     strip.add_joins()
     nets = _flop_nets(strip, index)
     for net in nets:
         if net.name in PINS:
             net.terminals.append(pin_terminal(xs, width))
     n_columns = {index[i] for i, slot in enumerate(slots) if slot.contacted("n")}
-    router = Router(xs, FLOP_TRACKS, FLOP_METAL2_TRACKS, statics, width, tp.VDDAO_RAIL_BOTTOM - METAL2_SPACE,
-                    n_columns)
+    router = Router(xs, FLOP_TRACKS, FLOP_METAL2_TRACKS, statics, width, tp.INNER_METAL2_TOP, n_columns)
     by_name = {net.name: net for net in nets}
     alone = {index[i] for i, slot in enumerate(slots) if slot.kind == "gate" and (slot.n is None or slot.p is None)}
-    laid = {"clock_b": clock_paths(by_name["clock_b"], CLOCK_TRACKS["clock_b"], clock_b_drop, ("n", "p", "both"),
-                                   alone),
-            "CLK": clock_paths(by_name["CLK"], CLOCK_TRACKS["CLK"], clock_drop, ("p", "both"), alone)}
+    laid = {"clock_b": clock_paths(by_name["clock_b"], CLOCK_B_TRACK, clock_b_drop, ("n", "p", "both"), alone),
+            "CLK": clock_paths(by_name["CLK"], CLK_TRACK, clock_drop, ("p", "both"), alone)}
     router.route(nets, laid, seed)
 
     canvas = Canvas(layout, cell, width)

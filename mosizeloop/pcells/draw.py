@@ -17,7 +17,6 @@ POLY_CONT_TO_ACTIV = 140
 METAL1_ENDCAP = 50
 METAL1_SPACE = 180
 METAL1_AREA = 90000
-METAL2_HALF_WIDTH = 100
 METAL2_SPACE = 210
 CONTACT_PAD = CONT + 2 * ACTIV_ENCLOSES_CONT
 WELL_TO_ACTIV = 310
@@ -264,12 +263,8 @@ def poly_contact(canvas, x, y, gate_x, net):
                x + CONT // 2, y + CONT // 2 + METAL1_ENDCAP, net=net)
 
 
-def pin_landing(canvas, net, x, y, avoid=None):
-    """Metal1 landing for a Via1 on a grid point near (x, y), bridged along its track to the net.
-
-    Grid columns within a Metal2 wire and space of the Metal2 in avoid are skipped, so that the
-    router's Metal2 can reach the landing.
-    """
+def pin_landing(canvas, net, x, y):
+    """Metal1 landing for a Via1 on a grid point near (x, y), bridged along its track to the net."""
     others = db.Region()
     for other, region in canvas.nets.items():
         if other != net:
@@ -281,10 +276,7 @@ def pin_landing(canvas, net, x, y, avoid=None):
     points.sort(key=lambda p: (abs(p[1] - y), abs(p[0] - x)))
     shapes = sorted(((hx, hy) for hx in range(145, 246, 10) for hy in (105, 125, 145)),
                     key=lambda s: (s[0] * s[1], s[1]))
-    clear = METAL2_HALF_WIDTH + METAL2_SPACE
     for gx, gy in points:
-        if avoid is not None and not avoid.interacting(db.Region(db.Box(gx - clear, 0, gx + clear, tp.ROW_HEIGHT))).is_empty():
-            continue
         for half_x, half_y in shapes:
             landing = db.Region(db.Box(gx - half_x, gy - half_y, gx + half_x, gy + half_y))
             landing.insert(db.Box(min(gx, x) - CONT // 2, gy - 105, max(gx, x) + CONT // 2, gy + 105))
@@ -324,11 +316,20 @@ def cell_width(right_edge, margin):
 GATE_SPACE = 180
 GATE_WIDTH = 130
 ACTIV_SPACE = 210
-POLY_CONT_ENCLOSURE = POLY_ENCLOSES_CONT
 PAD = CONT + 2 * POLY_ENCLOSES_CONT
 STACK = "stack"
 # a shared gate changes from the NMOS to the PMOS length at this height
 GATE_JOIN = 1180
+
+
+def left_part(length):
+    """Part of a gate left of its column. Both edges stay on the 5 nm grid when the length is an odd
+    multiple of 5 nm, and the gate sits 2.5 nm right of centre."""
+    return 5 * (length // 10)
+
+
+def right_part(length):
+    return length - left_part(length)
 
 
 class Gate:
@@ -371,10 +372,10 @@ def row_extent(row, width):
 
 
 class SlotStrip:
-    """Diffusion, gates and contacts of a strip of slots; the wiring is left to the router."""
+    """Diffusion, gates and contacts of a strip of slots, with the wiring left to the router."""
 
     def __init__(self, slots, left, pitch, least=None):
-        """pitch is the least distance of two routed columns; least gives per row the least height of a
+        """pitch is the least distance of two routed columns, and least gives per row the least height of a
         contacted diffusion slot."""
         if not slots or slots[0].kind != "diff" or slots[-1].kind != "diff":
             raise LayoutError("a strip starts and ends with a diffusion slot")
@@ -414,25 +415,25 @@ class SlotStrip:
             if gate is None or not diff.contacted(row):
                 continue
             if self.contact_height(diff_index, row) > gate.width:
-                need = PAD // 2 + POLY_TO_ACTIV + gate.length // 2
+                need = PAD // 2 + POLY_TO_ACTIV + right_part(gate.length)
             else:
-                need = CONT // 2 + CONT_TO_GATE + gate.length // 2
+                need = CONT // 2 + CONT_TO_GATE + right_part(gate.length)
             step = max(step, need)
         return step
 
     @staticmethod
     def pad_half(slot):
-        return max([PAD] + [g.length for g in (slot.n, slot.p) if g is not None]) // 2
+        return right_part(max([PAD] + [g.length for g in (slot.n, slot.p) if g is not None]))
 
     def _gate_to_gate(self, first, second, stack):
         """Centre distance of two gate slots on either side of one diffusion slot."""
         lengths = [g.length for s in (first, second) for g in (s.n, s.p) if g is not None]
         need = max(self.pad_half(first) + self.pad_half(second) + GATE_SPACE,
-                   max(self.pad_half(first), self.pad_half(second)) + GATE_SPACE + max(lengths) // 2)
+                   max(self.pad_half(first), self.pad_half(second)) + GATE_SPACE + right_part(max(lengths)))
         for row in ("n", "p"):
             a, b = first.item(row), second.item(row)
             if stack.item(row) == STACK and a is not None and b is not None:
-                need = max(need, a.length // 2 + GATE_SPACE + b.length - b.length // 2)
+                need = max(need, right_part(a.length) + GATE_SPACE + left_part(b.length))
         return need
 
     def _place(self, left):
@@ -451,7 +452,7 @@ class SlotStrip:
                 if i >= 2 and slots[i - 2].kind == "gate":
                     slot.x = max(slot.x, slots[i - 2].x + self._gate_to_gate(slots[i - 2], slot, previous))
                     if not previous.routed():
-                        previous.x = (slots[i - 2].x + slot.x) // 2
+                        previous.x = 5 * ((slots[i - 2].x + slot.x) // 10)
             elif slot.kind == "diff" and previous.kind == "gate":
                 slot.x = previous.x + self._diff_to_gate(i, i - 1)
             else:
@@ -548,7 +549,7 @@ class SlotStrip:
     # BRIDGES
 
     def add_bridges(self, nets, low, high):
-        """Join the two gates of one net that cross over a drain between two split gate slots with poly.
+        """Join two gates of one net on either side of a drain, one in each row, with poly.
 
         The bridge leaves the first gate's row, passes under the drain's Metal1 in the gap and enters the
         second gate from the other row, so the net needs one contact for both gates. low and high are the
@@ -556,9 +557,8 @@ class SlotStrip:
         """
         for i in range(len(self.slots) - 2):
             first, drain, second = self.slots[i:i + 3]
-            if first.kind != "gate" or second.kind != "gate" or drain.kind != "diff":
-                continue
-            if not (drain.contacted("n") and drain.contacted("p")):
+            if first.kind != "gate" or second.kind != "gate" or drain.kind != "diff" \
+                    or not (drain.contacted("n") and drain.contacted("p")):
                 continue
             for net in nets:
                 for start, end in (("p", "n"), ("n", "p")):
@@ -580,25 +580,27 @@ class SlotStrip:
             first, between, second = self.slots[i:i + 3]
             if first.kind != "gate" or second.kind != "gate" or between.kind != "diff" or i + 1 in drains:
                 continue
+            # gates that both rows share need one bar, and the PMOS side has room for it whatever the NMOS width
+            shared = all(g is not None and g.net == first.n.net for g in (first.n, first.p, second.n, second.p))
             for side in ("n", "p"):
                 a, b = first.item(side), second.item(side)
-                if a is None or b is None or a.net != b.net:
+                if a is None or b is None or a.net != b.net or (shared and side == "n"):
                     continue
                 self.bridges.append({"first": i, "second": i + 2, "net": a.net, "from": side, "to": side,
                                      "join": True})
 
-    def join_bar(self, side):
-        """Bottom and top of a join bar: a poly space off the contact regions of its row."""
+    def join_bar(self, side, between):
+        """Bottom and top of a join bar: a poly space off the diffusion of the slot it passes."""
         if side == "n":
-            bottom = tp.NMOS_BOTTOM + self.least["n"] + POLY_TO_ACTIV
+            bottom = tp.NMOS_BOTTOM + self.contact_height(between, "n") + POLY_TO_ACTIV
             return bottom, bottom + GATE_WIDTH
-        top = tp.PMOS_TOP - self.least["p"] - POLY_TO_ACTIV
+        top = tp.PMOS_TOP - self.contact_height(between, "p") - POLY_TO_ACTIV
         return top - GATE_WIDTH, top
 
     def bridged(self, index, side):
         """The bridge or join bar that meets the gate of a slot's row, a bridge first."""
         found = [bridge for bridge in self.bridges
-                 if (bridge["first"], bridge["from"]) == (index, side) or (bridge["second"], bridge["to"]) == (index, side)]
+                 if (index, side) in ((bridge["first"], bridge["from"]), (bridge["second"], bridge["to"]))]
         found.sort(key=lambda bridge: bool(bridge.get("join")))
         return found[0] if found else None
 
@@ -609,8 +611,8 @@ class SlotStrip:
             first, second = self.slots[bridge["first"]], self.slots[bridge["second"]]
             if bridge.get("join"):
                 a, b = first.item(bridge["from"]), second.item(bridge["to"])
-                bottom, top = self.join_bar(bridge["from"])
-                region.insert(db.Box(first.x - a.length // 2, bottom, second.x + b.length - b.length // 2, top))
+                bottom, top = self.join_bar(bridge["from"], bridge["first"] + 1)
+                region.insert(db.Box(first.x - left_part(a.length), bottom, second.x + right_part(b.length), top))
                 continue
             middle = self.slots[bridge["first"] + 1].x
             half = GATE_WIDTH // 2
@@ -618,15 +620,15 @@ class SlotStrip:
             high = (self.bridge_high, self.bridge_high + GATE_WIDTH)
             near_first, near_second = (high, low) if bridge["from"] == "p" else (low, high)
             a, b = first.item(bridge["from"]), second.item(bridge["to"])
-            region.insert(db.Box(first.x - a.length // 2, near_first[0], middle + half, near_first[1]))
+            region.insert(db.Box(first.x - left_part(a.length), near_first[0], middle + half, near_first[1]))
             region.insert(db.Box(middle - half, low[0], middle + half, high[1]))
-            region.insert(db.Box(middle - half, near_second[0], second.x + b.length - b.length // 2, near_second[1]))
+            region.insert(db.Box(middle - half, near_second[0], second.x + right_part(b.length), near_second[1]))
         return region.merged()
 
     # GATES
 
     def draw_gates(self, canvas, pads):
-        """Poly of every gate slot; pads maps (slot index, side) to the contact y of its pads."""
+        """Poly of every gate slot. pads maps (slot index, side) to the contact y of its pads."""
         for i, slot in enumerate(self.slots):
             if slot.kind != "gate":
                 continue
@@ -645,13 +647,13 @@ class SlotStrip:
                             p_bottom = min(p_bottom, self._bar_edge(bridge, i, "p"))
             parts = {}
             if slot.n is not None:
-                half = slot.n.length // 2
                 parts.setdefault(slot.n.net, db.Region()).insert(
-                    db.Box(x - half, tp.NMOS_BOTTOM - POLY_ENDCAP, x + slot.n.length - half, n_top))
+                    db.Box(x - left_part(slot.n.length), tp.NMOS_BOTTOM - POLY_ENDCAP, x + right_part(slot.n.length),
+                           n_top))
             if slot.p is not None:
-                half = slot.p.length // 2
                 parts.setdefault(slot.p.net, db.Region()).insert(
-                    db.Box(x - half, p_bottom, x + slot.p.length - half, tp.PMOS_TOP + POLY_ENDCAP))
+                    db.Box(x - left_part(slot.p.length), p_bottom, x + right_part(slot.p.length),
+                           tp.PMOS_TOP + POLY_ENDCAP))
             half = self.pad_half(slot)
             for side in ("n", "p", "both"):
                 gate = slot.p if side == "p" else slot.n
@@ -667,9 +669,9 @@ class SlotStrip:
             canvas.regions["poly"].insert(polygon)
 
     def _bar_edge(self, bridge, index, side):
-        """Where a gate meets the bar of a bridge or join: the bar's top for an NMOS gate, its bottom for a PMOS gate."""
+        """Where a gate meets the bar of a bridge or join: the top of the bar for an NMOS gate, else its bottom."""
         if bridge.get("join"):
-            bottom, top = self.join_bar(side)
+            bottom, top = self.join_bar(side, bridge["first"] + 1)
             return top if side == "n" else bottom
         near_first = bridge["from"] == "p"
         at_first = bridge["first"] == index

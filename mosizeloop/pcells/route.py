@@ -4,7 +4,7 @@ import random
 
 import klayout.db as db
 
-from .draw import CONT, METAL1_ENDCAP, METAL1_SPACE, LayoutError
+from .draw import CONT, GATE_SPACE, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE, PAD, LayoutError
 
 WIRE_HALF = CONT // 2
 VIA_HALF = 95
@@ -13,23 +13,21 @@ VIA_ENDCAP = 50
 LANDING_LONG = VIA_HALF + VIA_ENDCAP
 LANDING_SHORT = VIA_HALF + 10
 METAL2_HALF = 100
-METAL2_SPACE = 210
 METAL2_END = VIA_HALF + VIA_ENDCAP
-METAL1_AREA = 90000
 METAL2_AREA = 144000
 # two gate pads of one column keep a poly space between them
-SPLIT_PADS = 2 * 150 + 180
+SPLIT_PADS = PAD + GATE_SPACE
 # a Via1 on a gate contact may sit this far off the track, towards the side away from the next track
 VIA_SHIFT = 35
 
-# inner Metal2 keeps a Metal2 space from the router's Metal2 at a pin, a wire across and a Via2 landing up
-# and down, so that the router can reach the pin from Metal3
+# inner Metal2 keeps a Metal2 space from the block router's Metal2 at a pin, a wire across and a Via2
+# landing up and down, so that the block router can reach the pin from Metal3
 PIN_METAL2 = (METAL2_HALF, LANDING_SHORT + METAL2_END)
 
 VIA_COST = 1200
 PIN_COST = 300
 METAL2_FACTOR = 2
-# Metal2 along a track blocks the router's own Metal2 over the cell, so it is the last resort
+# Metal2 along a track blocks the block router's Metal2 over the cell, so it is the last resort
 ACROSS_FACTOR = 12
 OFF_TRACK_FACTOR = 10
 CLAIMED_COST = 700
@@ -52,6 +50,19 @@ def gap(a, b):
     dx = max(0, b.left - a.right, a.left - b.right)
     dy = max(0, b.bottom - a.top, a.bottom - b.top)
     return math.hypot(dx, dy)
+
+
+def _metal1_faults(boxes):
+    """Width and space faults of one net's Metal1, after the drawing has closed its gaps under the space.
+
+    Closing fills notches but leaves a neck where two pieces barely overlap, and a diagonal gap open.
+    """
+    region = db.Region()
+    for box in boxes:
+        region.insert(box)
+    half = METAL1_SPACE // 2
+    closed = region.sized(half, half, 2).sized(-half, -half, 2)
+    return closed.width_check(2 * WIRE_HALF) + closed.space_check(METAL1_SPACE) + closed.notch_check(METAL1_SPACE)
 
 
 class Plane:
@@ -120,17 +131,19 @@ class Plane:
 class Terminal:
     """A place a net must reach at one of its spots (column, track).
 
-    kind is n_contact, p_contact or pad for a contact, or pin for a Via1 landing; landings maps each spot of
+    kind is n_contact, p_contact or pad for a contact, or pin for a Via1 landing. landings maps each spot of
     a pin to its choices of Metal1, each a list of boxes and the Via1 centre.
     """
 
     def __init__(self, kind, spots, side=None, landings=None):
         self.kind = kind
         self.spots = list(spots)
-        # n, p or both for a gate contact; a bridge contact names its side per column
+        # n, p or both for a gate contact, or per column for gates joined in poly
         self.side = side
         self.landings = landings or {}
         self.spot = None
+        self.landing = None
+        self.boxes = []
 
     def side_at(self, column):
         return self.side.get(column) if isinstance(self.side, dict) else self.side
@@ -154,8 +167,8 @@ class Net:
 class Router:
     """Negotiated-congestion maze router on columns and tracks.
 
-    Metal1 runs both ways and Metal2 only up and down, with Via1 between them. Each round routes every
-    net against the shapes of the others, paying for each clash; spots that still clash after a round
+    Metal1 runs both ways and Metal2 up and down, or along a track at a high price, with Via1 between them. Each round routes every
+    net against the shapes of the others, paying for each clash. Spots that still clash after a round
     cost more in the next, until a round ends with no clash.
     """
 
@@ -202,7 +215,8 @@ class Router:
         x, y = self.xs[c], self.ys[r] + shift
         flat = db.Box(x - LANDING_LONG, y - LANDING_SHORT, x + LANDING_LONG, y + LANDING_SHORT)
         if r == 0:
-            # on an NMOS contact only a flat landing clears the VSS rail; it is long enough for the Metal1 area
+            # on an NMOS contact only a flat landing clears the VSS rail, and it is made long enough for the
+            # Metal1 area
             extra = 10 * math.ceil((METAL1_AREA / (2 * LANDING_SHORT) - 2 * LANDING_LONG) / 10)
             left = db.Box(x - LANDING_LONG - extra, y - LANDING_SHORT, x + LANDING_LONG, y + LANDING_SHORT)
             right = db.Box(x - LANDING_LONG, y - LANDING_SHORT, x + LANDING_LONG + extra, y + LANDING_SHORT)
@@ -266,7 +280,7 @@ class Router:
         return claimed
 
     def _free_spots(self, t):
-        """Spots a terminal may take; the two gate contacts of a split column keep their pads apart."""
+        """Spots a terminal may take, where the two gate contacts of a split column keep their pads apart."""
         if t.kind != "pad":
             return t.spots
         free = []
@@ -325,7 +339,7 @@ class Router:
         return best
 
     def _clash_count(self, net, a, b):
-        """Number of other nets the metal of a step would clash with; the others stay put while one net routes."""
+        """Number of other nets the metal of a step would clash with, as they lie while this net routes."""
         key = (a, b) if a <= b else (b, a)
         count = self.counts.get(key)
         if count is not None:
@@ -341,7 +355,7 @@ class Router:
         return count
 
     def _pin_reach(self, centre):
-        """The router's own Metal2 at a pin: a wire across, a Via2 landing up and down; the Metal2 space is added by the check."""
+        """Metal2 the block router may put at a pin, a wire across and a Via2 landing up and down, less the space."""
         return (centre.x - PIN_METAL2[0], centre.y - PIN_METAL2[1], centre.x + PIN_METAL2[0], centre.y + PIN_METAL2[1])
 
     def _pin_blockers(self, centre):
@@ -466,7 +480,7 @@ class Router:
             for i, landing in enumerate(self.landings(c, r, shift)):
                 count = len(self.via.nets_clashing(net.name, self.via_box(c, r, shift), same_net=True))
                 count += len(self.m2.nets_clashing(net.name, self.m2_box(c, r, r, shift)))
-                count += len(self.m1.nets_clashing(net.name, landing)) + (0 if self._inside(landing) else 99)
+                count += self._metal1_cost(net, [landing])
                 options.append((count, abs(shift), i, shift, landing))
         _, _, _, shift, landing = min(options, key=lambda o: o[:3])
         via[2] = shift
@@ -474,10 +488,15 @@ class Router:
         self._put(net, "m2", self.m2_box(c, r, r, shift), [(c, r, M2)])
         self._put(net, "m1", landing, [(c, r, M1)])
 
+    def _metal1_cost(self, net, boxes):
+        """Other nets that new Metal1 of a net would clash with, and one more for any fault with its own Metal1."""
+        count = sum(len(self.m1.nets_clashing(net.name, box)) + (0 if self._inside(box) else 99) for box in boxes)
+        near = [shape for shape in net.m1 if any(gap(shape, box) < METAL1_SPACE for box in boxes)]
+        return count + (1 if not _metal1_faults(near + boxes).is_empty() else 0)
+
     def _least_clashing(self, net, options, nodes):
         """Add the first of the options that clashes with the fewest other nets."""
-        scored = [(len(self.m1.nets_clashing(net.name, box)) if self._inside(box) else 99, i, box)
-                  for i, box in enumerate(options)]
+        scored = [(self._metal1_cost(net, [box]), i, box) for i, box in enumerate(options)]
         _, _, box = min(scored)
         self._put(net, "m1", box, nodes)
 
@@ -516,7 +535,7 @@ class Router:
             if not self._endcap_ok({k: v for k, v in sides.items() if k not in choice}):
                 continue
             boxes = [sides[name] for name in choice]
-            count = sum(len(self.m1.nets_clashing(net.name, box)) + (0 if self._inside(box) else 99) for box in boxes)
+            count = self._metal1_cost(net, boxes)
             scored.append((count, len(boxes), i, boxes))
         for box in min(scored)[3]:
             self._put(net, "m1", box, [(c, r, M1)])
@@ -594,6 +613,12 @@ class Router:
                     found.append((net, nodes, other[0], other[5]))
         found += self._metal2_notches()
         for net in self.nets:
+            for pair in _metal1_faults(net.m1).each():
+                where = pair.bbox().enlarged(METAL1_SPACE, METAL1_SPACE)
+                nodes = tuple(n for n in net.nodes
+                              if n[2] == M1 and where.contains(db.Point(self.xs[n[0]], self.ys[n[1]])))
+                found.append((net.name, nodes, net.name, nodes))
+        for net in self.nets:
             for t in net.terminals:
                 if t.kind == "pin":
                     for shape in self._pin_blockers(t.landing[1]):
@@ -644,7 +669,7 @@ class Router:
             if t.kind != "pin":
                 continue
             self.m1.remove(net.name, PIN_TAG)
-            net.m1 = [box for box in net.m1 if box not in getattr(t, "boxes", [])]
+            net.m1 = [box for box in net.m1 if box not in t.boxes]
             on = [spot for spot in t.spots if (*spot, M1) in net.nodes]
             t.spot = min(on, key=lambda spot: (self._pin_clashes(net, self._best_landing(net, t, spot)), spot))
             t.landing = self._best_landing(net, t, t.spot)
@@ -653,7 +678,7 @@ class Router:
                 self._put(net, "m1", box, [(*t.spot, M1), PIN_TAG])
 
     def route(self, nets, laid=None, seed=SEED):
-        """Route every net, those in laid along the paths given; returns the nets with their shapes.
+        """Route every net, those in laid along the paths given, and return the nets with their shapes.
 
         seed picks the order the nets take after each round.
         """
