@@ -281,13 +281,13 @@ def _format(value):
     return str(value)
 
 
-def write_table(path, rows):
+def write_table(path, rows, columns=COLUMNS):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         for row in rows:
-            writer.writerow({k: _format(row.get(k, "")) for k in COLUMNS})
+            writer.writerow({k: _format(row.get(k, "")) for k in columns})
 
 
 def load_table(path):

@@ -5,7 +5,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import sizing, spice
+from . import dcstart, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "dff_1"
@@ -219,13 +219,7 @@ def choose(rows):
 # TABLE
 
 def write_table(path, rows):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({k: (f"{row[k]:.6g}" if isinstance(row.get(k), float) else row.get(k, ""))
-                             for k in COLUMNS})
+    dcstart.write_table(path, rows, COLUMNS)
 
 
 def read_table(path):
