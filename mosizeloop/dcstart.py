@@ -290,7 +290,7 @@ def write_table(path, rows, columns=COLUMNS):
             writer.writerow({k: _format(row.get(k, "")) for k in columns})
 
 
-def load_table(path):
+def load_table(path, columns=COLUMNS, numeric=NUMERIC):
     path = Path(path)
     if not path.is_file():
         raise DcstartError(f"results table missing: {path}")
@@ -302,15 +302,15 @@ def load_table(path):
             raise DcstartError(f"{path}: empty") from None
         except csv.Error as error:
             raise DcstartError(f"{path}: unreadable: {error}") from None
-        if tuple(head) != COLUMNS:
-            raise DcstartError(f"{path}: columns {head} are not {list(COLUMNS)}")
+        if tuple(head) != columns:
+            raise DcstartError(f"{path}: columns {head} are not {list(columns)}")
         rows = []
         try:
             for number, fields in enumerate(reader, start=2):
-                if len(fields) != len(COLUMNS):
-                    raise DcstartError(f"{path}: line {number} has {len(fields)} fields for {len(COLUMNS)} columns")
-                row = dict(zip(COLUMNS, fields))
-                for name in NUMERIC:
+                if len(fields) != len(columns):
+                    raise DcstartError(f"{path}: line {number} has {len(fields)} fields for {len(columns)} columns")
+                row = dict(zip(columns, fields))
+                for name in numeric:
                     text = row[name].strip()
                     if text == "":
                         if not row["failure"]:

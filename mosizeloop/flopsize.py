@@ -1,5 +1,4 @@
 import argparse
-import csv
 import itertools
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -223,28 +222,10 @@ def write_table(path, rows):
 
 
 def read_table(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FlopsizeError(f"table missing: {path}")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != COLUMNS:
-            raise FlopsizeError(f"{path}: columns are not {', '.join(COLUMNS)}")
-        rows = []
-        for number, raw in enumerate(reader, start=2):
-            row = dict(raw)
-            if row["failure"]:
-                rows.append(row)
-                continue
-            try:
-                for k in NUMERIC:
-                    row[k] = float(row[k])
-            except (TypeError, ValueError):
-                raise FlopsizeError(f"{path}: line {number} has a field that is not a number") from None
-            rows.append(row)
-    if not rows:
-        raise FlopsizeError(f"{path}: no rows")
-    return rows
+    try:
+        return dcstart.load_table(path, COLUMNS, NUMERIC)
+    except dcstart.DcstartError as error:
+        raise FlopsizeError(str(error)) from None
 
 
 def write_sizing(path, sizes):

@@ -1,5 +1,5 @@
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
 
 from . import characterise as ch
 from . import logic, spice
@@ -255,7 +255,20 @@ class QuietPoint(Window):
 # CONSTRAINT TRIALS
 
 @dataclass
-class Trial:
+class Condition:
+    """What a setup, hold or pulse width is found under: the kind, the level stored, slews and load in s
+    and F, the settling time and the CLK-to-Q delay with D far from the edge."""
+    kind: str
+    level: int
+    data_slew: float
+    clock_slew: float
+    load: float
+    settle: float
+    delay: float
+
+
+@dataclass
+class Trial(Condition):
     """One try of a setup, hold or pulse width, in which Q starts at the other level and must take `level`.
 
     setup   D turns to level `gap` before the measured rising CLK edge
@@ -265,13 +278,6 @@ class Trial:
     Times are between 50 % points. The flop passes when Q has crossed 50 % by PUSH_OUT times
     `delay` after the edge that should store, and ends within STORED of its rail."""
     key: str
-    kind: str
-    level: int
-    data_slew: float
-    clock_slew: float
-    load: float
-    settle: float
-    delay: float
     window: float
     gap: float
 
@@ -543,16 +549,8 @@ def held_nodes(cell):
 # LIMITS
 
 @dataclass
-class Limit:
-    """One search with what its trials need, which are the kind, the level stored, slews and load in s
-    and F, the settling time and the CLK-to-Q delay with D far from the edge."""
-    kind: str
-    level: int
-    data_slew: float
-    clock_slew: float
-    load: float
-    settle: float
-    delay: float
+class Limit(Condition):
+    """One search under its condition."""
     search: Search
 
     @property
@@ -565,8 +563,8 @@ class Limit:
         return "rise" if self.kind == "high" else "fall"
 
     def trial(self, key, gap):
-        return Trial(key, self.kind, self.level, self.data_slew, self.clock_slew, self.load, self.settle,
-                     self.delay, self.search.wide, gap)
+        condition = {f.name: getattr(self, f.name) for f in fields(Condition)}
+        return Trial(**condition, key=key, window=self.search.wide, gap=gap)
 
 
 def far_delay(table):

@@ -98,6 +98,7 @@ def test_table_round_trip(tmp_path):
     rows = flopsize.read_table(path)
     assert rows[0]["tcq_rise_ns"] == 2000.0 and rows[0]["verdict"] == "kept"
     assert rows[1]["failure"] == "ngspice failed"
+    assert rows[1]["clock_strength"] == 1.0 and rows[1]["tcq_rise_ns"] is None
 
 
 def test_missing_table_fails(tmp_path):
