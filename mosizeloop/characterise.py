@@ -99,7 +99,7 @@ def load_cell(config, name, root="."):
 
 
 def _flop_cell(name, text, ports, functions, inputs, flop):
-    wanted = {flop.clocked_on, flop.next_state}
+    wanted = {flop.clocked_on, flop.next_state} | {pin for pin, _ in flop.tied}
     if set(inputs) != wanted:
         raise CharacteriseError(f"{name}: a flop with inputs {sorted(wanted)} has input ports {inputs}")
     for out, function in functions.items():

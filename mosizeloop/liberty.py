@@ -326,6 +326,7 @@ def cell_lines(result):
             if logic.needs_when(cell.arcs, arc):
                 out.append(f'        when : "{arc.when}";')
                 out.append(f'        sdf_cond : "{arc.when}";')
+            out += _condition_lines(cell, sdf=True)
             for kind, rows in (("cell_rise", table.rise_delay), ("rise_transition", table.rise_slew),
                                ("cell_fall", table.fall_delay), ("fall_transition", table.fall_slew)):
                 out += _table_lines(kind, f"delay_{size}", table.slews, table.loads, rows, 8)
@@ -336,6 +337,7 @@ def cell_lines(result):
             out += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             if logic.needs_when(cell.arcs, arc):
                 out.append(f'        when : "{arc.when}";')
+            out += _condition_lines(cell)
             out += _table_lines("rise_power", f"energy_{size}", table.slews, table.loads, table.rise_energy, 8)
             out += _table_lines("fall_power", f"energy_{size}", table.slews, table.loads, table.fall_energy, 8)
             out.append("      }")
@@ -352,6 +354,16 @@ def _row_lines(kind, template, slews, values, indent):
             f"{pad}}}"]
 
 
+def _condition_lines(cell, sdf=False):
+    """The when of a flop with tied pins, on each of its timing and power groups."""
+    if not cell.flop or not cell.flop.tied:
+        return []
+    lines = [f'        when : "{cell.flop.condition}";']
+    if sdf:
+        lines.append(f'        sdf_cond : "{cell.flop.condition}";')
+    return lines
+
+
 def flop_pin_lines(result, pin):
     """Constraints and internal energy of a flop's input. The data pin has setup and hold and the clock
     its pulse widths, each with the energy of its edges that leave Q as it is."""
@@ -363,14 +375,16 @@ def flop_pin_lines(result, pin):
             out += ["      timing () {",
                     f'        related_pin : "{flop.clocked_on}";',
                     f"        timing_type : {kind}_rising;"]
+            out += _condition_lines(result.cell, sdf=True)
             for edge in ("rise", "fall"):
                 out += _table_lines(f"{edge}_constraint", f"constraint_{count}x{count}", limits.slews, limits.slews,
                                     tables[edge], 8)
             out.append("      }")
-    else:
+    elif pin == flop.clocked_on:
         out += ["      timing () {",
                 f'        related_pin : "{pin}";',
                 "        timing_type : min_pulse_width;"]
+        out += _condition_lines(result.cell, sdf=True)
         for edge in ("rise", "fall"):
             out += _row_lines(f"{edge}_constraint", f"width_{count}", limits.slews, limits.pulse[edge], 8)
         out.append("      }")

@@ -358,11 +358,15 @@ class CornerRun:
             rows.append((points, self.flop_submit(cell, f"table_s{i}", points)))
         quiet = [sq.QuietPoint(f"q{i}", slew * 1e-9, middle, settle(slew * 1e-9)) for i, slew in enumerate(slews)]
         quiet_run = self.flop_submit(cell, "quiet", quiet)
+        middle_slew = slews[len(slews) // 2] * 1e-9
+        tied = sq.TiedPoint("tied", middle_slew, middle, settle(middle_slew))
+        tied_run = self.flop_submit(cell, "tied", [tied]) if cell.flop.tied else None
 
         levels = walk.read(walk_run.result())
         held_deck, held_figures = sq.held_deck(cell, self.corner, volts, walk.states, walk.nodes, levels)
         held_run = self.runner.submit((cell.name, self.corner.name), "leakage", held_deck, held_figures,
-                                      {f"leak{i}": logic.when(s) for i, s in enumerate(walk.states)})
+                                      {f"leak{i}": logic.when(cell.flop.with_tied(s))
+                                       for i, s in enumerate(walk.states)})
 
         arc = cell.arcs[0]
         table = ch.Table(list(slews), list(loads))
@@ -388,6 +392,9 @@ class CornerRun:
             at = found[len(slews) // 2]
             result.capacitance[pin] = tuple(sum(at[(role, edge, kept)][1] for kept in held) / len(held) / vdd
                                             for edge in ("rise", "fall"))
+        if tied_run:
+            for pin, charges in tied.read(cell, tied_run.result()).items():
+                result.capacitance[pin] = tuple(charge / vdd for charge in charges)
 
         values = held_run.result()
         output = cell.outputs[0]
@@ -396,7 +403,7 @@ class CornerRun:
             if abs(level - state[output]) > sq.STORED:
                 raise ch.CharacteriseError(f"{cell.name} at {self.corner.name}: the operating point of leakage state "
                                            f"{logic.when(state)} lost the stored value ({output} at {level:.3g} VDD)")
-            result.leakage.append((state, values[f"leak{index}"] * 1e9))
+            result.leakage.append((cell.flop.with_tied(state), values[f"leak{index}"] * 1e9))
         return result
 
     def flop_limits(self, cell, table, settle):
@@ -440,6 +447,8 @@ def flop_point_text(point):
                 f"{point.data_slew * 1e9:.4g} ns, CLK slew {point.clock_slew * 1e9:.4g} ns")
     if isinstance(point, sq.HoldPoint):
         return "leakage states"
+    if isinstance(point, sq.TiedPoint):
+        return f"edges of the tied pins, slew {point.slew * 1e9:.4g} ns"
     return f"CLK slew {point.slew * 1e9:.4g} ns, load {point.load * 1e12:.4g} pF"
 
 

@@ -13,6 +13,7 @@ FUNCTIONS = {
     "aoi22_1": {"Y": "!((A1&A2)|(B1&B2))"},
     "tiehl": {"L_HI": "1", "L_LO": "0"},
     "dff_1": {"Q": "IQ"},
+    "rdff_1": {"Q": "IQ"},
     "sg13g2_inv_1": {"Y": "!A"},
     "sg13g2_nand2_1": {"Y": "!(A&B)"},
 }
@@ -23,17 +24,32 @@ SUPPLIES = ("VDD", "VDDAO", "VSS")
 @dataclass(frozen=True)
 class Flop:
     """An edge-triggered state pair as Liberty's ff group gives it. The state takes next_state on the
-    rising edge of clocked_on, and the outputs' functions name the state."""
+    rising edge of clocked_on, and the outputs' functions name the state. Tied pins, as (pin, level),
+    stay at their level in normal operation, and every arc, constraint and state carries them in its when.
+    A retention flop names its save pin, which copies the state into a balloon while high, and its
+    restore pin, which copies the balloon back into the state while low."""
     clocked_on: str
     next_state: str
     state: str = "IQ"
     inverse: str = "IQN"
+    tied: tuple = ()
+    save: str = ""
+    restore: str = ""
+
+    @property
+    def condition(self):
+        return when(dict(self.tied)) if self.tied else ""
+
+    def with_tied(self, state):
+        return {**state, **dict(self.tied)}
 
     def arcs(self, outputs):
         return [Arc(self.clocked_on, output, "non_unate", (), "rising_edge") for output in outputs]
 
 
-FLOPS = {"dff_1": Flop("CLK", "D")}
+# SAVE and NRESTORE of rdff_1 only move in the save and restore steps of the retention sequence
+FLOPS = {"dff_1": Flop("CLK", "D"),
+         "rdff_1": Flop("CLK", "D", tied=(("NRESTORE", 1), ("SAVE", 0)), save="SAVE", restore="NRESTORE")}
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 

@@ -56,6 +56,8 @@ def deck_head(cell, corner, voltages):
              "Xdut " + " ".join(ch._node(p) for p in cell.ports) + f" {cell.name}"]
     lines += [f"V{port.lower()} {ch._node(port)} 0 {volts:.6g}" for port, volts in voltages.items()]
     lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 0 1 0)" for pin in (flop.next_state, flop.clocked_on)]
+    lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 {level * voltages['VDD']:.6g} 1 "
+              f"{level * voltages['VDD']:.6g})" for pin, level in flop.tied]
     lines += [f"Cload_{out.lower()} {ch._node(out)} 0 1f" for out in cell.outputs]
     return lines
 
@@ -80,13 +82,16 @@ class Sequence:
     stop: float = 0.0
     data_start: int = 0
     steps: int = ch.STEPS_PER_SETTLE
+    tied: dict = field(default_factory=dict)
 
     def head(self, cell, voltages):
         vdd = voltages["VDD"]
         flop = cell.flop
         step = self.settle / self.steps
         lines = [f"echo \"point {self.key}\""]
-        for pin, start, edges in ((flop.next_state, self.data_start, self.data), (flop.clocked_on, 0, self.clock)):
+        pins = [(flop.next_state, self.data_start, self.data), (flop.clocked_on, 0, self.clock)]
+        pins += [(pin, level, self.tied.get(pin, [])) for pin, level in flop.tied]
+        for pin, start, edges in pins:
             lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(start, edges, vdd)} ]")
         lines += [f"alter @cload_{out.lower()}[capacitance] = {ch._g(self.load)}" for out in cell.outputs]
         lines.append(f"tran {ch._g(step)} {ch._g(self.stop)} 0 {ch._g(step)}")
@@ -209,9 +214,9 @@ def quiet_when(cell, held):
     """The Liberty when of a quiet edge by what is held."""
     flop, output = cell.flop, cell.outputs[0]
     if held == "open":
-        return logic.when({flop.clocked_on: 0})
+        return logic.when(flop.with_tied({flop.clocked_on: 0}))
     level = 1 if held == "high" else 0
-    return logic.when({flop.next_state: level, output: level})
+    return logic.when(flop.with_tied({flop.next_state: level, output: level}))
 
 
 @dataclass
@@ -250,6 +255,41 @@ class QuietPoint(Window):
             charge = -charge if edge == "rise" else charge
             found[(pin, edge, held)] = (_settled(values, name, self.half) * 1e12, charge * 1e12)
         return found
+
+
+# TIED PINS
+
+@dataclass
+class TiedPoint(Window):
+    """A transient that moves each tied pin away from its level and back, one edge each half period,
+    with CLK and D low, for the charge each edge draws from the pin's source."""
+
+    def start(self, k):
+        return self.ramp + k * self.half
+
+    def events(self, cell):
+        return [(pin, level, edge) for pin, level in cell.flop.tied for edge in (1 - level, level)]
+
+    def lines(self, cell, voltages, figures):
+        run = Sequence(self.key, self.load, self.settle)
+        events = self.events(cell)
+        for k, (pin, _, _) in enumerate(events):
+            run.tied.setdefault(pin, []).append((self.start(k) + self.ramp / 2, self.ramp))
+        run.stop = self.start(len(events) - 1) + self.half
+        lines = run.head(cell, voltages)
+        for k, (pin, _, _) in enumerate(events):
+            _window(lines, figures, f"t_{self.key}_{k}", self.start(k), self.half, f"i(vin_{pin.lower()})")
+        lines.append("destroy all")
+        return lines
+
+    def read(self, cell, values):
+        """{pin: (rising charge, falling charge)} in pC, each the charge that the edge puts on the pin."""
+        found = {}
+        for k, (pin, _, edge) in enumerate(self.events(cell)):
+            charge = _settled(values, f"t_{self.key}_{k}", self.half)
+            # the source's current flows into its + node while the pin charges, so rising input charge is -q
+            found.setdefault(pin, {})["rise" if edge else "fall"] = (-charge if edge else charge) * 1e12
+        return {pin: (edges["rise"], edges["fall"]) for pin, edges in found.items()}
 
 
 # CONSTRAINT TRIALS
@@ -403,8 +443,9 @@ def longest(values):
 
 # LEAKAGE
 
-def nets(netlist, name):
-    """Every net inside the subcircuit, in the order first met, as the netlist spells them."""
+def nets(netlist, name, gates=False):
+    """Every net inside the subcircuit, in the order first met, as the netlist spells them; with gates,
+    only the nets on a transistor's gate."""
     found = {}
     inside = False
     lines = []
@@ -432,15 +473,18 @@ def nets(netlist, name):
             terminals = plain[:2]
         else:
             raise ch.CharacteriseError(f"{name}: cannot tell the nets of netlist line {line[:60]!r}")
+        if gates:
+            terminals = terminals[1:2] if head[0] in "xm" and len(terminals) == 4 else []
         for net in terminals:
             found.setdefault(net, None)
     return list(found)
 
 
 def states(cell):
-    """Leakage states over the clock, the other inputs and the stored outputs."""
+    """Leakage states over the clock, the other inputs and the stored outputs, tied pins at their level."""
     flop = cell.flop
-    pins = [flop.clocked_on] + [p for p in cell.inputs if p != flop.clocked_on] + cell.outputs
+    tied = {pin for pin, _ in flop.tied}
+    pins = [flop.clocked_on] + [p for p in cell.inputs if p != flop.clocked_on and p not in tied] + cell.outputs
     return logic.states(pins)
 
 
@@ -511,15 +555,15 @@ def held_deck(cell, corner, voltages, held, nodes, levels):
         lines.append(f".subckt held{index}")
         lines.append("Xdut " + " ".join(ch._node(p) for p in cell.ports) + f" {cell.name}")
         lines += [f"V{port.lower()} {ch._node(port)} 0 {volts:.6g}" for port, volts in voltages.items()]
-        for pin in (flop.next_state, flop.clocked_on):
-            lines.append(f"Vin_{pin.lower()} {ch._node(pin)} 0 {state[pin] * voltages['VDD']:.6g}")
+        for pin, level in [(pin, state[pin]) for pin in (flop.next_state, flop.clocked_on)] + list(flop.tied):
+            lines.append(f"Vin_{pin.lower()} {ch._node(pin)} 0 {level * voltages['VDD']:.6g}")
         lines.append(".ends")
         lines.append(f"{copy} held{index}")
         for n, node in enumerate(nodes):
             lines.append(f".nodeset v({copy}.{node})={levels[index][n]:.6g}")
         terms = [f"{volts:.6g}*i(v.{copy}.v{port.lower()})" for port, volts in voltages.items() if volts != 0]
         terms += [f"v({copy}.{ch._node(pin)})*i(v.{copy}.vin_{pin.lower()})"
-                  for pin in (flop.next_state, flop.clocked_on)]
+                  for pin in [flop.next_state, flop.clocked_on] + [pin for pin, _ in flop.tied]]
         control.append(f"let mleak{index} = -(" + " + ".join(terms) + ")")
         control.append(f"let mout{index} = v({copy}.{ch._node(cell.outputs[0])})")
         _echo(control, figures, f"leak{index}")
@@ -529,12 +573,17 @@ def held_deck(cell, corner, voltages, held, nodes, levels):
 
 def held_nodes(cell):
     """ngspice names of the nets that the operating points are started from, the output as the bench
-    names it and the rest inside the instance."""
+    names it and the rest inside the instance. Only nets that drive a gate are set: a node between two
+    series devices that are both off took Newton far off, and the operating point fell into gmin
+    stepping and lost the stored value."""
     ports = {p.lower(): ch._node(p) for p in cell.ports}
     nodes = []
+    gated = {net.lower() for net in nets(cell.netlist, cell.name, gates=True)}
     for net in nets(cell.netlist, cell.name):
         lower = net.lower()
         if lower in ("0", "gnd"):
+            continue
+        if lower not in gated and lower not in (p.lower() for p in cell.outputs):
             continue
         if lower in ports:
             if ports[lower] in (ch._node(p) for p in cell.outputs):

@@ -43,21 +43,31 @@ def flop_lines(result):
     lines.append(f"  reg {flop.state};")
     if any(flop.inverse in function.inputs for function in cell.functions.values()):
         lines.append(f"  wire {flop.inverse} = ~{flop.state};")
-    lines.append(f"  always @(posedge {flop.clocked_on}) {flop.state} <= {flop.next_state};")
+    clock, path, check = f"posedge {flop.clocked_on}", "", ""
+    if flop.tied:
+        lines.append(f"  wire enabled = {logic.Function(flop.condition).verilog()};")
+        path, check = "if (enabled) ", " &&& enabled"
+    if flop.save:
+        lines += [f"  reg balloon;",
+                  f"  always @({clock}) if ({flop.restore}) {flop.state} <= {flop.next_state};",
+                  f"  always @({flop.save} or {flop.state}) if ({flop.save}) balloon <= {flop.state};",
+                  f"  always @({flop.restore} or balloon) if (!{flop.restore}) {flop.state} <= balloon;"]
+    else:
+        lines.append(f"  always @({clock}) {flop.state} <= {flop.next_state};")
     for output, function in cell.functions.items():
         lines.append(f"  assign {output} = {function.verilog()};")
     lines.append("  specify")
     for arc in cell.arcs:
         table = result.tables[arc]
         i, j = len(table.slews) // 2, len(table.loads) // 2
-        lines.append(f"    (posedge {arc.pin} => ({arc.output} +: {flop.next_state})) = "
+        lines.append(f"    {path}(posedge {arc.pin} => ({arc.output} +: {flop.next_state})) = "
                      f"({_ns(table.rise_delay[i][j])}, {_ns(table.fall_delay[i][j])});")
     # $setuphold takes the negative hold of a flop whose input inverter delays D
     for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-        lines.append(f"    $setuphold(posedge {flop.clocked_on}, {word} {flop.next_state}, "
+        lines.append(f"    $setuphold({clock}{check}, {word} {flop.next_state}, "
                      f"{_ns(limits.setup[edge][0][0])}, {_ns(limits.hold[edge][0][0])});")
     for edge, word in (("rise", "posedge"), ("fall", "negedge")):
-        lines.append(f"    $width({word} {flop.clocked_on}, {_ns(limits.pulse[edge][0])});")
+        lines.append(f"    $width({word} {flop.clocked_on}{check}, {_ns(limits.pulse[edge][0])});")
     lines += ["  endspecify", "endmodule"]
     return lines
 

@@ -311,6 +311,20 @@ R0 Q q_2 12.5
 .ends
 """
     assert sq.nets(text, FLOP) == ["a_1#", "CLK", "VSS", "Q", "VDD", "VDDAO", "q_2"]
+    assert sq.nets(text, FLOP, gates=True) == ["CLK", "a_1#"]
+
+
+def test_operating_points_start_only_from_gate_nets():
+    """A node between two series devices gets no nodeset, and the output always does."""
+    netlist = """.subckt dff_1 D CLK Q VDD VDDAO VSS
+X0 stack CLK VSS VSS sg13_lv_nmos w=0.3u l=0.25u
+X1 inner D stack VSS sg13_lv_nmos w=0.3u l=0.25u
+X2 Q inner VDD VDDAO sg13_lv_pmos w=1u l=0.25u
+.ends
+"""
+    cell = ch.Cell("dff_1", netlist, ["D", "CLK", "Q", "VDD", "VDDAO", "VSS"], {"Q": None}, ["D", "CLK"], [],
+                   logic.FLOPS["dff_1"])
+    assert sq.held_nodes(cell) == ["xdut.inner", "q"]
 
 
 def test_leakage_walk_reaches_every_state(bench):
