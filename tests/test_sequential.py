@@ -348,7 +348,7 @@ def test_leakage_walk_reaches_every_state(bench):
 
 # LIBERTY AND VERILOG
 
-def written(cell):
+def written(cell, cell_name=FLOP):
     """A made-up result for the flop, every figure apart from the others, as Liberty and Verilog text."""
     slews, loads = [1.0, 2.0, 3.0], [0.01, 0.02, 0.03]
     table = ch.Table(slews, loads)
@@ -363,11 +363,12 @@ def written(cell):
     result.passive = {("CLK", "!D&!Q"): (slews, [0.1, 0.2, 0.3], [0.4, 0.5, 0.6]),
                       ("CLK", "D&Q"): (slews, [0.7, 0.8, 0.9], [1.0, 1.1, 1.2]),
                       ("D", "!CLK"): (slews, [1.3, 1.4, 1.5], [1.6, 1.7, 1.8])}
-    result.capacitance = {"D": (0.003, 0.0031), "CLK": (0.011, 0.012)}
-    result.leakage = [(state, 0.03 + 0.001 * n) for n, state in enumerate(sq.states(cell))]
+    result.capacitance = {"D": (0.003, 0.0031), "CLK": (0.011, 0.012), "SAVE": (0.004, 0.0041),
+                          "NRESTORE": (0.005, 0.0051)}
+    result.leakage = [(cell.flop.with_tied(state), 0.03 + 0.001 * n) for n, state in enumerate(sq.states(cell))]
     corner = cf.Corner(CORNER, "tt", VDD, 25)
     text = liberty.library_text("test", "test", corner, result.voltages, [result], "test")
-    return result, liberty.parse(text).one("cell", FLOP), "\n".join(verilog.module_lines(result))
+    return result, liberty.parse(text).one("cell", cell_name), "\n".join(verilog.module_lines(result))
 
 
 def test_liberty_of_the_flop(bench):
@@ -403,3 +404,63 @@ def test_specify_entries_of_the_flop(bench):
     assert "$setuphold(posedge CLK, negedge D, 2.1, -4.1);" in text
     assert "$width(posedge CLK, 5.1);" in text and "$width(negedge CLK, 6.1);" in text
     assert "always @(posedge CLK) IQ <= D;" in text and "assign Q = IQ;" in text
+
+
+# FLOP WITH TIED PINS
+
+RETENTION_PORTS = ["D", "CLK", "SAVE", "NRESTORE", "Q", "VDD", "VDDAO", "VSS"]
+
+
+def retention_cell(ports=RETENTION_PORTS):
+    netlist = f".subckt rdff_1 {' '.join(ports)}\nX0 Q D VSS VSS sg13_lv_nmos w=0.3u l=0.25u\n.ends\n"
+    signals = [p for p in ports if p not in logic.SUPPLIES]
+    functions = {"Q": logic.Function("IQ")}
+    return ch._flop_cell("rdff_1", netlist, ports, functions, [p for p in signals if p != "Q"],
+                         logic.FLOPS["rdff_1"])
+
+
+def test_tied_pins_carry_their_when_on_every_timing_and_state():
+    cell = retention_cell()
+    _, group, _ = written(cell, "rdff_1")
+    condition = "NRESTORE&!SAVE"
+    groups = group.one("pin", "Q").find("timing") + group.one("pin", "Q").find("internal_power")
+    groups += group.one("pin", "D").find("timing") + group.one("pin", "CLK").find("timing")
+    assert len(groups) == 5
+    assert all(g.attrs["when"] == condition for g in groups)
+    assert all(g.attrs["sdf_cond"] == condition for g in groups if g.kind == "timing")
+    leakage = [g.attrs["when"] for g in group.find("leakage_power")]
+    assert len(leakage) == 8 and all(when.endswith("&" + condition) for when in leakage)
+    passive = [g.attrs["when"] for pin in ("D", "CLK") for g in group.one("pin", pin).find("internal_power")]
+    assert passive and all(when.endswith("&" + condition) for when in passive)
+    for pin in ("SAVE", "NRESTORE"):
+        assert group.one("pin", pin).attrs["direction"] == "input"
+        assert float(group.one("pin", pin).attrs["capacitance"]) > 0
+        assert not group.one("pin", pin).find("timing")
+
+
+def test_plain_flop_has_no_when_on_its_arcs(bench):
+    _, cell, _ = bench
+    _, group, _ = written(cell)
+    assert "when" not in group.one("pin", "Q").one("timing").attrs
+
+
+def test_model_of_the_retention_flop_has_its_own_balloon():
+    _, _, text = written(retention_cell(), "rdff_1")
+    assert "module rdff_1 (D, CLK, SAVE, NRESTORE, Q);" in text
+    assert "wire enabled = NRESTORE & ~SAVE;" in text
+    assert "always @(posedge CLK) if (NRESTORE) IQ <= D;" in text
+    assert "always @(SAVE or IQ) if (SAVE) balloon <= IQ;" in text
+    assert "always @(NRESTORE or balloon) if (!NRESTORE) IQ <= balloon;" in text
+    assert "if (enabled) (posedge CLK => (Q +: D)) = (11.1, 21.1);" in text
+    assert "$setuphold(posedge CLK &&& enabled, posedge D, 1.1, -3.1);" in text
+    assert "$width(negedge CLK &&& enabled, 6.1);" in text
+
+
+def test_retention_flop_without_its_restore_port_fails():
+    with pytest.raises(ch.CharacteriseError, match="NRESTORE"):
+        retention_cell([p for p in RETENTION_PORTS if p != "NRESTORE"])
+
+
+def test_leakage_states_leave_tied_pins_out():
+    cell = retention_cell()
+    assert [list(state) for state in sq.states(cell)] == [["CLK", "D", "Q"]] * 8
