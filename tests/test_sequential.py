@@ -430,8 +430,8 @@ def test_tied_pins_carry_their_when_on_every_timing_and_state():
     assert all(g.attrs["sdf_cond"] == condition for g in groups if g.kind == "timing")
     leakage = [g.attrs["when"] for g in group.find("leakage_power")]
     assert len(leakage) == 8 and all(when.endswith("&" + condition) for when in leakage)
-    passive = [g.attrs["when"] for pin in ("D", "CLK") for g in group.one("pin", pin).find("internal_power")]
-    assert passive and all(when.endswith("&" + condition) for when in passive)
+    assert [sq.quiet_when(cell, held) for held in ("open", "low", "high")] == [
+        "!CLK&" + condition, "!D&!Q&" + condition, "D&Q&" + condition]
     for pin in ("SAVE", "NRESTORE"):
         assert group.one("pin", pin).attrs["direction"] == "input"
         assert float(group.one("pin", pin).attrs["capacitance"]) > 0
