@@ -29,9 +29,10 @@ def write_gds(name, sizes, out):
     if variant is None:
         raise pcells.LayoutError(f"the mosize library has no PCell {name}")
     # a PCell that raises leaves an empty variant; draw directly to surface the error
-    check = db.Layout()
-    check.dbu = 0.001
-    pcells.draw(check, name, sizes)
+    if variant.bbox().empty():
+        check = db.Layout()
+        check.dbu = 0.001
+        pcells.draw(check, name, sizes)
     flat = db.Layout()
     flat.dbu = layout.dbu
     top = flat.create_cell(name)
