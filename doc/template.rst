@@ -68,7 +68,7 @@ Sites and rails
 
 The VDDAO rail is wider than the VDD rail because tap_1 reaches it with a Via1 that must stay clear
 of the VDD rail. Its Metal1 landing ends one Metal1 space below the VDD rail, and the Via1 above it
-still lies inside the Metal2 rail.
+still lies inside the Metal2 rail. The always-on PMOS sources of rdff_1 reach the rail the same way.
 
 Wells and implants
 ------------------
@@ -90,12 +90,13 @@ Pins
 * Signal pins are Metal1. Each holds a Via1 landing, 0.29 um by 0.21 um or larger, centred on a
   Metal1 track and a Metal2 grid line inside the cell.
 * VDD and VSS pins are the Metal1 rails and VDDAO is the Metal2 rail.
-* No via stack lands on a VDD edge. The only Via1 near a VDD edge is the one in tap_1, which joins
-  the well tie to VDDAO and touches no VDD metal. VSS edges keep their via stacks.
-* Logic cells route in Metal1 alone, except dff_1, which cannot. It crosses its own Metal1 with
-  vertical Metal2 jumpers, each with a Via1 at both ends, inside the cell and no higher than
-  inner_metal2_top, one Metal2 space (Mn.b, 0.21 um) under the VDDAO rail. Vertical jumpers leave the
-  tracks along the row to the block router, and the LEF covers them with OBS.
+* No via stack lands on a VDD edge. The only Via1s near a VDD edge join Metal1 to VDDAO, in tap_1
+  and in rdff_1, and they touch no VDD metal. VSS edges keep their via stacks.
+* Logic cells route in Metal1 alone, except dff_1 and rdff_1, which cannot. They cross their own
+  Metal1 with Metal2 jumpers, each with a Via1 at both ends, inside the cell and no higher than
+  inner_metal2_top, one Metal2 space (Mn.b, 0.21 um) under the VDDAO rail. Jumpers run mostly
+  vertical, which leaves the tracks along the row to the block router, and the LEF covers them with
+  OBS.
 
 Taps and the tap pitch
 ----------------------

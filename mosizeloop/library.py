@@ -472,9 +472,9 @@ class SettleModel:
 # THE COMMAND
 
 def drawn_cells(config):
-    """Cells that `mosize lib` characterises by default: for a library of our own the drawn ones."""
+    """Cells that `mosize lib` characterises by default: for a library of our own the drawn ones with a model."""
     if config.kind == "cells":
-        return [c for c in config.cells if c in pcells.DRAWERS]
+        return [c for c in config.cells if c in pcells.DRAWERS and c not in logic.UNMODELLED]
     return list(config.cells)
 
 
@@ -497,7 +497,10 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
     kit.kit_dir(config.kit)
     chosen_corners = config.select(corners)
     drawn = drawn_cells(config)
-    left_out = [c for c in config.cells if c not in drawn]
+    unmodelled = [c for c in config.cells if c in pcells.DRAWERS and c in logic.UNMODELLED]
+    if unmodelled:
+        log(f"mosize lib: no model yet, so left out: {', '.join(unmodelled)}")
+    left_out = [c for c in config.cells if c not in drawn and c not in unmodelled]
     if left_out:
         log(f"mosize lib: not drawn yet, so left out: {', '.join(left_out)}")
     if cells:

@@ -34,6 +34,9 @@ class Flop:
 
 
 FLOPS = {"dff_1": Flop("CLK", "D")}
+# Drawn cells that mosize lib leaves out until they have a model. rdff_1 also keeps its state through SAVE and
+# NRESTORE, which an ff group alone does not describe.
+UNMODELLED = ("rdff_1",)
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 

@@ -11,7 +11,9 @@ from mosizeloop import build, dcstart, kit, lef, pcells, sizing, template
 ROOT = Path(__file__).resolve().parents[1]
 DRAWN = list(pcells.DRAWERS)
 # cells that jump over their own Metal1 in Metal2; every other logic cell has no Via1 at all
-METAL2_INSIDE = ("dff_1",)
+METAL2_INSIDE = ("dff_1", "rdff_1")
+# cells whose Metal1 reaches the VDDAO rail through a Via1
+VDDAO_VIAS = ("tap_1", "rdff_1")
 
 
 def template_table():
@@ -135,13 +137,20 @@ def test_no_via_on_vdd_rail(built, name):
     _, region, _ = read_cell(built / "gds" / f"{name}.gds")
     vdd_metal = region("Metal1.drawing").interacting(
         db.Region(db.Box(0, NOTE["row_height"] - 1, 1, NOTE["row_height"] + 1)))
-    assert (region("Via1.drawing") & vdd_metal).is_empty()
+    vias = region("Via1.drawing")
+    assert (vias & vdd_metal).is_empty()
     assert not vdd_metal.is_empty()
+    rail = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], 10**6, 10**6))
     if name in METAL2_INSIDE:
-        jumpers = region("Metal2.drawing") - db.Region(db.Box(0, NOTE["vddao_rail_bottom"], 10**6, 10**6))
-        assert (region("Via1.drawing") - jumpers).is_empty(), "Via1 outside the Metal2 jumpers"
-    elif name != "tap_1":
-        assert region("Via1.drawing").is_empty()
+        vias -= region("Metal2.drawing") - rail
+    if name not in VDDAO_VIAS:
+        assert vias.is_empty(), "Via1 outside the Metal2 jumpers"
+        return
+    assert not vias.is_empty()
+    assert (vias - rail).is_empty(), "Via1 off the VDDAO rail"
+    # the landing ends one Metal1 space, M1.b, under the VDD rail
+    landings = region("Metal1.drawing").interacting(vias)
+    assert landings.separation_check(vdd_metal, 180).is_empty(), "VDDAO landing within a Metal1 space of VDD"
 
 
 @pytest.mark.parametrize("name", DRAWN)
@@ -157,7 +166,7 @@ def test_active_margins(built, name):
         assert part.bbox().right <= width - margin
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "dff_1"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1"])
 def test_pins_on_tracks(built, name):
     _, region, texts = read_cell(built / "gds" / f"{name}.gds")
     pins = region("Metal1.pin")
@@ -339,3 +348,15 @@ def test_dff_draws_across_its_size_range(corner):
         inverter = 0.35 if largest else 0.25
         sizes.update(l_pass=enable, l_feedback=enable, ln=inverter, lp=inverter)
     pcells.draw(db.Layout(), "dff_1", sizes)
+
+
+# rdff_1 keeps dff_1's sizes, so its range is the one the flop sweep chooses from: clock and input inverters of
+# one or two times inv_1's devices, and enable devices up to 0.5 um long. Twice as wide latch devices do not route.
+@pytest.mark.parametrize("corner", ["smallest", "present", "largest"])
+def test_rdff_draws_across_its_size_range(corner):
+    sizes = sizing.load(ROOT / "cells" / "rdff_1" / "sizing.toml")
+    if corner == "smallest":
+        sizes.update(wn_clock=sizes["wn"], wp_clock=sizes["wp"], wn_input=sizes["wn"], wp_input=sizes["wp"])
+    elif corner == "largest":
+        sizes.update(l_pass=0.5, l_feedback=0.5, l_balloon=0.5, ln=0.35, lp=0.35)
+    pcells.draw(db.Layout(), "rdff_1", sizes)

@@ -32,6 +32,11 @@ PARAMETERS = {
         ("l_feedback", "feedback length (um)", 0.35),
     ],
 }
+PARAMETERS["rdff_1"] = PARAMETERS["dff_1"] + [
+    ("wn_balloon", "balloon latch NMOS width (um)", 0.3),
+    ("wp_balloon", "balloon latch PMOS width (um)", 1.35),
+    ("l_balloon", "balloon latch length (um)", 0.25),
+]
 
 
 class CellPCell(db.PCellDeclarationHelper):

@@ -1,11 +1,13 @@
+import math
+
 import klayout.db as db
 
 from .. import template as tp
-from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
+from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
                    PAD, POLY_CONT_TO_ACTIV, POLY_TO_ACTIV, STACK,
                    Canvas, Gate, LayoutError, NoLandingError, Row, Slot, SlotStrip, Strip, cell_width,
                    contact_stack, draw_frame, lowest_track, pin_landing, poly_contact, sizes_nm)
-from .route import M1, M2, Net, Router, RoutingError, Terminal
+from .route import LANDING_LONG, LANDING_SHORT, M1, M2, VIA_HALF, Net, Router, RoutingError, Terminal
 
 PAD_METAL_HALF = CONT // 2 + METAL1_ENDCAP
 WIRE_HALF = 80
@@ -142,6 +144,7 @@ def draw_buf_2(layout, cell, sizes):
 
 DFF_SIZES = ("wn", "ln", "wp", "lp", "wn_clock", "wp_clock", "wn_input", "wp_input",
              "wn_pass", "wp_pass", "l_pass", "wn_feedback", "wp_feedback", "l_feedback")
+RDFF_SIZES = DFF_SIZES + ("wn_balloon", "wp_balloon", "l_balloon")
 # Widest finger per row. A PMOS finger stops at 1.35 um so that every PMOS row starts at 1.74 um. An NMOS
 # finger with a split clock gate stops at 0.30 um so that its row ends at 0.60 um, and the two gate
 # contacts of the split column fit on the lowest and highest tracks of the gap.
@@ -158,14 +161,25 @@ P_CONTACT_TRACK = 4
 CLK_TRACK = 6
 # inner Metal2 reaches up to the PMOS drain contacts, well below the VDDAO rail
 FLOP_METAL2_TRACKS = P_CONTACT_TRACK
+# rdff_1's restore nets and slave node leave the slave latch over its feedback clock column in Metal2, one of them
+# along the track above the PMOS drain contacts. That track takes no Via1, whose landing would crowd the CLK track.
+RDFF_METAL2_TRACKS = P_CONTACT_TRACK + 1
+# rdff_1 routes at the wider pitch only. About one seed in three or four routes it, after more rounds than dff_1
+# needs.
+RDFF_ROUNDS = 70
+RDFF_PITCH = (480,)
+RDFF_SEEDS = tuple(range(1, 25))
 VDD_CONTACT = 2940
-PINS = ("D", "CLK", "Q")
-STACK_NODES = ("master_n", "master_p", "slave_n", "slave_p")
+# A VDDAO source reaches the rail through a Via1 on a landing that ends one Metal1 space under the VDD rail,
+# as in tap_1. A tail down the contact column gives the landing its Metal1 area.
+VDDAO_LANDING_TOP = tp.ROW_HEIGHT - tp.RAIL_WIDTH // 2 - METAL1_SPACE
+METAL2_ENCLOSES_VIA = 5
+STACK_NODES = ("master_n", "master_p", "slave_n", "slave_p", "slave_gate_n", "slave_gate_p", "slave_hold_n",
+               "slave_hold_p", "restore_n", "restore_p", "save_n", "save_p", "balloon_n", "balloon_p")
 # tracks each net runs along by choice: the latch nodes at the PMOS drain contacts, the inverter outputs
 # under the clock_b track
 FLOP_NET_TRACKS = {"master": {P_CONTACT_TRACK}, "slave": {P_CONTACT_TRACK}, "data_b": {P_CONTACT_TRACK},
                    "master_b": {LOW_GAP_TRACK}, "slave_b": {LOW_GAP_TRACK}}
-BRIDGED = ("CLK",)
 # Group placements tried in turn. A group that reaches into the next one first: a folded transmission gate
 # then keeps its latch node next to the feedback enable, where the clock bridge goes. Then one that merges
 # with the last group first, which suits a folded feedback stack.
@@ -195,16 +209,19 @@ def device_chain(start, end, gate, width, length, most):
     return chain
 
 
-def stack_chain(outer, first, middle, second, inner, width, length, most):
-    """Series pair outer -first- middle -second- inner, folded finger by finger."""
+def stack_chain(outer, gates, nodes, inner, width, length, most):
+    """Devices in series from outer to inner, gated in the order of gates, with nodes between them,
+    folded finger by finger."""
     widths = fingers(width, most)
-    node = STACK if len(widths) == 1 else middle
+    ends = [outer, *([STACK] * len(nodes) if len(widths) == 1 else nodes), inner]
     chain = [outer]
     for i, w in enumerate(widths):
         if i % 2 == 0:
-            chain += [Gate(first, w, length), node, Gate(second, w, length), inner]
+            for k in range(len(gates)):
+                chain += [Gate(gates[k], w, length), ends[k + 1]]
         else:
-            chain += [Gate(second, w, length), node, Gate(first, w, length), outer]
+            for k in reversed(range(len(gates))):
+                chain += [Gate(gates[k], w, length), ends[k]]
     return chain
 
 
@@ -213,8 +230,8 @@ def device_options(start, end, gate, width, length, most):
             device_chain(end, start, gate, width, length, most)]
 
 
-def stack_options(outer, first, middle, second, inner, width, length, most):
-    chain = stack_chain(outer, first, middle, second, inner, width, length, most)
+def stack_options(outer, gates, nodes, inner, width, length, most):
+    chain = stack_chain(outer, gates, nodes, inner, width, length, most)
     return [chain, chain[::-1]]
 
 
@@ -264,51 +281,109 @@ def _append_group(slots, n_options, p_options, right, onward, aligns=(False, Tru
     slots.extend(group)
 
 
+def _n(s, kind, split=False):
+    """Width, length and widest finger of the flop's NMOS of one kind. A split gate column takes narrower fingers."""
+    width = s[f"wn_{kind}"] if kind else s["wn"]
+    return width, s.get(f"l_{kind}", s["ln"]), FLOP_FINGER["split" if split else "n"]
+
+
+def _p(s, kind):
+    width = s[f"wp_{kind}"] if kind else s["wp"]
+    return width, s.get(f"l_{kind}", s["lp"]), FLOP_FINGER["p"]
+
+
 def _parted(s, kind):
     """Whether a group with split gate columns folds in both rows. It is then drawn NMOS part first, then PMOS part.
 
     Two folded rows would put two split columns side by side, each with both gate contacts and a clock drop,
     and leave no track across the gap for the nodes between them.
     """
-    return (len(fingers(s[f"wn_{kind}"], FLOP_FINGER["split"])) > 1
-            and len(fingers(s[f"wp_{kind}"], FLOP_FINGER["p"])) > 1)
+    n_width, _, n_most = _n(s, kind, split=True)
+    p_width, _, p_most = _p(s, kind)
+    return len(fingers(n_width, n_most)) > 1 and len(fingers(p_width, p_most)) > 1
 
 
-def flop_slots(s, onward):
-    n, split, p = FLOP_FINGER["n"], FLOP_FINGER["split"], FLOP_FINGER["p"]
+def _inverter(s, kind, gate, output, right, supply="VDD"):
+    return (device_options("VSS", output, gate, *_n(s, kind)),
+            device_options(supply, output, gate, *_p(s, kind)), right)
 
-    def enable(n_options, p_options, right, kind):
-        if _parted(s, kind):
-            return [(n_options, [[]], (right[0], None)), ([[]], p_options, (None, right[1]))]
-        return [(n_options, p_options, right)]
 
-    groups = [
-        (device_options("VSS", "data_b", "D", s["wn_input"], s["ln"], n),
-         device_options("VDD", "data_b", "D", s["wp_input"], s["lp"], p), ("data_b", "data_b")),
-        *enable(device_options("data_b", "master", "clock_b", s["wn_pass"], s["l_pass"], split),
-                device_options("data_b", "master", "CLK", s["wp_pass"], s["l_pass"], p), ("master", "master"),
-                "pass"),
-        *enable(stack_options("master", "CLK", "master_n", "master_b", "VSS", s["wn_feedback"], s["l_feedback"],
-                              split),
-                stack_options("master", "clock_b", "master_p", "master_b", "VDD", s["wp_feedback"], s["l_feedback"],
-                              p),
-                ("VSS", "VDD"), "feedback"),
-        (device_options("VSS", "master_b", "master", s["wn"], s["ln"], n),
-         device_options("VDD", "master_b", "master", s["wp"], s["lp"], p), ("master_b", "master_b")),
-        *enable(device_options("master_b", "slave", "CLK", s["wn_pass"], s["l_pass"], split),
-                device_options("master_b", "slave", "clock_b", s["wp_pass"], s["l_pass"], p), ("slave", "slave"),
-                "pass"),
-        *enable(stack_options("slave", "clock_b", "slave_n", "slave_b", "VSS", s["wn_feedback"], s["l_feedback"],
-                              split),
-                stack_options("slave", "CLK", "slave_p", "slave_b", "VDD", s["wp_feedback"], s["l_feedback"], p),
-                ("VSS", "VDD"), "feedback"),
-        (device_options("VSS", "slave_b", "slave", s["wn"], s["ln"], n),
-         device_options("VDD", "slave_b", "slave", s["wp"], s["lp"], p), (None, None)),
-        (device_options("VSS", "clock_b", "CLK", s["wn_clock"], s["ln"], n),
-         device_options("VDD", "clock_b", "CLK", s["wp_clock"], s["lp"], p), ("VSS", "VDD")),
-        (device_options("VSS", "Q", "slave_b", s["wn"], s["ln"], n),
-         device_options("VDD", "Q", "slave_b", s["wp"], s["lp"], p), ("Q", "Q")),
+def _split(s, kind, n_options, p_options, right):
+    if _parted(s, kind):
+        return [(n_options, [[]], (right[0], None)), ([[]], p_options, (None, right[1]))]
+    return [(n_options, p_options, right)]
+
+
+def _input_group(s):
+    return _inverter(s, "input", "D", "data_b", ("data_b", "data_b"))
+
+
+def _master_groups(s):
+    return [
+        *_split(s, "pass", device_options("data_b", "master", "clock_b", *_n(s, "pass", split=True)),
+                device_options("data_b", "master", "CLK", *_p(s, "pass")), ("master", "master")),
+        *_split(s, "feedback",
+                stack_options("master", ("CLK", "master_b"), ("master_n",), "VSS", *_n(s, "feedback", split=True)),
+                stack_options("master", ("clock_b", "master_b"), ("master_p",), "VDD", *_p(s, "feedback")),
+                ("VSS", "VDD")),
+        _inverter(s, "", "master", "master_b", ("master_b", "master_b")),
     ]
+
+
+def dff_groups(s):
+    return [
+        _input_group(s),
+        *_master_groups(s),
+        *_split(s, "pass", device_options("master_b", "slave", "CLK", *_n(s, "pass", split=True)),
+                device_options("master_b", "slave", "clock_b", *_p(s, "pass")), ("slave", "slave")),
+        *_split(s, "feedback",
+                stack_options("slave", ("clock_b", "slave_b"), ("slave_n",), "VSS", *_n(s, "feedback", split=True)),
+                stack_options("slave", ("CLK", "slave_b"), ("slave_p",), "VDD", *_p(s, "feedback")),
+                ("VSS", "VDD")),
+        _inverter(s, "", "slave", "slave_b", (None, None)),
+        _inverter(s, "clock", "CLK", "clock_b", ("VSS", "VDD")),
+        _inverter(s, "", "slave_b", "Q", ("Q", "Q")),
+    ]
+
+
+def rdff_groups(s):
+    """dff_1's groups, with the clock inverter moved left, the restore devices after the slave and the balloon
+    latch at the right end."""
+    return [
+        _input_group(s),
+        _inverter(s, "clock", "CLK", "clock_b", ("VSS", "VDD")),
+        *_master_groups(s),
+        *_split(s, "pass",
+                stack_options("master_b", ("CLK", "NRESTORE"), ("slave_gate_n",), "slave", *_n(s, "pass", split=True)),
+                stack_options("master_b", ("clock_b", "restore"), ("slave_gate_p",), "slave", *_p(s, "pass")),
+                ("slave", "slave")),
+        *_split(s, "feedback",
+                stack_options("slave", ("NRESTORE", "clock_b", "slave_b"), ("slave_hold_n", "slave_n"), "VSS",
+                              *_n(s, "feedback", split=True)),
+                stack_options("slave", ("restore", "CLK", "slave_b"), ("slave_hold_p", "slave_p"), "VDD",
+                              *_p(s, "feedback")),
+                ("VSS", "VDD")),
+        _inverter(s, "", "NRESTORE", "restore", ("restore", "restore")),
+        *_split(s, "",
+                stack_options("slave", ("restore", "balloon_b"), ("restore_n",), "VSS", *_n(s, "", split=True)),
+                stack_options("slave", ("NRESTORE", "balloon_b"), ("restore_p",), "VDD", *_p(s, "")),
+                ("VSS", "VDD")),
+        _inverter(s, "", "slave", "slave_b", (None, None)),
+        _inverter(s, "", "slave_b", "Q", ("Q", "Q")),
+        _inverter(s, "balloon", "balloon", "balloon_b", ("VSS", "VDDAO"), supply="VDDAO"),
+        *_split(s, "balloon",
+                stack_options("balloon", ("save_b", "balloon_b"), ("balloon_n",), "VSS", *_n(s, "balloon", split=True)),
+                stack_options("balloon", ("SAVE", "balloon_b"), ("balloon_p",), "VDDAO", *_p(s, "balloon")),
+                ("balloon", "balloon")),
+        *_split(s, "balloon",
+                stack_options("balloon", ("SAVE", "slave_b"), ("save_n",), "VSS", *_n(s, "balloon", split=True)),
+                stack_options("balloon", ("save_b", "slave_b"), ("save_p",), "VDDAO", *_p(s, "balloon")),
+                ("VSS", "VDDAO")),
+        _inverter(s, "balloon", "SAVE", "save_b", ("save_b", "save_b"), supply="VDDAO"),
+    ]
+
+
+def flop_slots(groups, onward):
     slots = []
     for n_options, p_options, right in groups:
         # the two rows of a stack line up at the latch node, so that both enable gates stand next to it
@@ -317,8 +392,11 @@ def flop_slots(s, onward):
     return slots
 
 
-def _flop_nets(strip, index):
-    """Router nets of the flop: drain contacts, and one gate contact for each group of gates joined in poly."""
+def _flop_nets(strip, index, last=()):
+    """Router nets of the flop: drain contacts, and one gate contact for each group of gates joined in poly.
+
+    A group of a net in last takes its contact at its last column.
+    """
     terminals = {}
 
     def add(net, terminal):
@@ -328,11 +406,12 @@ def _flop_nets(strip, index):
         if slot.kind == "diff":
             if slot.contacted("n") and slot.n != "VSS":
                 add(slot.n, Terminal("n_contact", [(index[i], N_CONTACT_TRACK)]))
-            if slot.contacted("p") and slot.p != "VDD":
+            if slot.contacted("p") and slot.p not in ("VDD", "VDDAO"):
                 add(slot.p, Terminal("p_contact", [(index[i], r) for r in strip.contact_rows(i, "p", FLOP_TRACKS)]))
     for net, members in _poly_groups(strip):
         sides, spots = {}, []
-        for i in sorted({i for i, _ in members}):
+        columns = sorted({i for i, _ in members})
+        for i in columns[-1:] if net in last else columns:
             side = "both" if (i, "n") in members and (i, "p") in members else next(s for j, s in members if j == i)
             sides[index[i]] = side
             spots += [(index[i], r) for r in strip.pad_rows(i, side, FLOP_TRACKS)]
@@ -459,23 +538,73 @@ def pin_terminal(xs, width):
     return Terminal("pin", sorted(landings), landings=landings)
 
 
-def draw_dff_1(layout, cell, sizes):
-    s = sizes_nm(sizes, DFF_SIZES)
+class Flop:
+    """What sets one flip-flop apart: its sizes, its groups of devices, its pins and the nets bridged in poly.
+
+    parted names the kinds of device whose folding in both rows favours the wider pitch. Gates joined in poly of
+    a net in last take their contact at their last column, which in rdff_1 keeps the restore gates beside the
+    slave node contacted next to the feedback clock column that their Metal2 crosses. metal2_tracks, router and
+    the pitches and seeds tried in turn tune the router to the cell.
+    """
+
+    def __init__(self, name, sizes, groups, pins, bridged, parted, last=(), metal2_tracks=FLOP_METAL2_TRACKS,
+                 router=None, pitches=FLOP_PITCH, seeds=FLOP_SEEDS):
+        self.name = name
+        self.sizes = sizes
+        self.groups = groups
+        self.pins = pins
+        self.bridged = bridged
+        self.parted = parted
+        self.last = last
+        self.metal2_tracks = metal2_tracks
+        self.router = router or {}
+        self.pitches = pitches
+        self.seeds = seeds
+
+
+def _draw_flop_cell(flop, layout, cell, sizes):
+    s = sizes_nm(sizes, flop.sizes)
     failures = []
     # a group drawn in two parts makes the cell long anyway, and the wider pitch routes it sooner
-    pitches = FLOP_PITCH[::-1] if any(_parted(s, kind) for kind in ("pass", "feedback")) else FLOP_PITCH
-    for seed in FLOP_SEEDS:
+    pitches = flop.pitches[::-1] if any(_parted(s, kind) for kind in flop.parted) else flop.pitches
+    placements = []
+    for onward in ONWARD:
+        slots = flop_slots(flop.groups(s), onward)
+        # a placement that repeats an earlier one would only fail again
+        if all(_slot_keys(slots) != _slot_keys(other) for other, _ in placements):
+            placements.append((slots, onward))
+    for seed in flop.seeds:
         for pitch in pitches:
-            for onward in ONWARD:
+            for _, onward in placements:
                 try:
-                    return _draw_flop(layout, cell, s, pitch, onward, seed)
+                    return _draw_flop(flop, layout, cell, s, pitch, onward, seed)
                 except RoutingError as error:
                     failures.append(str(error))
-    raise RoutingError(f"dff_1 at these sizes has no wiring: {'; '.join(failures)}")
+    raise RoutingError(f"{flop.name} at these sizes has no wiring: {'; '.join(failures)}")
 
 
-def _draw_flop(layout, cell, s, pitch, onward, seed):
-    slots = flop_slots(s, onward)
+def _slot_keys(slots):
+    def key(item):
+        return (item.net, item.width, item.length) if isinstance(item, Gate) else item
+    return [(slot.kind, key(slot.n), key(slot.p)) for slot in slots]
+
+
+def _vddao_landing(x):
+    bottom = VDDAO_LANDING_TOP - 2 * LANDING_SHORT
+    landing = db.Box(x - LANDING_LONG, bottom, x + LANDING_LONG, VDDAO_LANDING_TOP)
+    tail = 10 * math.ceil((METAL1_AREA - landing.area()) / CONT / 10)
+    return [landing, db.Box(x - CONT // 2, bottom - tail, x + CONT // 2, bottom)]
+
+
+def _vddao_via(x):
+    top = VDDAO_LANDING_TOP - (LANDING_SHORT - VIA_HALF)
+    if top - 2 * VIA_HALF - METAL2_ENCLOSES_VIA < tp.VDDAO_RAIL_BOTTOM:
+        raise LayoutError("VDDAO rail does not enclose the Via1 of a VDDAO source")
+    return db.Box(x - VIA_HALF, top - 2 * VIA_HALF, x + VIA_HALF, top)
+
+
+def _draw_flop(flop, layout, cell, s, pitch, onward, seed):
+    slots = flop_slots(flop.groups(s), onward)
     # every PMOS contact region has the full row height, so that its drain contact sits on the contact
     # track below the clock whatever the width of the fingers beside it
     strip = SlotStrip(slots, tp.PPLUS_EDGE_MARGIN, pitch, {"n": PAD, "p": FLOP_FINGER["p"]})
@@ -495,16 +624,19 @@ def _draw_flop(layout, cell, s, pitch, onward, seed):
         if slot.kind == "diff" and slot.p == "VDD":
             statics.append(("m1", "VDD", db.Box(slot.x - CONT // 2 - METAL1_ENDCAP, VDD_CONTACT - CONT // 2,
                                                 slot.x + CONT // 2 + METAL1_ENDCAP, tp.ROW_HEIGHT)))
+        if slot.kind == "diff" and slot.p == "VDDAO":
+            statics += [("m1", "VDDAO", box) for box in _vddao_landing(slot.x)]
 
-    strip.add_bridges(BRIDGED, tp.NMOS_BOTTOM + FLOP_FINGER["split"] + POLY_TO_ACTIV,
+    strip.add_bridges(flop.bridged, tp.NMOS_BOTTOM + FLOP_FINGER["split"] + POLY_TO_ACTIV,
                       FLOP_TRACKS[LOW_GAP_TRACK] + PAD // 2 + GATE_SPACE)
     strip.add_joins()
-    nets = _flop_nets(strip, index)
+    nets = _flop_nets(strip, index, flop.last)
     for net in nets:
-        if net.name in PINS:
+        if net.name in flop.pins:
             net.terminals.append(pin_terminal(xs, width))
     n_columns = {index[i] for i, slot in enumerate(slots) if slot.contacted("n")}
-    router = Router(xs, FLOP_TRACKS, FLOP_METAL2_TRACKS, statics, width, tp.INNER_METAL2_TOP, n_columns)
+    router = Router(xs, FLOP_TRACKS, flop.metal2_tracks, statics, width, tp.INNER_METAL2_TOP, n_columns,
+                    via_rows=FLOP_METAL2_TRACKS, **flop.router)
     by_name = {net.name: net for net in nets}
     alone = {index[i] for i, slot in enumerate(slots) if slot.kind == "gate" and (slot.n is None or slot.p is None)}
     laid = {"clock_b": clock_paths(by_name["clock_b"], CLOCK_B_TRACK, clock_b_drop, ("n", "p", "both"), alone),
@@ -521,8 +653,11 @@ def _draw_flop(layout, cell, s, pitch, onward, seed):
             continue
         if slot.contacted("n"):
             _cont(canvas, slot.x, n_contact)
-        if slot.p == "VDD":
+        if slot.p in ("VDD", "VDDAO"):
             _cont(canvas, slot.x, VDD_CONTACT)
+        if slot.p == "VDDAO":
+            box = _vddao_via(slot.x)
+            canvas.box("via1", box.left, box.bottom, box.right, box.top)
     pads = {}
     for net in nets:
         for t in net.terminals:
@@ -567,6 +702,22 @@ def _cont(canvas, x, y):
     canvas.box("cont", x - CONT // 2, y - CONT // 2, x + CONT // 2, y + CONT // 2)
 
 
+DFF = Flop("dff_1", DFF_SIZES, dff_groups, ("D", "CLK", "Q"), ("CLK",), ("pass", "feedback"))
+
+
+def draw_dff_1(layout, cell, sizes):
+    return _draw_flop_cell(DFF, layout, cell, sizes)
+
+
+RDFF = Flop("rdff_1", RDFF_SIZES, rdff_groups, ("D", "CLK", "SAVE", "NRESTORE", "Q"), ("CLK", "SAVE"),
+            ("pass", "feedback", "", "balloon"), last=("NRESTORE", "restore"), metal2_tracks=RDFF_METAL2_TRACKS,
+            router={"rounds": RDFF_ROUNDS, "weigh_pins": True, "prune": True}, pitches=RDFF_PITCH, seeds=RDFF_SEEDS)
+
+
+def draw_rdff_1(layout, cell, sizes):
+    return _draw_flop_cell(RDFF, layout, cell, sizes)
+
+
 # ROW SERVICE CELLS
 
 def draw_tap_1(layout, cell, sizes=None):
@@ -607,11 +758,12 @@ DRAWERS = {
     "nand2_1": draw_nand2_1,
     "buf_2": draw_buf_2,
     "dff_1": draw_dff_1,
+    "rdff_1": draw_rdff_1,
     "tap_1": draw_tap_1,
     "fill_1": draw_fill_1,
 }
 
-SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1")
+SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1")
 
 
 def draw(layout, name, sizes=None):

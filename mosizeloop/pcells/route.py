@@ -170,12 +170,22 @@ class Router:
     Metal1 runs both ways and Metal2 up and down, or along a track at a high price, with Via1 between them. Each round routes every
     net against the shapes of the others, paying for each clash. Spots that still clash after a round
     cost more in the next, until a round ends with no clash.
+
+    Metal2 runs on tracks up to metal2_rows and takes a Via1 on tracks up to via_rows. With weigh_pins a pin on its
+    net's own wiring still pays for its landing's clashes and their history, so that it moves off a crowded spot.
+    With prune no step is taken that clashes with the statics or the laid nets, which no round moves.
     """
 
-    def __init__(self, xs, ys, metal2_rows, statics, width, metal2_top, n_columns):
+    def __init__(self, xs, ys, metal2_rows, statics, width, metal2_top, n_columns, via_rows=None, rounds=ROUNDS,
+                 weigh_pins=False, prune=False):
         self.xs = xs
         self.ys = ys
         self.metal2_rows = metal2_rows
+        self.via_rows = metal2_rows if via_rows is None else via_rows
+        self.rounds = rounds
+        self.weigh_pins = weigh_pins
+        self.prune = prune
+        self.fixed = None
         self.statics = statics
         self.width = width
         self.metal2_top = metal2_top
@@ -314,7 +324,7 @@ class Router:
                 nr = r + dr
                 if 0 <= nr < len(self.ys) and (nr > 0 or self._owns_n_contact(net, c)):
                     yield (c, nr, M1), abs(self.ys[nr] - self.ys[r])
-            if r <= self.metal2_rows:
+            if r <= self.via_rows:
                 yield (c, r, M2), VIA_COST
         else:
             for dr in (-1, 1):
@@ -325,7 +335,7 @@ class Router:
                 for dc in (-1, 1):
                     if 0 <= c + dc < len(self.xs):
                         yield (c + dc, r, M2), ACROSS_FACTOR * abs(self.xs[c + dc] - self.xs[c])
-            if r > 0 or self._owns_n_contact(net, c):
+            if (r > 0 or self._owns_n_contact(net, c)) and r <= self.via_rows:
                 yield (c, r, M1), VIA_COST
 
     def _via_clashes(self, name, c, r):
@@ -379,6 +389,8 @@ class Router:
 
         best, came, heap, order = {}, {}, [], 0
         for node, cost in sources.items():
+            if self.weigh_pins and entry and node[2] == M1 and node[:2] in entry:
+                cost += entry[node[:2]]
             best[node] = cost
             heapq.heappush(heap, (cost + estimate(node), order, node))
             order += 1
@@ -394,7 +406,7 @@ class Router:
                     path.append(came[path[-1]])
                 return path[::-1]
             for step, weight in self._neighbours(net, node):
-                if step in done:
+                if step in done or (self.fixed and self._fixed_blocked(net.name, node, step)):
                     continue
                 extra = CLAIMED_COST if step[2] == M1 and (step[0], step[1]) in claimed else 0
                 base = weight + extra + self.history.get(step, 0)
@@ -410,6 +422,25 @@ class Router:
                 heapq.heappush(heap, (total + estimate(step), order, step))
                 order += 1
         return None
+
+    def _fixed_blocked(self, name, a, b):
+        """Whether a step clashes, however drawn, with the rails, the contacts or the nets laid before routing."""
+        key = (name, a, b) if a <= b else (name, b, a)
+        found = self.blocked.get(key)
+        if found is not None:
+            return found
+        m1, m2 = self.fixed
+        if a[2] == M1 and b[2] == M1:
+            found = bool(m1.clashing(name, self.m1_edge(a, b)))
+        elif a[2] == M2 and b[2] == M2:
+            found = bool(m2.clashing(name, self.m2_step(a, b)))
+        else:
+            c, r = a[0], a[1]
+            found = all(m2.clashing(name, self.m2_box(c, r, r, shift))
+                        or all(m1.clashing(name, landing) for landing in self.landings(c, r, shift))
+                        for shift in self._shifts(c, r))
+        self.blocked[key] = found
+        return found
 
     def _start_cost(self, net, c, r):
         base = 100 + self.history.get((c, r, M1), 0)
@@ -434,6 +465,8 @@ class Router:
                     if t.kind == "pin":
                         clashes = self._pin_clashes(net, self._best_landing(net, t, spot))
                         entry[spot] = PIN_COST * (1 + self.present * clashes)
+                        if self.weigh_pins:
+                            entry[spot] += self.history.get((*spot, M1), 0)
             path = self._search(net, tree, targets, claimed, entry)
             if path is None:
                 raise RoutingError(f"net {net.name} has no path to column {min(c for c, _ in targets)}")
@@ -652,6 +685,23 @@ class Router:
                 self._commit_step(net, a, b)
             net.nodes.update(path)
 
+    def _fix(self, laid):
+        """Keep the shapes that no round moves: the statics and the wiring of the laid nets, without their pins."""
+        m1, m2 = Plane(METAL1_SPACE), Plane(METAL2_SPACE)
+        for layer, name, box in self.statics:
+            {"m1": m1, "m2": m2}[layer].add(name, box)
+        for net in self.nets:
+            if net.name not in laid:
+                continue
+            pins = [box for t in net.terminals if t.kind == "pin" and t.landing for box in t.landing[0]]
+            for box in net.m1:
+                if box not in pins:
+                    m1.add(net.name, box)
+            for box in net.m2:
+                m2.add(net.name, box)
+        self.fixed = (m1, m2)
+        self.blocked = {}
+
     def _place_laid(self, net):
         """Place the contacts and the pin of a laid net on its wiring, once every laid net is in."""
         for t in net.terminals:
@@ -694,10 +744,12 @@ class Router:
         for net in nets:
             if net.name in laid:
                 self._place_laid(net)
+        if self.prune:
+            self._fix(laid)
         left = []
         order = [net for net in nets if net.name not in laid]
         shuffle = random.Random(seed)
-        for _ in range(ROUNDS):
+        for _ in range(self.rounds):
             for net in order:
                 self._rip(net)
                 self._route_net(net)
@@ -715,4 +767,4 @@ class Router:
             # a fixed order lets two nets trade the same spot back and forth
             shuffle.shuffle(order)
         where = sorted({f"{a}/{b}" for a, _, b, _ in left})
-        raise RoutingError(f"wiring still clashes after {ROUNDS} rounds: {', '.join(where)}")
+        raise RoutingError(f"wiring still clashes after {self.rounds} rounds: {', '.join(where)}")

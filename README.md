@@ -4,7 +4,7 @@ mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up t
 
 ## Cells drawn now
 
-inv_1, nand2_1, buf_2, dff_1, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. dff_1 is the first flip-flop (doc/dff_1.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1, rdff_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
+inv_1, nand2_1, buf_2, dff_1, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. dff_1 is the first flip-flop (doc/dff_1.rst). rdff_1, the retention flip-flop, has its PCell, layout and CDL template but no Liberty or Verilog view yet, so `mosize lib` leaves it out (doc/rdff_1.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
 
 ## Tools
 
