@@ -139,8 +139,9 @@ Each stores 0, takes a falling and a rising CLK edge with D low, turns D high wh
 
 Leakage needs two runs.
 A transient walks through the eight states and prints every net of the netlist at the end of each.
-A second run then takes one DC operating point per state, on its own copy of the cell, with ``.nodeset`` at those levels.
+A second run then takes one DC operating point per state, on its own copy of the cell, with ``.nodeset`` at those levels on every net that drives a gate.
 A plain operating point cannot tell which level a latch holds, and at the end of a transient the nets between two off devices are still far from their DC levels.
+In rdff_1 such a net set by ``.nodeset`` sent Newton far off, and the operating point fell back to gmin stepping and lost the stored level, so those nets start free.
 The run stops when an operating point loses the stored level.
 
 Setup, hold and pulse widths
@@ -313,3 +314,20 @@ The error is not spread evenly.
 Into the heaviest loads our slews are up to 19 % faster than the kit's, and at the slow slews into light loads our delays are up to 22 % slower.
 Many of the largest errors stand at the loads we add at the light end, where the reference interpolates the kit's coarser table.
 We have not found what else the kit's characterisation did differently, and we tuned nothing to the kit's tables.
+
+Tied pins
+~~~~~~~~~
+
+rdff_1 has two pins that stay at one level in normal operation, SAVE low and NRESTORE high.
+``logic.FLOPS`` lists them as tied, and signoff's configuration gives the cell ``legal = "NRESTORE & !SAVE"``.
+
+- Every deck holds them at their levels, so every table, limit, energy and leakage state is taken in normal operation.
+- The clock-to-Q arc, its internal power, setup, hold and pulse width carry ``when : "NRESTORE&!SAVE"`` and the same ``sdf_cond``, and every leakage state and internal energy of CLK and D adds the condition to its own ``when``.
+- One more transient at the grid's middle slew and load moves each tied pin away from its level and back, with CLK and D low, and gives its rising and falling capacitance as the charge drawn from its source over VDD.
+- The tied pins have no arc and no internal energy of their own.
+
+The Verilog model of such a flop guards its path and its checks with ``enabled``, the same condition.
+A retention flop also names its save pin and its restore pin, and its model has a balloon register.
+SAVE high copies the state into it, and NRESTORE low copies it back into the state.
+A rising CLK edge stores D only while NRESTORE is high, as the cell's slave gate is then off.
+

@@ -8,13 +8,14 @@ Open parts fail in ``signoff run signoff/mosize.toml`` and stand in signoff/pend
 What is built now:
 
 - the row template
-- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, tap_1 and fill_1
+- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, rdff_1, tap_1 and fill_1
 - their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
 - the DC benches for signoff, and the DC sweep of our own that chose the starting sizes
 - the characteriser mosize lib, with setup, hold and pulse width for the flip-flop, the Liberty and Verilog views of the drawn cells, and the kit reference configuration signoff/kitref.toml
 - the sizing sweep of dff_1 and its hold and sleep benches
+- rdff_1's retention bench, its sleep benches and its balloon-cut faults
 
-The sweep, pick, qcrit, rdff_1, the header and the block are open.
+The sweep, pick, qcrit, the header and the block are open.
 
 Findings of the design review
 -----------------------------
@@ -34,7 +35,7 @@ Findings of the design review
      - One rdff_1 behind one headsw_8 never collapses in sleep, because the header's off current holds VDD near VDDAO, so a flop without a balloon keeps its value and the retention row cannot catch a cut balloon.
      - Sleep benches pull VDD to VSS through a fixture switch, print vdd_sleep_pct (at most 10), sleep long against the balloon's leakage time constant, clock the complement in before restore, run both stored values and a control with SAVE low that must lose one. Header fingers use long L.
      - the retention row with vdd_sleep_pct and the control runs, and the fault entry that cuts the balloon's inner node
-     - open
+     - Built for rdff_1. benches/retention.sp runs in ``signoff run signoff/mosize.toml`` as rdff_1_retention, rdff_1_sleep_collapse and rdff_1_retention_control on the extracted netlist at every corner at -40, 25 and 85 C, and the same run plants tests/faults/balloon_cut_both.patch and sees rdff_1_retention fail (doc/rdff_1.rst). Header fingers wait for headsw_8.
    * - DR-2
      - serious
      - Sizes picked at tt alone leave each stage several times too slow at ss, -40 C, 0.35 V, so the ALU misses its 31.25 us period while tt shows margin, and the flip-flops had no sizing bench.
@@ -82,7 +83,7 @@ Findings of the design review
      - signoff's logic check drives NRESTORE low, where Q takes the balloon's value and the restore inverter can fight the slave's input gate, and a clock-to-Q arc with no when cannot be simulated.
      - Restore dominates, since NRESTORE low turns off the slave's input gate and its feedback. rdff_1 has legal = "NRESTORE & !SAVE" with the same when on its arcs. Save and restore are proven by the retention row, and the vectors left out are listed in the datasheet.
      - signoff logic and arcs on rdff_1, and the retention row
-     - open
+     - Built. ``signoff run signoff/mosize.toml`` runs logic, liberty and arcs on rdff_1 under its legal condition at the three corners, and the retention rows as for DR-1. doc/rdff_1.rst lists the vectors that the logic check leaves out.
    * - DR-10
      - serious
      - A ring of five buf_2 is a latch that never oscillates and a buffer's transfer curve has no slope -1 point, so every buf_2 row is blank and pick writes no sizing. xor2_1 fails the same way with its side input at 0.
@@ -120,7 +121,8 @@ Second review
 A second review of the plan raised three more cases.
 We keep a rule for each, listed below with the signoff/pending key under which it stands.
 We simulated R2-1 on dff_1 with its sleep bench (doc/dff_1.rst). With D at VDDAO, CLK low and VDD collapsed, ``python3 -m pytest -s tests/test_dff_benches.py`` printed 0.00067 nA drawn from D at tt_0p35V_25C and 25 C, and 65 nA for a copy of the schematic whose D goes straight to the master's transmission gate, the case of the review.
-R2-1 on rdff_1 and R2-3 have not been simulated, because rdff_1 and the block are not built.
+On rdff_1 the same bench gave 0.00067 nA on the schematic in ``python3 -m pytest -s tests/test_rdff_benches.py``, and at most 0.106 nA on the extracted netlist over the nine runs of ``signoff run signoff/mosize.toml``.
+R2-3 has not been simulated, because the block is not built.
 For R2-2 we ran the shortest simulation that shows it, an FO3 chain of inv_1 at its starting sizes at ss, -40 C, once at 0.35 V and once at 0.3325 V (``python3 -m pytest -s tests/test_review_cases.py``).
 Both edges slowed 1.90 times, tphl from 715 ns to 1361 ns and tplh from 851 ns to 1615 ns.
 The case holds. The rising edge slows as the review estimated, and the falling edge slows as much, since the NMOS is below threshold too.
@@ -138,8 +140,8 @@ The subthreshold law with a slope factor of 1.3 gives 1.86 times, and the test h
    * - R2-1
      - In sleep, always-on logic may hold D at VDDAO while VDD, CLK and the inverted clock sit near 0. D enters dff_1 and rdff_1 straight through a transmission gate, whose PMOS then conducts and pulls the master node high. The PMOS of the master's feedback inverter conduct from that node onto the switched VDD, so a high D lifts the collapsed rail and feeds the domain's leakage around the headers. The retention bench does not show it, because its fixture switch holds VDD low.
      - dff_1 and rdff_1 put an inverter between D and the master's transmission gate, with the polarity corrected inside the cell. A sleep bench holds D high and limits the current drawn from D.
-     - Built in dff_1. Its sleep bench benches/sleep_dff_1.sp runs in ``signoff run signoff/mosize.toml`` as the rows dff_1_sleep_d_current and dff_1_sleep_collapse, on the extracted netlist at every corner at -40, 25 and 85 C (doc/dff_1.rst). Open for rdff_1.
-     - ``review:dff:d_input_sleep_path``
+     - Built in dff_1 and rdff_1. Their sleep benches benches/sleep_dff_1.sp and benches/sleep_rdff_1.sp run in ``signoff run signoff/mosize.toml`` as the rows dff_1_sleep_d_current, dff_1_sleep_collapse, rdff_1_sleep_d_current and rdff_1_sleep_d_collapse, on the extracted netlist at every corner at -40, 25 and 85 C (doc/dff_1.rst, doc/rdff_1.rst).
+     - none, ``review:dff:d_input_sleep_path`` left the list when both benches passed
    * - R2-2
      - The headers may drop VDD by 5 % of VDDAO, 17.5 mV at 0.35 V. The block is timed on a Liberty characterised at the full 0.35 V, and pick's budget of about 1.2 us a stage rests on the same supply. At ss, -40 C the PMOS current changes by a factor of e for about 28 mV, so the full drop slows rising edges by about 1.9 times (e to the 17.5/28) and a quarter of it by about 17 %.
      - We characterise one more Liberty at ss, -40 C and 0.3325 V. The block's setup check and pick's delay limit use it.
@@ -197,7 +199,7 @@ We keep a fix for each finding, listed below with the test or run that covers it
      - A Verilog model of rdff_1 taken from a plain ff Liberty has a single state register. If it is treated as unretained, R is random after every restore, and if it is treated as retained, R survives even when SAVE was never pulsed. With legal = "NRESTORE & !SAVE" the logic check never drives save or restore, so nothing ties the model's retention to the transistors.
      - The model has its own balloon register, written while SAVE is high and copied into the slave while NRESTORE is low. A test runs the retention sequence on the model in Icarus and on the extracted cell in ngspice and compares Q.
      - the retention comparison of the model and the extracted rdff_1
-     - Open until rdff_1 is drawn.
+     - Built. ``python3 -m pytest tests/test_rdff_benches.py`` runs the retention bench's sequence on the model in Icarus and on a freshly extracted rdff_1 in ngspice at tt_0p35V_25C and compares Q at each of the bench's twelve readings (doc/rdff_1.rst).
    * - R3-6
      - serious
      - pdngen cannot draw our template. With Metal1 and Metal2 followpins for VDDAO and VSS it drew both nets on both layers, so a Metal1 VDDAO rail with Via1 on each switched VDD rail shorted VDD to VDDAO, and a 1.08 um Metal2 VSS rail left two Metal2 spacing violations after routing. In power-switch mode it meshed the switched VDD with via stacks through the VDDAO rail and drew nothing for VDDAO. Its double rows start on a VSS edge unless the first row is flipped, so a header with VDD at both edges lands on VSS.

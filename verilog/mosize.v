@@ -46,6 +46,28 @@ module dff_1 (D, CLK, Q);
   endspecify
 endmodule
 
+module rdff_1 (D, CLK, SAVE, NRESTORE, Q);
+  input D;
+  input CLK;
+  input SAVE;
+  input NRESTORE;
+  output Q;
+  reg IQ;
+  wire enabled = NRESTORE & ~SAVE;
+  reg balloon;
+  always @(posedge CLK) if (NRESTORE) IQ <= D;
+  always @(SAVE or IQ) if (SAVE) balloon <= IQ;
+  always @(NRESTORE or balloon) if (!NRESTORE) IQ <= balloon;
+  assign Q = IQ;
+  specify
+    if (enabled) (posedge CLK => (Q +: D)) = (95.8, 77.9);
+    $setuphold(posedge CLK &&& enabled, posedge D, 17.5, -3.54);
+    $setuphold(posedge CLK &&& enabled, negedge D, 24.8, -13.1);
+    $width(posedge CLK &&& enabled, 64.1);
+    $width(negedge CLK &&& enabled, 25.6);
+  endspecify
+endmodule
+
 module tap_1 ();
 endmodule
 

@@ -4,7 +4,7 @@ mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up t
 
 ## Cells drawn now
 
-inv_1, nand2_1, buf_2, dff_1, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. dff_1 is the first flip-flop (doc/dff_1.rst). rdff_1, the retention flip-flop, has its PCell, layout and CDL template but no Liberty or Verilog view yet, so `mosize lib` leaves it out (doc/rdff_1.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
+inv_1, nand2_1, buf_2, dff_1, rdff_1, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C. dff_1 is the first flip-flop (doc/dff_1.rst), and rdff_1 is dff_1 with a balloon latch on VDDAO that keeps its state while VDD is off (doc/rdff_1.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1, headsw_8, tiehl) are not drawn yet, and their items stand in signoff/pending.
 
 ## Tools
 
@@ -48,7 +48,7 @@ This runs pytest, `make cells extract`, `mosize lib` on both configurations, the
 | mosizeloop/ | the package, with PCells in pcells/ |
 | cells/CELL/ | the CDL template CELL.cdl and sizing.toml |
 | data/ | committed sweep tables behind each sizing, in data/dcstart/ and data/flopsize/ |
-| benches/ | the specification's benches for signoff, plain ngspice decks |
+| benches/ | the specification's benches for signoff, plain ngspice decks; mosizeloop/retention.py turns the retention bench's log into its figures |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | mosize.toml, kitref.toml, their locked limits, pending |
 | tests/ | unit tests, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches) |
