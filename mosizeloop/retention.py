@@ -1,14 +1,14 @@
 import os
-import re
 import sys
 from pathlib import Path
+
+from . import spice
 
 DOMAINS = ("save", "control")
 VALUES = (1, 0)
 STEPS = ("loaded", "flipped", "restored")
 # a node is at a logic level within this share of the supply from its rail
 LEVEL_SHARE = 0.1
-_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class RetentionError(ValueError):
@@ -25,22 +25,10 @@ def names():
 
 def read(log):
     """The bench's measured values, each printed once as 'name = number'."""
-    wanted = set(names())
-    found = {}
-    for line in log.splitlines():
-        match = _LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise RetentionError(f"{name} printed twice")
-        try:
-            found[name] = float(text)
-        except ValueError:
-            raise RetentionError(f"{name} printed as {text!r}, not a number") from None
-    missing = [name for name in names() if name not in found]
-    if missing:
-        raise RetentionError(f"not printed: {', '.join(missing)}")
+    try:
+        found = spice.printed(log, names())
+    except spice.SpiceError as error:
+        raise RetentionError(str(error)) from None
     if found["supply"] <= 0:
         raise RetentionError(f"supply is {found['supply']} V")
     return found
