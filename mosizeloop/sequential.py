@@ -578,12 +578,10 @@ def held_nodes(cell):
     stepping and lost the stored value."""
     ports = {p.lower(): ch._node(p) for p in cell.ports}
     nodes = []
-    gated = {net.lower() for net in nets(cell.netlist, cell.name, gates=True)}
+    kept = {net.lower() for net in nets(cell.netlist, cell.name, gates=True)} | {p.lower() for p in cell.outputs}
     for net in nets(cell.netlist, cell.name):
         lower = net.lower()
-        if lower in ("0", "gnd"):
-            continue
-        if lower not in gated and lower not in (p.lower() for p in cell.outputs):
+        if lower in ("0", "gnd") or lower not in kept:
             continue
         if lower in ports:
             if ports[lower] in (ch._node(p) for p in cell.outputs):

@@ -48,7 +48,7 @@ def flop_lines(result):
         lines.append(f"  wire enabled = {logic.Function(flop.condition).verilog()};")
         path, check = "if (enabled) ", " &&& enabled"
     if flop.save:
-        lines += [f"  reg balloon;",
+        lines += ["  reg balloon;",
                   f"  always @({clock}) if ({flop.restore}) {flop.state} <= {flop.next_state};",
                   f"  always @({flop.save} or {flop.state}) if ({flop.save}) balloon <= {flop.state};",
                   f"  always @({flop.restore} or balloon) if (!{flop.restore}) {flop.state} <= balloon;"]
