@@ -229,8 +229,11 @@ There the limits of rising and falling D lie more than two tolerances apart, for
 The run behind the committed files
 ----------------------------------
 
-lib/ and verilog/ come from ``mosize lib --jobs 2`` run under ``taskset -c 0,1`` on 2026-12-20, so on two cores.
-It started 46 ngspice processes and took 41 s of wall time.
+lib/ and verilog/ come from ``mosize lib --jobs 6`` on 2026-12-20, the run that first characterised rdff_1.
+signoff's rebuilt check holds them to the files that ``make check`` builds afresh, within 1 % or 0.5 ps.
+The table below is from that rebuild in ``.ci/run`` on a clean clone of commit 87f3cfc, pinned to two cores with
+``taskset -c 0,1``.
+It started 283 ngspice processes and took 365 s of wall time.
 The wall time of a cell includes the time its runs waited for a core, and the grid rows are the runs that found each corner's grid.
 
 .. list-table::
@@ -245,64 +248,94 @@ The wall time of a cell includes the time its runs waited for a core, and the gr
      - tt_0p35V_25C
      - 5
      - 10
-     - 1.5
+     - 1.9
    * - inv_1
      - tt_0p35V_25C
      - 3
      - 54
-     - 20.8
+     - 33.1
    * - buf_2
      - tt_0p35V_25C
      - 3
      - 54
-     - 20.5
+     - 70.7
    * - nand2_1
      - tt_0p35V_25C
      - 4
      - 108
-     - 26.5
+     - 77.9
+   * - dff_1
+     - tt_0p35V_25C
+     - 39
+     - 260
+     - 350.0
+   * - rdff_1
+     - tt_0p35V_25C
+     - 40
+     - 261
+     - 353.7
    * - grid
      - ss_0p35V_m40C
      - 7
      - 12
-     - 26.7
+     - 31.1
    * - inv_1
      - ss_0p35V_m40C
      - 3
      - 54
-     - 31.0
+     - 194.8
    * - buf_2
      - ss_0p35V_m40C
      - 3
      - 54
-     - 40.7
+     - 182.8
    * - nand2_1
      - ss_0p35V_m40C
      - 4
      - 108
-     - 37.0
+     - 179.2
+   * - dff_1
+     - ss_0p35V_m40C
+     - 39
+     - 260
+     - 361.5
+   * - rdff_1
+     - ss_0p35V_m40C
+     - 40
+     - 261
+     - 365.1
    * - grid
      - tt_1p20V_25C
      - 4
      - 9
-     - 1.1
+     - 1.4
    * - inv_1
      - tt_1p20V_25C
      - 3
      - 54
-     - 7.3
+     - 11.2
    * - buf_2
      - tt_1p20V_25C
      - 3
      - 54
-     - 11.7
+     - 13.7
    * - nand2_1
      - tt_1p20V_25C
      - 4
      - 108
-     - 17.3
+     - 16.6
+   * - dff_1
+     - tt_1p20V_25C
+     - 39
+     - 260
+     - 337.2
+   * - rdff_1
+     - tt_1p20V_25C
+     - 40
+     - 261
+     - 348.0
 
-The same command with ``--config signoff/kitref.toml`` took 92 s on the same two cores, with 50 ngspice processes.
+The same command with ``--config signoff/kitref.toml`` took 39 s on the same two cores, with 50 ngspice processes.
 sg13g2_inv_1 took 269 points a corner and sg13g2_nand2_1 538, of which the midpoints that decide where the kit's grid needs more points are the larger part.
 
 Against the kit's own Liberty
