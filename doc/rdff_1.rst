@@ -255,7 +255,7 @@ Since the complement is clocked in before the restore, Q can come back only from
 A control that did not take a value or its complement proves nothing, and its control_lost is 0, which
 fails its row.
 
-.. list-table:: Retention rows in ``signoff run signoff/mosize.toml``, on the extracted netlist
+.. list-table:: Retention rows in ``signoff run signoff/mosize.toml`` in .ci/run at commit 87f3cfc, extracted netlist
    :header-rows: 1
 
    * - row
@@ -303,7 +303,7 @@ with the project's rows rdff_1_sleep_d_current and rdff_1_sleep_d_collapse, the 
 It carries 10 pF on the switched VDD, without which ngspice's step fell below its floor as the header opened at
 tt_1p20V_25C and -40 C.
 
-.. list-table:: Sleep bench with D high, on the extracted netlist, nine runs
+.. list-table:: Sleep bench with D high in the same run, extracted netlist, nine runs
    :header-rows: 1
 
    * - row
@@ -424,7 +424,7 @@ feedback (MN20 and MP20), from node balloon.
 Both patches say in their first lines that they are deliberate test bugs, and signoff applies them to a copy of
 the project, where ``make cells`` draws the cells again.
 
-.. list-table:: Faults in the last ``signoff run signoff/mosize.toml``
+.. list-table:: Faults in the same run
    :header-rows: 1
 
    * - entry
