@@ -28,11 +28,15 @@ def schematic_cells():
     return "".join(spice.subcircuits(rendered(cell)) for cell in ("rdff_1", "inv_1"))
 
 
+def bench_deck_text(deck, netlists):
+    return spice.with_header(deck, spice.header(PROCESS, VDD, TEMP), netlists)
+
+
 def bench_deck(name, netlists, extra=""):
     bench = (BENCHES / f"{name}.sp").read_text()
     if extra:
         bench = bench.replace(".endc", extra + "\n.endc")
-    return spice.with_header(bench, spice.header(PROCESS, VDD, TEMP), netlists)
+    return bench_deck_text(bench, netlists)
 
 
 # SIZES
@@ -89,10 +93,6 @@ def test_sleep_leakage_agrees_with_balloon_devices_alone(tmp_path):
           f"{alone['alone_one_pa']:.4g} and {alone['alone_zero_pa']:.4g} pA (holding 1 and 0)")
     assert cell[1] == pytest.approx(alone["alone_one_pa"], rel=0.1)
     assert cell[0] == pytest.approx(alone["alone_zero_pa"], rel=0.1)
-
-
-def bench_deck_text(deck, netlists):
-    return spice.with_header(deck, spice.header(PROCESS, VDD, TEMP), netlists)
 
 
 # RETENTION BENCH ON THE EXTRACTED CELL
