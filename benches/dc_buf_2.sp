@@ -3,7 +3,7 @@ dc_buf_2 transfer curve of buf_2 driving a second buf_2
 Xdut a x vdd vddao 0 buf_2
 Xload x z vdd vddao 0 buf_2
 Vdd vdd 0 {vdd}
-Vddao vddao 0 {vdd}
+Vddao vddao 0 {vddao}
 Vin a 0 0
 .dc Vin 0 {vdd} {vdd/1000}
 .control

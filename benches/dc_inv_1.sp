@@ -3,7 +3,7 @@ dc_inv_1 transfer curve of inv_1 driving a second inv_1
 Xdut a y vdd vddao 0 inv_1
 Xload y z vdd vddao 0 inv_1
 Vdd vdd 0 {vdd}
-Vddao vddao 0 {vdd}
+Vddao vddao 0 {vddao}
 Vin a 0 0
 .dc Vin 0 {vdd} {vdd/1000}
 .control

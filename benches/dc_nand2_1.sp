@@ -9,7 +9,7 @@ Xload_b vdd yb zb vdd vddao 0 nand2_1
 Xdut_ab a a yab vdd vddao 0 nand2_1
 Xload_ab yab yab zab vdd vddao 0 nand2_1
 Vdd vdd 0 {vdd}
-Vddao vddao 0 {vdd}
+Vddao vddao 0 {vddao}
 Vin a 0 0
 .dc Vin 0 {vdd} {vdd/1000}
 .control

@@ -3,14 +3,15 @@ hold_dff_1 feedback nodes of dff_1 through the hold phases of a 32 kHz clock
 * CLK rises at 15.625, 46.875 and 78.125 us; D rises at 33 us and falls at 64 us,
 * so each latch holds each level once for a whole half period
 Vdd vdd 0 {vdd}
+Vddao vddao 0 {vddao}
 Vclock_in clock_in 0 pulse(0 {vdd} 15.625u 100n 100n 15.525u 31.25u)
 Vdata_in data_in 0 pwl(0 0 33u 0 33.1u {vdd} 64.25u {vdd} 64.35u 0)
-Xclock clock_in clk vdd vdd 0 buf_2
-Xdata data_in d vdd vdd 0 buf_2
-Xdut d clk q vdd vdd 0 dff_1
-Xload1 q load1 vdd vdd 0 inv_1
-Xload2 q load2 vdd vdd 0 inv_1
-Xload3 q load3 vdd vdd 0 inv_1
+Xclock clock_in clk vdd vddao 0 buf_2
+Xdata data_in d vdd vddao 0 buf_2
+Xdut d clk q vdd vddao 0 dff_1
+Xload1 q load1 vdd vddao 0 inv_1
+Xload2 q load2 vdd vddao 0 inv_1
+Xload3 q load3 vdd vddao 0 inv_1
 .control
 * With steps of 20 ns at 1.2 V, one step spanned a whole D edge and ngspice settled the held
 * slave in its other stable state; steps of at most 5 ns follow the edges.

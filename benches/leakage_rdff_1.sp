@@ -5,11 +5,11 @@ leakage_rdff_1 current drawn from VDDAO by a sleeping rdff_1 that holds the valu
 * the operating point at tt_1p20V_25C fell into gmin stepping and lost a balloon's value.
 .param stored=1
 .option itl1=1000
-Vddao vddao 0 {vdd}
-Vnrestore nrestore 0 {vdd}
+Vddao vddao 0 {vddao}
+Vnrestore nrestore 0 {vddao}
 Vlow low 0 0
 Xdut low low low nrestore q low vddao 0 rdff_1
-.nodeset v(xdut.balloon)={stored*vdd} v(xdut.balloon_b)={(1-stored)*vdd}
+.nodeset v(xdut.balloon)={stored*vddao} v(xdut.balloon_b)={(1-stored)*vddao}
 .control
 op
 let supply = v(vddao)

@@ -4,12 +4,14 @@ sleep_dff_1 current drawn from D held at VDDAO while the switched VDD is collaps
 * as a whole sleeping domain would; CLK stays low and D stays at VDDAO throughout.
 * Both switches are conductances that follow their control linearly, since ngspice's
 * hysteretic switch stopped at tt_1p20V_25C, -40 C with a time step too small.
-Vddao vddao 0 {vdd}
+* The header draws from VDDAO but holds the awake domain at the corner's VDD.
+Vddao vddao 0 {vddao}
+Vawake_level awake_level 0 {vdd}
 Vawake awake 0 pwl(0 1 10u 1 10.1u 0)
 Vasleep asleep 0 pwl(0 0 10u 0 10.1u 1)
-Bheader vddao vdd I = V(vddao,vdd)*(v(awake) + 1e-12)
+Bheader vddao vdd I = V(awake_level,vdd)*(v(awake) + 1e-12)
 Bcollapse vdd 0 I = V(vdd)*(v(asleep)*1e-4 + 1e-12)
-Vd d 0 {vdd}
+Vd d 0 {vddao}
 Vclk clk 0 0
 Xdut d clk q vdd vddao 0 dff_1
 Xload q load vdd vddao 0 inv_1

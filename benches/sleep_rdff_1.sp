@@ -4,18 +4,20 @@ sleep_rdff_1 current drawn from D held at VDDAO while the switched VDD of rdff_1
 * as a whole sleeping domain would. CLK and SAVE stay low, and D and NRESTORE stay at VDDAO.
 * Both switches are conductances that follow their control linearly, since ngspice's
 * hysteretic switch stopped at tt_1p20V_25C, -40 C with a time step too small.
-Vddao vddao 0 {vdd}
+* The header draws from VDDAO but holds the awake domain at the corner's VDD.
+Vddao vddao 0 {vddao}
+Vawake_level awake_level 0 {vdd}
 Vawake awake 0 pwl(0 1 10u 1 10.1u 0)
 Vasleep asleep 0 pwl(0 0 10u 0 10.1u 1)
-Bheader vddao vdd I = V(vddao,vdd)*(v(awake) + 1e-12)
+Bheader vddao vdd I = V(awake_level,vdd)*(v(awake) + 1e-12)
 Bcollapse vdd 0 I = V(vdd)*(v(asleep)*1e-4 + 1e-12)
 * the rest of the domain, without which ngspice's step fell below its floor as the header opened
 * at tt_1p20V_25C and -40 C
 Cdomain vdd 0 10p
-Vd d 0 {vdd}
+Vd d 0 {vddao}
 Vclk clk 0 0
 Vsave save 0 0
-Vnrestore nrestore 0 {vdd}
+Vnrestore nrestore 0 {vddao}
 Xdut d clk save nrestore q vdd vddao 0 rdff_1
 Xload q load vdd vddao 0 inv_1
 * Trapezoidal steps rang by 1.6 nA about a current under 1 pA here, so the bench integrates

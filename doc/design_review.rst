@@ -145,7 +145,7 @@ The subthreshold law with a slope factor of 1.3 gives 1.86 times, and the test h
    * - R2-2
      - The headers may drop VDD by 5 % of VDDAO, 17.5 mV at 0.35 V. The block is timed on a Liberty characterised at the full 0.35 V, and pick's budget of about 1.2 us a stage rests on the same supply. At ss, -40 C the PMOS current changes by a factor of e for about 28 mV, so the full drop slows rising edges by about 1.9 times (e to the 17.5/28) and a quarter of it by about 17 %.
      - We characterise one more Liberty at ss, -40 C and 0.3325 V. The block's setup check and pick's delay limit use it.
-     - open
+     - Partly built. lib/mosize_ss_0p3325V_m40C.lib is committed and signed off with the other corners, and the block's setup check and pick are open.
      - ``review:block:header_drop_timing``
    * - R2-3
      - Only R maps to rdff_1. A, B and Op map to dff_1 and lose their values in sleep, so the first clock edge after restore loads R from arbitrary A, B and Op, and the kept result is gone after one edge.
@@ -192,8 +192,8 @@ We keep a fix for each finding, listed below with the test or run that covers it
      - moderate
      - In the block VDDAO and the N-wells stay at 0.35 V while VDD sags to 0.3325 V, so every PMOS body sits 17.5 mV above its source and rising edges slow by about 1.28 times. A 0.3325 V Liberty characterised with VDDAO at VDD is up to 28 % optimistic, and arcs never re-simulates a corner that is not signed off.
      - The 0.3325 V corner is a signed-off corner of signoff/mosize.toml that holds VDDAO at 0.35 V through signoff's bias key. The sweep's 0.3325 V row uses the same bias.
-     - signoff arcs at the 0.3325 V corner, and the block's setup check on that Liberty
-     - Open until the 0.3325 V corner is characterised and the block is built.
+     - signoff arcs at the 0.3325 V corner, ``tests/test_body_bias.py``, and the block's setup check on that Liberty
+     - Built for the cells. ss_0p3325V_m40C is a signed-off corner with VDDAO at 0.35 V. At the middle point of its grid ``python3 -m pytest -s tests/test_body_bias.py`` printed inv_1's rising delay as 2428 ns in the Liberty, 2430 ns in our own bench with VDDAO held and 2281 ns with VDDAO at VDD. The body effect alone slows the rising edge 1.065 times, not the 1.28 that the review estimated, and leaves the falling edge as it is. Against VDD at the full 0.35 V the same bench gave 1751 ns, so the Liberty at 0.3325 V is 1.39 times slower on the rising edge. The block's setup check is open.
    * - R3-5
      - moderate
      - A Verilog model of rdff_1 taken from a plain ff Liberty has a single state register. If it is treated as unretained, R is random after every restore, and if it is treated as retained, R survives even when SAVE was never pulsed. With legal = "NRESTORE & !SAVE" the logic check never drives save or restore, so nothing ties the model's retention to the transistors.
@@ -206,3 +206,70 @@ We keep a fix for each finding, listed below with the test or run that covers it
      - The block's grid comes from the flow's own power script. The floorplan is made with ``-flip_sites mosize_site``, headsw_8 stands in columns under the VDDAO stripes on the double rows, and Metal4 stripes carry VDDAO and VSS. Via stacks stand only where a stripe crosses a rail of its own net, the switched VDD gets no stripe and no via, and SLEEP is wired as a star.
      - the block's routed LVS and DRC, and the flow's header count check
      - Open until the block is built.
+
+Fourth review
+-------------
+
+The section "Review of the turn-3 changes" of "Design review of the mosizeloop plan" took in the block's locked specification, the 0.3325 V corner with vddao on every corner, the two locked header rows and the flow's own power script.
+One reviewer worked R4-1 to R4-5 by hand from the Liberty, the LEF and signoff's help.
+P-1 to P-3 come from probes of the landed views in Yosys, OpenSTA, Icarus and OpenROAD.
+We keep the fix of each, listed below with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 28 28 16 13
+
+   * - id
+     - severity
+     - failing case
+     - fix we keep
+     - covered by
+     - state
+   * - R4-1
+     - serious
+     - signoff holds the clock-pin slew of a register to 150 ps at the typical corner, which is tt_0p35V_25C for the block, where buf_2's rising output takes 4.1 to 28 ns. No clock tree of our cells can pass.
+     - The block's specification sets ``timing.slower_variant`` with a scale of 200 and its reason, since our inverter's FO3 delay at tt_0p35V_25C is 240 to 280 times the kit's at typ_1p20V_25C.
+     - the clocks items of the block's signoff run
+     - Open until the block is built. The scale stands in the locked block specification.
+   * - R4-2
+     - serious
+     - The load axis stopped at sixteen inv_1 inputs, 48 fF at tt_0p35V_25C, so max_capacitance lay under the block's 50 fF port load and under a tree of eight SAVE pins, and the port buffers and such a tree fail signoff's electrical check.
+     - The load axis reaches at least 100 fF at every corner, and max_capacitance is the largest load of each output's tables. Trees and clock clusters are sized from the slow Liberty's max_capacitance with at most eight pins, and SLEEP goes through a tree.
+     - ``tests/test_liberty_limits.py`` on the committed Liberty, and the electrical items of the block's run
+     - Built for the Liberty at all four corners. The trees wait for the block.
+   * - R4-3
+     - serious
+     - The only Via1 landing of CLK on dff_1 and rdff_1 was on the top track at y = 2.52 um, so its Metal2 pad ended 0.20 um under the VDDAO rail where 0.21 um is needed, and no flop clock pin had a legal access point. A VSS via stack's Metal2 pad lay 0.205 um from the flops' jumpers.
+     - Inside a cell every Metal2 shape, landing pads included, stays between 0.31 and 2.61 um, and every signal pin has a landing whose pad meets both bounds.
+     - METAL2_TEST
+     - Built for every drawn cell (doc/template.rst).
+   * - R4-4
+     - serious
+     - pick's stage budget of 1.2 us leaves 4.85 us for clock-to-Q and setup, but rdff_1 needs about 8.4 us at 0.3325 V, and signoff adds a 5 % late derate and 312.5 ns of setup uncertainty, so a path of 22 stages arrives at about 36.9 us against 31.25 us.
+     - pick computes the budget from the locked period and uncertainty, the 5 % derate and the chosen flop's clock-to-Q and setup at ss_0p3325V_m40C, with a case just past it.
+     - a pick case in tests/cases
+     - Open until the sweep and pick are written. The Liberty at ss_0p3325V_m40C that the budget reads is committed.
+   * - R4-5
+     - serious
+     - Below threshold a header's conductance follows its current, so a header sized for a 5 % drop at ss, -40 C drops about 6.4 % of VDDAO at tt, 25 C with equal L. One drop run at the slow corner cannot show it.
+     - The drop run of the extracted domain covers all three block corners, and the finger count and the absolute on-resistance row follow the worst.
+     - the block's header drop run
+     - Open until the block is built, under ``open:block:header_drop_run``.
+   * - P-1
+     - serious
+     - The VDDAO Metal2 rail is a cell pin, which the global router does not count as a blockage. An ALU of 538 of our cells routed to 432 Metal2 violations, and to none once the rails were blockages.
+     - The flow's power script draws the rails as special wires of their nets, VSS and the switched VDD on Metal1 and VDDAO on Metal2.
+     - the routing items of the block's run
+     - Open until the block flow is written.
+   * - P-2
+     - moderate
+     - The kit's OpenROAD platform makes Metal1 tracks at 0.48 um in y and Metal2 at 0.42 um in x, the reverse of the technology LEF and our template, so a pin's one on-grid landing meets a Metal2 track in one of seven site positions.
+     - The block's tracks follow the technology LEF, Metal1 at 0.42 um in y and Metal2 at 0.48 um in x.
+     - the routing items of the block's run
+     - Open until the block flow is written.
+   * - P-3
+     - moderate
+     - Our Liberty had no default_fanout_load and no max_transition, so OpenSTA's fan-out and slew checks reported nothing on our netlists, and SAVE and NRESTORE named VDD as their related power pin though always-on logic drives them.
+     - Each Liberty carries default_fanout_load, default_max_transition (the largest slew of its tables) and max_capacitance on every output, and SAVE and NRESTORE relate to VDDAO. The characteriser drives them at VDDAO.
+     - ``tests/test_liberty_limits.py``, which reads each of these from the committed Liberty and has a planted gap for each
+     - Built at all four corners.

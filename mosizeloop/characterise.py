@@ -9,6 +9,8 @@ from . import logic, spice
 UNIT_CELL = "inv_1"
 GRID_SIZE = 7
 LOAD_SPAN = 16.0
+# the top load is at least this, so that max_capacitance covers a 50 fF port and eight SAVE pins
+LEAST_TOP_LOAD = 100e-15
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 # A straight input ramp whose 20 % to 80 % time is the table's slew runs rail to rail in slew / 0.6.
 RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import characterise, config, kit, lef, library, liberty, logic, spice
 
-CORNERS = ("tt_0p35V_25C", "ss_0p35V_m40C", "tt_1p20V_25C")
+CORNERS = ("tt_0p35V_25C", "ss_0p35V_m40C", "tt_1p20V_25C", "ss_0p3325V_m40C")
 PAIRS = (("inv_1", "sg13g2_inv_1"), ("nand2_1", "sg13g2_nand2_1"))
 SOURCE = "signoff/mosize.toml"
 OUT = Path("build/compare")
@@ -33,7 +33,7 @@ def comparison_config(root="."):
     source = config.load(SOURCE, root)
     corners = [replace(source.corner(name), lib=[str(OUT / f"compare_{name}.lib")]) for name in CORNERS]
     cells = [cell for pair in PAIRS for cell in pair]
-    settings = {"bias": {"VDDAO": "vdd"}, "lef": ["lef/mosize.lef"]}
+    settings = {"bias": {"VDDAO": "vddao"}, "lef": ["lef/mosize.lef"]}
     return config.Config(Path("mosizeloop/compare.py"), "compare", "models", kit.KIT, corners, cells, settings, {})
 
 

@@ -176,6 +176,68 @@ def interpolate(slews, loads, values, slew, load):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+# LIMITS FOR THE BLOCK
+
+# the locked port load of 50 fF and a tree of eight SAVE pins must fit under every max_capacitance
+BLOCK_LOAD_PF = 0.1
+
+
+def _delay_tables(cell):
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                if timing.find(kind):
+                    yield pin, table(timing, kind)
+
+
+def limit_problems(library, flops=None):
+    """What a synthesis and timing flow would miss in a library: fan-out and slew defaults, each
+    output's max_capacitance within the load axis and over the block's load, and the supply that
+    each tied flop pin relates to."""
+    flops = logic.FLOPS if flops is None else flops
+    problems = []
+    slews, loads = [], []
+    for cell in library.find("cell"):
+        for _, (index_1, index_2, _) in _delay_tables(cell):
+            slews += index_1 or []
+            loads += index_2 or []
+    if not slews or not loads:
+        return ["no delay table with both indices, so the library has no slew or load axis"]
+    top_slew, top_load = max(slews), max(loads)
+    if top_load < BLOCK_LOAD_PF:
+        problems.append(f"the load axis stops at {top_load:g} pF, under {BLOCK_LOAD_PF:g} pF")
+    fanout = library.attrs.get("default_fanout_load")
+    if fanout is None:
+        problems.append("no default_fanout_load")
+    elif not float(fanout) > 0:
+        problems.append(f"default_fanout_load is {fanout}, not positive")
+    transition = library.attrs.get("default_max_transition")
+    if transition is None:
+        problems.append("no default_max_transition")
+    elif not 0 < float(transition) <= top_slew:
+        problems.append(f"default_max_transition {transition} lies outside the slew axis, up to {top_slew:g}")
+    for cell in library.find("cell"):
+        name = cell.args[0]
+        for pin in cell.find("pin"):
+            where = f"{name} {pin.args[0]}"
+            if pin.attrs.get("direction") == "output":
+                if "max_capacitance" not in pin.attrs:
+                    problems.append(f"{where}: no max_capacitance")
+                    continue
+                most = pin.number("max_capacitance")
+                if most > top_load:
+                    problems.append(f"{where}: max_capacitance {most:g} pF beyond the load axis, up to {top_load:g}")
+                if most < BLOCK_LOAD_PF:
+                    problems.append(f"{where}: max_capacitance {most:g} pF under {BLOCK_LOAD_PF:g} pF")
+        flop = flops.get(name)
+        for pin, _ in flop.tied if flop else ():
+            found = cell.find("pin", pin)
+            supply = found[0].attrs.get("related_power_pin") if found else None
+            if supply != flop.tied_supply:
+                problems.append(f"{name} {pin}: related_power_pin is {supply}, not {flop.tied_supply}")
+    return problems
+
+
 # WRITING
 
 PG_TYPES = {"VDD": "primary_power", "VDDAO": "nwell", "VSS": "primary_ground"}
@@ -229,6 +291,9 @@ def library_text(title, name, corner, voltages, cells, first_line):
            "  }",
            f"  default_operating_conditions : {corner.name};"]
     out += [f"  {key} : {value};" for key, value in THRESHOLDS.items()]
+    top_slew, top_load = grid_limits(cells)
+    out += ["  default_fanout_load : 1;",
+            f"  default_max_transition : {_num(top_slew)};"]
     for port, volts in voltages.items():
         out.append(f"  voltage_map ({port}, {_num(volts)});")
     sizes = sorted({(len(t.slews), len(t.loads)) for r in cells for t in r.tables.values()})
@@ -264,12 +329,23 @@ def library_text(title, name, corner, voltages, cells, first_line):
                 f"    index_1 ({_index(range(1, count + 1))});",
                 "  }"]
     for result in cells:
-        out += cell_lines(result)
+        out += cell_lines(result, top_load)
     out.append("}")
     return "\n".join(out) + "\n"
 
 
-def cell_lines(result):
+def grid_limits(cells):
+    """The largest input slew and output load that the library's tables reach."""
+    slews = [s for r in cells for table in r.tables.values() for s in table.slews]
+    slews += [s for r in cells if r.limits for s in r.limits.slews]
+    loads = [c for r in cells for table in r.tables.values() for c in table.loads]
+    if not slews or not loads:
+        raise ValueError("no timing table in the library, so it has no slew or load limit")
+    return max(slews), max(loads)
+
+
+def cell_lines(result, top_load):
+    """A cell's group. An output without arcs, such as a tie cell's, may drive the library's top load."""
     cell = result.cell
     out = [f"  cell ({cell.name}) {{", f"    area : {_num(result.area)};"]
     supplies = [p for p in cell.ports if p in logic.SUPPLIES]
@@ -283,7 +359,7 @@ def cell_lines(result):
     if result.leakage:
         mean = sum(value for _, value in result.leakage) / len(result.leakage)
         out.append(f"    cell_leakage_power : {_num(mean)};")
-        for state, value in result.leakage:
+        for state, value in result.leakage if cell.inputs else ():
             out += ["    leakage_power () {",
                     f'      when : "{logic.when(state)}";',
                     f"      value : {_num(value)};",
@@ -296,9 +372,11 @@ def cell_lines(result):
                 "    }"]
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
+        supply = cell.flop.tied_supply if cell.flop and pin in dict(cell.flop.tied) else "VDD"
         out += [f"    pin ({pin}) {{",
                 "      direction : input;",
-                *related]
+                f"      related_power_pin : {supply};",
+                "      related_ground_pin : VSS;"]
         if cell.flop and pin == cell.flop.clocked_on:
             out.append("      clock : true;")
         out += [f"      capacitance : {_num((rise + fall) / 2)};",
@@ -313,9 +391,8 @@ def cell_lines(result):
                 *related,
                 f'      function : "{function.text}";']
         arcs = [a for a in cell.arcs if a.output == output]
-        if arcs:
-            largest = max(max(t.loads) for a, t in result.tables.items() if a.output == output)
-            out.append(f"      max_capacitance : {_num(largest)};")
+        largest = max((max(t.loads) for a, t in result.tables.items() if a.output == output), default=top_load)
+        out.append(f"      max_capacitance : {_num(largest)};")
         for arc in arcs:
             table = result.tables[arc]
             size = f"{len(table.slews)}x{len(table.loads)}"

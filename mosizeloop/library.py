@@ -133,7 +133,7 @@ class CornerRun:
         unit_load = sum(e.charge for e in edges) / 2 / vdd * 1e-12
         boot_slew = sum(e.slew for e in edges) / 2 * 1e-9
         boot_settle = max(e.settle for e in edges) * 1e-9
-        heavy = unit_load * ch.LOAD_SPAN
+        heavy = max(unit_load * ch.LOAD_SPAN, ch.LEAST_TOP_LOAD)
         settle_guess = boot_settle * max(1.0, heavy / 1e-15) * 2
 
         def spread(cell):
@@ -159,11 +159,21 @@ class CornerRun:
 
     # one cell
 
+    def run_constant(self, cell, result):
+        """A cell whose outputs are constants, such as a tie cell, has leakage and no arcs."""
+        deck, figures = ch.leakage_deck(cell, self.corner, result.voltages)
+        values = self.runner.submit((cell.name, self.corner.name), "leakage", deck, figures,
+                                    {"leak0": "every state"}).result()
+        result.leakage.append(({}, values["leak0"] * 1e9))
+        return result
+
     def run_cell(self, cell):
         area = cell_area(self.config, cell, self.root)
         result = CellResult(cell, self.voltages(cell), area)
-        if not cell.arcs:
+        if not cell.functions:
             return result
+        if not cell.arcs:
+            return self.run_constant(cell, result)
         if cell.flop:
             return self.run_flop(cell, result)
         grid = self.grid(cell)
@@ -394,7 +404,7 @@ class CornerRun:
                                             for edge in ("rise", "fall"))
         if tied_run:
             for pin, charges in tied.read(cell, tied_run.result()).items():
-                result.capacitance[pin] = tuple(charge / vdd for charge in charges)
+                result.capacitance[pin] = tuple(charge / volts[flop.tied_supply] for charge in charges)
 
         values = held_run.result()
         output = cell.outputs[0]

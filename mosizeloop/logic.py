@@ -27,7 +27,8 @@ class Flop:
     rising edge of clocked_on, and the outputs' functions name the state. Tied pins, as (pin, level),
     stay at their level in normal operation, and every arc, constraint and state carries them in its when.
     A retention flop names its save pin, which copies the state into a balloon while high, and its
-    restore pin, which copies the balloon back into the state while low."""
+    restore pin, which copies the balloon back into the state while low. Tied pins swing to tied_supply,
+    the rail of the logic that drives them."""
     clocked_on: str
     next_state: str
     state: str = "IQ"
@@ -35,6 +36,7 @@ class Flop:
     tied: tuple = ()
     save: str = ""
     restore: str = ""
+    tied_supply: str = "VDD"
 
     @property
     def condition(self):
@@ -49,7 +51,8 @@ class Flop:
 
 # SAVE and NRESTORE of rdff_1 only move in the save and restore steps of the retention sequence
 FLOPS = {"dff_1": Flop("CLK", "D"),
-         "rdff_1": Flop("CLK", "D", tied=(("NRESTORE", 1), ("SAVE", 0)), save="SAVE", restore="NRESTORE")}
+         "rdff_1": Flop("CLK", "D", tied=(("NRESTORE", 1), ("SAVE", 0)), save="SAVE", restore="NRESTORE",
+                        tied_supply="VDDAO")}
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 

@@ -56,8 +56,9 @@ def deck_head(cell, corner, voltages):
              "Xdut " + " ".join(ch._node(p) for p in cell.ports) + f" {cell.name}"]
     lines += [f"V{port.lower()} {ch._node(port)} 0 {volts:.6g}" for port, volts in voltages.items()]
     lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 0 1 0)" for pin in (flop.next_state, flop.clocked_on)]
-    lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 {level * voltages['VDD']:.6g} 1 "
-              f"{level * voltages['VDD']:.6g})" for pin, level in flop.tied]
+    tied = voltages[flop.tied_supply] if flop.tied else 0.0
+    lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 {level * tied:.6g} 1 {level * tied:.6g})"
+              for pin, level in flop.tied]
     lines += [f"Cload_{out.lower()} {ch._node(out)} 0 1f" for out in cell.outputs]
     return lines
 
@@ -89,10 +90,10 @@ class Sequence:
         flop = cell.flop
         step = self.settle / self.steps
         lines = [f"echo \"point {self.key}\""]
-        pins = [(flop.next_state, self.data_start, self.data), (flop.clocked_on, 0, self.clock)]
-        pins += [(pin, level, self.tied.get(pin, [])) for pin, level in flop.tied]
-        for pin, start, edges in pins:
-            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(start, edges, vdd)} ]")
+        pins = [(flop.next_state, self.data_start, self.data, vdd), (flop.clocked_on, 0, self.clock, vdd)]
+        pins += [(pin, level, self.tied.get(pin, []), voltages[flop.tied_supply]) for pin, level in flop.tied]
+        for pin, start, edges, swing in pins:
+            lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl(start, edges, swing)} ]")
         lines += [f"alter @cload_{out.lower()}[capacitance] = {ch._g(self.load)}" for out in cell.outputs]
         lines.append(f"tran {ch._g(step)} {ch._g(self.stop)} 0 {ch._g(step)}")
         lines.append(f"let p = {ch._power(voltages)}")
@@ -555,8 +556,10 @@ def held_deck(cell, corner, voltages, held, nodes, levels):
         lines.append(f".subckt held{index}")
         lines.append("Xdut " + " ".join(ch._node(p) for p in cell.ports) + f" {cell.name}")
         lines += [f"V{port.lower()} {ch._node(port)} 0 {volts:.6g}" for port, volts in voltages.items()]
-        for pin, level in [(pin, state[pin]) for pin in (flop.next_state, flop.clocked_on)] + list(flop.tied):
-            lines.append(f"Vin_{pin.lower()} {ch._node(pin)} 0 {level * voltages['VDD']:.6g}")
+        driven = [(pin, state[pin], voltages["VDD"]) for pin in (flop.next_state, flop.clocked_on)]
+        driven += [(pin, level, voltages[flop.tied_supply]) for pin, level in flop.tied]
+        for pin, level, swing in driven:
+            lines.append(f"Vin_{pin.lower()} {ch._node(pin)} 0 {level * swing:.6g}")
         lines.append(".ends")
         lines.append(f"{copy} held{index}")
         for n, node in enumerate(nodes):

@@ -46,7 +46,7 @@ def subcircuits(cdl):
     return "\n".join(lines) + "\n"
 
 
-def header(process, vdd, temp, title=None):
+def header(process, vdd, temp, title=None, params=None):
     if process not in PROCESSES:
         raise SpiceError(f"process {process!r} is not one of {', '.join(PROCESSES)}")
     try:
@@ -60,6 +60,7 @@ def header(process, vdd, temp, title=None):
         f".lib {library} mos_{process}\n"
         f".temp {temp:g}\n"
         f".param vdd={vdd:g}\n"
+        + "".join(f".param {name}={value:g}\n" for name, value in (params or {}).items())
     )
 
 

@@ -119,6 +119,7 @@ class Condition:
     process: str
     vdd: float
     temp: float
+    vddao: float
 
     @property
     def name(self):
@@ -158,8 +159,12 @@ def dc_rows(limits_path, cell):
         raise VtcError(f"{limits_path}: no row for dc_{cell}.{', dc_{cell}.'.join(missing)}")
     conditions = []
     for corner in corners:
+        vddao = (corner.get("params") or {}).get("vddao")
+        if vddao is None:
+            raise VtcError(f"{limits_path}: corner {corner.get('name')} gives no vddao")
         for temp in temps or (corner["temp"],):
-            conditions.append(Condition(corner["name"], corner["process"], float(corner["vdd"]), float(temp)))
+            conditions.append(Condition(corner["name"], corner["process"], float(corner["vdd"]), float(temp),
+                                        float(vddao)))
     return rows, conditions
 
 

@@ -19,7 +19,7 @@ def slow_condition(cell):
 
 def bench_deck(cell, cells, condition):
     bench = (ROOT / "benches" / f"dc_{cell}.sp").read_text()
-    head = spice.header(condition.process, condition.vdd, condition.temp)
+    head = spice.header(condition.process, condition.vdd, condition.temp, params={"vddao": condition.vddao})
     return spice.with_header(bench, head, cells)
 
 

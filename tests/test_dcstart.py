@@ -7,7 +7,8 @@ from mosizeloop import dcstart, sizing, vtc
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ("inv_1", "nand2_1", "buf_2")
-ROWS, CONDITIONS = vtc.dc_rows(dcstart.LIMITS, "inv_1")
+ROWS, SPECIFIED = vtc.dc_rows(dcstart.LIMITS, "inv_1")
+CONDITIONS = [c for c in SPECIFIED if c.corner in dcstart.CORNERS]
 EXPECTED = len(CONDITIONS)
 
 

@@ -35,7 +35,7 @@ def bench_deck(name, netlists, extra=""):
     bench = (ROOT / "benches" / f"{name}.sp").read_text()
     if extra:
         bench = bench.replace(".endc", extra + "\n.endc")
-    return spice.with_header(bench, spice.header(PROCESS, VDD, TEMP), netlists)
+    return spice.with_header(bench, spice.header(PROCESS, VDD, TEMP, params={"vddao": VDD}), netlists)
 
 
 def patched_template(tmp_path, patch):
@@ -72,7 +72,7 @@ def test_sleep_bench_current_agrees_with_operating_point(tmp_path):
     deck = deck.replace("pwl(0 1 10u 1 10.1u 0)", "0").replace("pwl(0 0 10u 0 10.1u 1)", "1")
     control = deck[deck.index(".control"):deck.index(".endc")]
     deck = deck.replace(control, ".control\nop\nlet drawn = -i(vd)*1e9\necho \"drawn_na = $&drawn\"\n")
-    log = spice.run(spice.with_header(deck, spice.header(PROCESS, VDD, TEMP), cells()), tmp_path / "op")
+    log = spice.run(spice.with_header(deck, spice.header(PROCESS, VDD, TEMP, params={"vddao": VDD}), cells()), tmp_path / "op")
     drawn = spice.printed(log, ["drawn_na"])["drawn_na"]
     # the source delivers the current, so i(vd) is negative
     assert drawn > 0

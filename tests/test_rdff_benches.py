@@ -29,7 +29,7 @@ def schematic_cells():
 
 
 def bench_deck_text(deck, netlists):
-    return spice.with_header(deck, spice.header(PROCESS, VDD, TEMP), netlists)
+    return spice.with_header(deck, spice.header(PROCESS, VDD, TEMP, params={"vddao": VDD}), netlists)
 
 
 def bench_deck(name, netlists, extra=""):
@@ -77,12 +77,12 @@ def test_sleep_leakage_agrees_with_balloon_devices_alone(tmp_path):
         cell[stored] = found["sleep_leakage_pa"]
     deck = "\n".join([
         "balloon devices alone",
-        "Vddao_one vddao_one 0 {vdd}",
-        "Vddao_zero vddao_zero 0 {vdd}",
+        "Vddao_one vddao_one 0 {vddao}",
+        "Vddao_zero vddao_zero 0 {vddao}",
         "Vlow low 0 0",
         "Xone low low vddao_one 0 balloon_alone",
         "Xzero low low vddao_zero 0 balloon_alone",
-        ".nodeset v(xone.balloon)={vdd} v(xone.balloon_b)=0 v(xzero.balloon)=0 v(xzero.balloon_b)={vdd}",
+        ".nodeset v(xone.balloon)={vddao} v(xone.balloon_b)=0 v(xzero.balloon)=0 v(xzero.balloon_b)={vddao}",
         ".control", "op",
         "let one = -i(vddao_one)*1e12", "let zero = -i(vddao_zero)*1e12",
         'echo "alone_one_pa = $&one"', 'echo "alone_zero_pa = $&zero"',
@@ -161,11 +161,11 @@ def test_retention_figures_agree_with_balloon_at_end_of_sleep(retention_run):
 
 
 def pwl_sources(text):
-    """The bench's PWL sources as {node: [(time, level)]}, levels as shares of VDD."""
+    """The bench's PWL sources as {node: [(time, level)]}, levels as shares of their supply."""
     joined = re.sub(r"\n\+", " ", text)
     sources = {}
     for match in re.finditer(r"^V(\w+) (\w+) 0 pwl\(([^)]*)\)", joined, re.MULTILINE):
-        fields = match.group(3).replace("{vdd}", "1").split()
+        fields = match.group(3).replace("{vddao}", "1").replace("{vdd}", "1").split()
         points = [(spice_time(fields[i]), float(fields[i + 1])) for i in range(0, len(fields), 2)]
         sources[match.group(2)] = points
     return sources

@@ -145,9 +145,20 @@ def inv_rows():
 def test_rows_and_conditions_read_from_limits(inv_rows):
     rows, conditions = inv_rows
     assert rows == {"vm_pct": (-20, 20), "nmh_pct": (25, None), "nml_pct": (25, None)}
-    assert len(conditions) == 9
-    assert {c.corner for c in conditions} == {"tt_0p35V_25C", "ss_0p35V_m40C", "tt_1p20V_25C"}
+    assert len(conditions) == 12
+    assert {c.corner for c in conditions} == {"tt_0p35V_25C", "ss_0p35V_m40C", "tt_1p20V_25C", "ss_0p3325V_m40C"}
     assert {c.temp for c in conditions} == {-40.0, 25.0, 85.0}
+    dropped = [c for c in conditions if c.corner == "ss_0p3325V_m40C"]
+    assert {(c.vdd, c.vddao) for c in dropped} == {(0.3325, 0.35)}
+
+
+def test_corner_without_vddao_fails(tmp_path):
+    text = LIMITS.read_text().replace("params = {vddao = 1.2}\n", "", 1)
+    assert text != LIMITS.read_text()
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(vtc.VtcError, match="tt_1p20V_25C gives no vddao"):
+        vtc.dc_rows(path, "inv_1")
 
 
 GOOD = {"vm_pct": 0.0, "nmh_pct": 40.0, "nml_pct": 40.0}

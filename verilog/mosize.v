@@ -6,7 +6,7 @@ module inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A -=> Y) = (21.9, 16.9);
+    (A -=> Y) = (30.4, 23.6);
   endspecify
 endmodule
 
@@ -15,7 +15,7 @@ module buf_2 (A, X);
   output X;
   assign X = A;
   specify
-    (A +=> X) = (25, 26.3);
+    (A +=> X) = (31.1, 31.7);
   endspecify
 endmodule
 
@@ -25,8 +25,8 @@ module nand2_1 (A, B, Y);
   output Y;
   assign Y = ~(A & B);
   specify
-    (A -=> Y) = (25.5, 18.3);
-    (B -=> Y) = (25.9, 18.8);
+    (A -=> Y) = (35.1, 25.3);
+    (B -=> Y) = (35.6, 25.9);
   endspecify
 endmodule
 
@@ -38,11 +38,11 @@ module dff_1 (D, CLK, Q);
   always @(posedge CLK) IQ <= D;
   assign Q = IQ;
   specify
-    (posedge CLK => (Q +: D)) = (54.7, 43.9);
-    $setuphold(posedge CLK, posedge D, 19.5, -1.94);
-    $setuphold(posedge CLK, negedge D, 25.3, -2.44);
-    $width(posedge CLK, 23.4);
-    $width(negedge CLK, 23.4);
+    (posedge CLK => (Q +: D)) = (63.1, 50.4);
+    $setuphold(posedge CLK, posedge D, 18.6, -2.08);
+    $setuphold(posedge CLK, negedge D, 24.9, -2.65);
+    $width(posedge CLK, 23);
+    $width(negedge CLK, 23);
   endspecify
 endmodule
 
@@ -60,11 +60,11 @@ module rdff_1 (D, CLK, SAVE, NRESTORE, Q);
   always @(NRESTORE or balloon) if (!NRESTORE) IQ <= balloon;
   assign Q = IQ;
   specify
-    if (enabled) (posedge CLK => (Q +: D)) = (95.8, 77.9);
-    $setuphold(posedge CLK &&& enabled, posedge D, 17.5, -3.54);
-    $setuphold(posedge CLK &&& enabled, negedge D, 24.8, -13.1);
-    $width(posedge CLK &&& enabled, 64.1);
-    $width(negedge CLK &&& enabled, 25.6);
+    if (enabled) (posedge CLK => (Q +: D)) = (104, 84.4);
+    $setuphold(posedge CLK &&& enabled, posedge D, 18.3, -3.68);
+    $setuphold(posedge CLK &&& enabled, negedge D, 25.8, -13.8);
+    $width(posedge CLK &&& enabled, 62.9);
+    $width(negedge CLK &&& enabled, 22.5);
   endspecify
 endmodule
 
