@@ -166,7 +166,7 @@ def test_active_margins(built, name):
         assert part.bbox().right <= width - margin
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1", "tiehl"])
 def test_pins_on_tracks(built, name):
     _, region, texts = read_cell(built / "gds" / f"{name}.gds")
     pins = region("Metal1.pin")
@@ -210,7 +210,7 @@ def test_tap_pitch_within_latchup_reach():
 GOOD = {"wn": 0.15, "ln": 0.25, "wp": 1.2, "lp": 0.25}
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "tiehl"])
 @pytest.mark.parametrize("key, value, words", [
     ("wn", 0.145, ["wn", "0.15"]),
     ("wp", 0.145, ["wp", "0.15"]),
@@ -325,7 +325,7 @@ def test_pcells_draw_every_size_the_sweep_may_pick(name, length, wn, wp):
     pcells.draw(db.Layout(), name, {"wn": wn, "ln": length, "wp": wp, "lp": length})
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "tiehl"])
 def test_pcells_refuse_a_device_past_the_well(name):
     with pytest.raises(pcells.LayoutError, match="NMOS"):
         pcells.draw(db.Layout(), name, {"wn": 0.775, "ln": 0.25, "wp": 0.5, "lp": 0.25})

@@ -37,6 +37,8 @@ PARAMETERS["rdff_1"] = PARAMETERS["dff_1"] + [
     ("wp_balloon", "balloon latch PMOS width (um)", 1.35),
     ("l_balloon", "balloon latch length (um)", 0.25),
 ]
+PARAMETERS["tiehl"] = [("wn", "L_LO pull-down NMOS width (um)", 0.3), ("ln", "NMOS length (um)", 0.25),
+                       ("wp", "L_HI pull-up PMOS width (um)", 0.6), ("lp", "PMOS length (um)", 0.25)]
 
 
 class CellPCell(db.PCellDeclarationHelper):

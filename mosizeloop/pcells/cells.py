@@ -140,6 +140,35 @@ def draw_buf_2(layout, cell, sizes):
     return canvas.width
 
 
+# TIE CELL
+
+@_roomier
+def draw_tiehl(layout, cell, sizes, least_step):
+    s = sizes_nm(sizes)
+    nrow, prow = _rows(s)
+    columns = [{"type": "c", "n": "VSS", "p": "L_HI"}, {"type": "g"}, {"type": "c", "n": "L_LO", "p": "VDD"}]
+    strip = Strip(nrow, prow, columns, tp.PPLUS_EDGE_MARGIN, least_step=least_step)
+    canvas = _start(layout, cell, strip)
+    x_left, x_gate, x_right = strip.x
+    y_low, y_high = _pad_range(strip, above_strip=True)
+    if y_high - y_low < PAD + GATE_SPACE:
+        raise LayoutError(f"no room between the rows for the split gate at wn {s['wn']} nm, wp {s['wp']} nm")
+    # split the shared gate between its two contacts, the NMOS gate on L_HI and the PMOS gate on L_LO
+    reach = max(nrow.length, prow.length)
+    canvas.regions["poly"] -= db.Region(db.Box(x_gate - reach, y_low + PAD // 2, x_gate + reach, y_high - PAD // 2))
+    poly_contact(canvas, x_left, y_low, x_gate, "L_HI")
+    poly_contact(canvas, x_right, y_high, x_gate, "L_LO")
+    _vertical(canvas, x_left, y_low, strip.metal_ends("p", 0)[0], "L_HI")
+    _vertical(canvas, x_right, strip.metal_ends("n", 2)[1], y_high, "L_LO")
+    for net, x, y in (("L_HI", x_left, y_low), ("L_LO", x_right, y_high)):
+        _, landing_y = pin_landing(canvas, net, x, y)
+        # a Via1 pad on Metal2 must stay under the template's inner Metal2 limit
+        if landing_y + VIA_HALF + METAL2_ENCLOSES_VIA > tp.INNER_METAL2_TOP:
+            raise LayoutError(f"pin {net} lands on track {landing_y} nm, too close to the VDDAO rail")
+    canvas.write()
+    return canvas.width
+
+
 # FLIP-FLOP
 
 DFF_SIZES = ("wn", "ln", "wp", "lp", "wn_clock", "wp_clock", "wn_input", "wp_input",
@@ -759,11 +788,12 @@ DRAWERS = {
     "buf_2": draw_buf_2,
     "dff_1": draw_dff_1,
     "rdff_1": draw_rdff_1,
+    "tiehl": draw_tiehl,
     "tap_1": draw_tap_1,
     "fill_1": draw_fill_1,
 }
 
-SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1")
+SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1", "tiehl")
 
 
 def draw(layout, name, sizes=None):

@@ -1,0 +1,210 @@
+tiehl
+=====
+
+tiehl gives a synthesised design its constants. L_HI is held at VDD and L_LO at VSS.
+No gate input of a design may be wired to a rail, so every constant bit is taken from one of these two
+outputs, and each output is the drain of a transistor.
+
+Circuit
+-------
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - use
+   * - L_HI
+     - output
+     - constant 1, Liberty function "1"
+   * - L_LO
+     - output
+     - constant 0, Liberty function "0"
+   * - VDD
+     - supply
+     - switched supply, the source of the PMOS
+   * - VDDAO
+     - supply
+     - always-on supply, the body of the PMOS through the N-well
+   * - VSS
+     - ground
+     - ground and substrate, the source and body of the NMOS
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - device
+     - type
+     - source
+     - drain
+     - gate
+     - body
+   * - MP0
+     - sg13_lv_pmos
+     - VDD
+     - L_HI
+     - L_LO
+     - VDDAO
+   * - MN0
+     - sg13_lv_nmos
+     - VSS
+     - L_LO
+     - L_HI
+     - VSS
+
+The two devices hold each other on.
+L_LO has no pull-up at all. Its only channel is that of MN0, which leads to VSS, and besides that it
+touches only the gate of MP0. At DC it therefore settles at VSS.
+With L_LO at VSS, MP0 conducts and takes L_HI to VDD, and L_HI at VDD keeps MN0 on.
+So the cell has one DC solution, L_HI high and L_LO low, whatever state it starts from.
+No channel joins VDD to VSS, so in the held state the cell draws only leakage.
+
+The schematic template is cells/tiehl/tiehl.cdl and its sizes are in cells/tiehl/sizing.toml.
+
+Sizes
+-----
+
+.. list-table:: Sizes (um)
+   :header-rows: 1
+
+   * - wn
+     - ln
+     - wp
+     - lp
+   * - 0.30
+     - 0.25
+     - 0.60
+     - 0.25
+
+The outputs carry only the gate leakage of the inputs they drive, so we keep the devices small.
+wn is the narrowest NMOS whose contacts need no active pads, and wp is twice as wide because the PMOS is the
+weaker device below threshold. Both devices take the 0.25 um length of inv_1.
+
+Layout
+------
+
+draw_tiehl in mosizeloop/pcells/cells.py draws the cell on the row template ("Row template", section
+Sites and rails).
+It has the three columns of inv_1. The left column holds the VSS source of MN0 and the L_HI drain of MP0,
+and the right column holds the L_LO drain of MN0 and the VDD source of MP0.
+The middle gate is cut between the rows into an NMOS half and a PMOS half.
+The NMOS half is contacted low, at y = 0.89 um beside the left column, and the PMOS half high, at
+y = 2.27 um beside the right column.
+Each output is then one vertical Metal1 strip from its drain to the other device's gate contact, L_HI on
+the left and L_LO on the right, and the two never cross.
+The cell has no Metal2 besides the VDDAO rail and no Via1.
+When a short gate length leaves no landing beside a strip, the drawing widens the column step and draws
+again, as inv_1 does.
+
+.. list-table:: Footprint, from the built LEF
+   :header-rows: 1
+
+   * - width
+     - height
+     - sites
+     - area
+   * - 1.44 um
+     - 3.36 um
+     - 3
+     - 4.84 um2
+
+.. list-table:: Pins (um)
+   :header-rows: 1
+
+   * - pin
+     - Via1 landing centre (x, y)
+     - Metal1 strip
+   * - L_HI
+     - 0.48, 1.26
+     - x 0.25 to 0.41, y 0.76 to 3.04
+   * - L_LO
+     - 0.96, 2.10
+     - x 0.88 to 1.04, y 0.32 to 2.40
+
+Both landings are 0.29 by 0.21 um of pin metal on a Metal1 track and a Metal2 grid line.
+The drawing refuses a landing above y = 2.10 um, since a Metal2 pad there would reach past the inner Metal2
+limit of the template ("Row template", section Pins). L_LO sits on that highest allowed track.
+The split gate needs a poly space between the two gate pads. At wp = 1.35 um that holds up to
+wn = 0.45 um, and the drawing refuses a wider NMOS with an error.
+At wp of 0.60 and 1.35 um and L of 0.13 and 0.25 um the cell is three sites wide.
+
+Synthesis
+---------
+
+Yosys maps constants to the cell with
+
+::
+
+    hilomap -hicell tiehl L_HI -locell tiehl L_LO
+
+so a constant 1 takes L_HI and a constant 0 takes L_LO.
+By default hilomap places one tiehl for each constant bit and connects one of its outputs. With
+``-singleton`` it places one tiehl for all the 1 bits and one for all the 0 bits.
+
+Verification
+------------
+
+``make cells`` followed by
+``signoff run signoff/mosize.toml --only drc,abutment,lvs,pex,lef,original`` gave these tiehl items.
+
+.. list-table:: Sign-off of the drawn views
+   :header-rows: 1
+
+   * - check
+     - result
+   * - drc
+     - no violation
+   * - abutment
+     - no violation on 136 side-by-side junctions in 15 rows, tiehl among the cells
+   * - lvs
+     - 2 devices and 5 ports match, port order as the LEF's pins
+   * - pex
+     - 1.297 fF of wiring and no resistors
+   * - lef
+     - 5 pins, 1.44 by 3.36 um, no metal left outside a PIN or OBS
+   * - original
+     - differs from all 168 kit cells
+
+Every item that passed in the same run on the commit before tiehl passed again.
+
+``python3 -m pytest -s tests/test_tiehl.py`` extracts the cell with ``signoff extract`` and solves its
+operating point in ngspice with nothing but the rails attached.
+Each corner is solved twice, once from ngspice's own start and once from the opposite state, L_HI at 0 V
+and L_LO at VDD. Both runs agreed to within 0.6 uV on each output.
+The test holds each output to within 1 % of VDD of its rail.
+
+.. list-table:: Operating point of the extracted cell, started free
+   :header-rows: 1
+
+   * - corner
+     - VDD, VDDAO (V)
+     - L_HI under VDD (uV)
+     - L_LO (uV)
+     - current from VDD (pA)
+   * - tt_0p35V_25C
+     - 0.35, 0.35
+     - 0.040
+     - 0.022
+     - 0.175
+   * - ss_0p3325V_m40C
+     - 0.3325, 0.35
+     - 0.205
+     - 0.21
+     - 0.0178
+   * - tt_1p20V_25C
+     - 1.2, 1.2
+     - 0.239
+     - 0.101
+     - 48.1
+
+The test also fails, as it must, on a netlist without the cell and on one whose NMOS has lost its model
+name. The drawing tests in the same file hold the landing limit, the split-gate limit and the
+three-site width.
+
+Not done here
+-------------
+
+- The Liberty, logic and arcs views of tiehl are not made. Their rows stay in signoff/pending.
+- The operating point is solved with no load on the outputs, and the return of VDD after sleep is not
+  simulated.
