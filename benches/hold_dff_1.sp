@@ -12,6 +12,10 @@ Xdut d clk q vdd vddao 0 dff_1
 Xload1 q load1 vdd vddao 0 inv_1
 Xload2 q load2 vdd vddao 0 inv_1
 Xload3 q load3 vdd vddao 0 inv_1
+* With ngspice's default tolerances and VDDAO on its own source, the tt_1p20V_25C run at 85 C
+* settled the held slave in its other state across a CLK edge and the one at 25 C stopped with a
+* time step too small. With these tolerances all twelve runs held their nodes.
+.option reltol=1e-5 vntol=1e-8 abstol=1e-15 chgtol=1e-17
 .control
 * With steps of 20 ns at 1.2 V, one step spanned a whole D edge and ngspice settled the held
 * slave in its other stable state; steps of at most 5 ns follow the edges.

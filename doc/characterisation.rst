@@ -6,6 +6,9 @@ It simulates the netlist that ``signoff extract`` writes for the cell, which is 
 arcs check simulates again, with the kit's models of the corner's process, its temperature and its supply.
 VDD is the corner's vdd and VSS is 0 V. VDDAO and any other bias port take the value of the configuration's
 ``bias`` key, so a corner can hold VDDAO apart from VDD.
+signoff/mosize.toml sets VDDAO to ``vddao``, a parameter of every locked corner.
+It equals vdd at three corners and stays at 0.35 V at ss_0p3325V_m40C, where VDD is 0.3325 V after the header's drop,
+so every PMOS body there sits 17.5 mV above its source.
 
 We run it from the project's root after ``make cells extract``::
 
@@ -18,6 +21,30 @@ It writes build/lib/NAME_CORNER.lib for each corner and, for signoff/mosize.toml
 committed files to the ones that ``make check`` builds afresh.
 Cells that are not drawn yet are left out, and the command says so.
 A cell with no signal port, such as tap_1 and fill_1, gets its area and supply pins only.
+A cell whose outputs are constants, tiehl, gets one leakage operating point and no arcs.
+
+Limits for the block
+--------------------
+
+Each Liberty carries what Yosys, OpenSTA and OpenROAD need to judge a block of our cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - attribute
+     - value
+   * - ``default_fanout_load``
+     - 1, so that a timer's fan-out check counts every input pin once
+   * - ``default_max_transition``
+     - the largest slew of the library's tables at that corner, which also bounds the flops' constraint tables
+   * - ``max_capacitance`` of each output
+     - the largest load of that output's tables, 100 fF at every corner. A tie cell's outputs have no tables and take the library's largest load.
+   * - ``related_power_pin`` of SAVE and NRESTORE
+     - VDDAO
+
+100 fF covers the block's locked port load of 50 fF and a tree of eight SAVE pins.
+``liberty.limit_problems`` checks all four, and ``tests/test_liberty_limits.py`` runs it on the committed Liberty of every corner, with a planted gap for each attribute.
 
 Measurement
 -----------
@@ -71,8 +98,8 @@ Grids
 Our cells use one grid of seven slews by seven loads per corner, scaled to that corner.
 
 - The unit load is the input capacitance of inv_1 at the corner, from a near step into 1 fF.
-- Loads run from one unit load to sixteen in equal ratios, so the middle load is four inv_1 inputs.
-- Slews run in equal ratios from the fastest output edge that any drawn logic cell makes into one unit load to the slowest that any makes into sixteen, both driven by inv_1's own edge from the first step.
+- Loads run in equal ratios from one unit load to sixteen unit loads or 100 fF, whichever is larger. Sixteen unit loads are 45 to 73 fF, so the top is 100 fF at every corner and the middle load is 4.7 to 6.0 unit loads.
+- Slews run in equal ratios from the fastest output edge that any drawn logic cell makes into one unit load to the slowest that any makes into the top load, both driven by inv_1's own edge from the first step.
 - Index values are rounded to four significant figures.
 
 The grid does not depend on ``--cells``, since it is always found from every drawn logic cell.
@@ -168,7 +195,7 @@ The constraint tables are 2 by 2, D's slew by CLK's slew at the grid's fastest a
 Rising D gives ``rise_constraint`` and falling D ``fall_constraint``, for ``setup_rising`` as for ``hold_rising``, and the high pulse is the ``rise_constraint`` of ``min_pulse_width``.
 Two slews are enough here.
 signoff's arcs check simulates each constraint at one point of its table, and the block is timed with one clock slew, that of its clock tree, so a timer reads the tables along D's slew only.
-The limits depend on Q's load through the bound on the delay, and we take all of them into the grid's middle load, four inv_1 inputs.
+The limits depend on Q's load through the bound on the delay, and we take all of them into the grid's middle load.
 
 Verilog
 -------
@@ -356,7 +383,8 @@ rdff_1 has two pins that stay at one level in normal operation, SAVE low and NRE
 
 - Every deck holds them at their levels, so every table, limit, energy and leakage state is taken in normal operation.
 - The clock-to-Q arc, its internal power, setup, hold and pulse width carry ``when : "NRESTORE&!SAVE"`` and the same ``sdf_cond``, and every leakage state and internal energy of CLK and D adds the condition to its own ``when``.
-- One more transient at the grid's middle slew and load moves each tied pin away from its level and back, with CLK and D low, and gives its rising and falling capacitance as the charge drawn from its source over VDD.
+- One more transient at the grid's middle slew and load moves each tied pin away from its level and back, with CLK and D low, and gives its rising and falling capacitance as the charge drawn from its source over its swing.
+- A tied pin swings to the supply of the logic that drives it, ``tied_supply`` in ``logic.FLOPS``. For rdff_1 that is VDDAO, since always-on logic drives SAVE and NRESTORE, and the Liberty gives both pins ``related_power_pin : VDDAO``.
 - The tied pins have no arc and no internal energy of their own.
 
 The Verilog model of such a flop guards its path and its checks with ``enabled``, the same condition.

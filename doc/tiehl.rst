@@ -141,6 +141,8 @@ Yosys maps constants to the cell with
 so a constant 1 takes L_HI and a constant 0 takes L_LO.
 By default hilomap places one tiehl for each constant bit and connects one of its outputs. With
 ``-singleton`` it places one tiehl for all the 1 bits and one for all the 0 bits.
+The Liberty names the outputs by their functions, "1" on L_HI and "0" on L_LO, and
+``tests/test_liberty_limits.py`` reads both from the committed Liberty of every corner.
 
 Verification
 ------------
@@ -202,9 +204,22 @@ The test also fails, as it must, on a netlist without the cell and on one whose 
 name. The drawing tests in the same file hold the landing limit, the split-gate limit and the
 three-site width.
 
+Timing views
+------------
+
+``mosize lib`` gives tiehl one leakage operating point per corner and no arcs, and its Verilog model assigns
+1'b1 to L_HI and 1'b0 to L_LO (doc/characterisation.rst).
+Both outputs carry the library's largest load as max_capacitance, 100 fF at every corner.
+signoff's logic and liberty checks passed for tiehl at all four corners in
+``signoff run signoff/mosize.toml --only logic,liberty,arcs``, and its arcs check noted that tiehl has no arc
+to simulate.
+So that its leakage is still held to a second simulation, ``tests/test_tiehl.py`` compares the Liberty's
+cell_leakage_power with the power that VDD and VDDAO deliver at the operating point above, within 5 %.
+The two agreed to four digits, 0.06115 pW at tt_0p35V_25C, 0.005925 pW at ss_0p3325V_m40C and 57.77 pW
+at tt_1p20V_25C.
+
 Not done here
 -------------
 
-- The Liberty, logic and arcs views of tiehl are not made. Their rows stay in signoff/pending.
 - The operating point is solved with no load on the outputs, and the return of VDD after sleep is not
   simulated.

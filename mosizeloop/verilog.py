@@ -20,7 +20,7 @@ def module_lines(result):
         lines.append("  specify")
         for arc in arcs:
             table = result.tables[arc]
-            # the middle slew into the middle load, which on our scaled grid is four inv_1 inputs
+            # the middle slew into the middle load
             i, j = len(table.slews) // 2, len(table.loads) // 2
             rise, fall = table.rise_delay[i][j], table.fall_delay[i][j]
             polarity = {"positive_unate": "+", "negative_unate": "-"}[arc.sense]

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mosizeloop import build, config, kit, pcells, sizing, spice, template
+from mosizeloop import build, config, kit, liberty, pcells, sizing, spice, template
 from mosizeloop.pcells import cells
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,7 +57,9 @@ def op_deck(netlist, corner, biases, start_wrong):
         lines.append(f".nodeset v(l_hi)=0 v(l_lo)={corner.vdd:g}")
     # the drop is taken inside ngspice, whose echo rounds a level to six digits
     lines += [".control", "op", "let drop = v(vdd) - v(l_hi)", "let low = v(l_lo)", "let supply = -i(vvdd) * 1e12",
-              'echo "l_hi_drop = $&drop"', 'echo "l_lo = $&low"', 'echo "vdd_current_pa = $&supply"', ".endc",
+              "let well = -i(vvddao) * 1e12",
+              'echo "l_hi_drop = $&drop"', 'echo "l_lo = $&low"', 'echo "vdd_current_pa = $&supply"',
+              'echo "vddao_current_pa = $&well"', ".endc",
               ".end"]
     head = spice.header(corner.process, corner.vdd, corner.temp, f"tiehl operating point at {corner.name}")
     return head + netlist + "\n".join(lines) + "\n"
@@ -65,7 +67,7 @@ def op_deck(netlist, corner, biases, start_wrong):
 
 def op_point(netlist, corner, biases, folder, start_wrong=False):
     log = spice.run(op_deck(netlist, corner, biases, start_wrong), folder)
-    return spice.printed(log, ["l_hi_drop", "l_lo", "vdd_current_pa"])
+    return spice.printed(log, ["l_hi_drop", "l_lo", "vdd_current_pa", "vddao_current_pa"])
 
 
 @pytest.fixture(scope="module")
@@ -100,6 +102,38 @@ def test_outputs_sit_on_their_rails(extracted, settings, tmp_path, name, start_w
           f"{'with L_HI low and L_LO high' if start_wrong else 'free'}: L_HI {1e6 * found['l_hi_drop']:.3g} uV "
           f"under VDD, L_LO {1e6 * found['l_lo']:.3g} uV, VDD current {found['vdd_current_pa']:.3g} pA")
     assert level_faults(corner.vdd - found["l_hi_drop"], found["l_lo"], corner.vdd) == []
+
+
+# LEAKAGE AGAINST THE LIBERTY
+
+# signoff's arcs check has no arc of tiehl to simulate, so its leakage is held to this operating point
+LEAKAGE_TOLERANCE = 0.05
+
+
+def leakage_problems(liberty_nw, supplies_pw):
+    if supplies_pw <= 0:
+        return [f"the supplies deliver {supplies_pw:.4g} pW, no leakage to compare"]
+    if abs(liberty_nw * 1e3 / supplies_pw - 1) > LEAKAGE_TOLERANCE:
+        return [f"Liberty leakage {liberty_nw * 1e3:.4g} pW against {supplies_pw:.4g} pW from the supplies"]
+    return []
+
+
+@pytest.mark.parametrize("liberty_nw, supplies_pw, bad", [
+    (0.0001, 0.1, False), (0.0001, 0.1 / 1.049, False), (0.0001, 0.1 / 1.051, True), (0.0001, 0.1 / 0.949, True),
+    (0.0002, 0.1, True), (0.0001, 0.0, True)])
+def test_leakage_check_just_past_its_tolerance(liberty_nw, supplies_pw, bad):
+    assert bool(leakage_problems(liberty_nw, supplies_pw)) == bad
+
+
+@pytest.mark.parametrize("name", CORNERS)
+def test_liberty_leakage_matches_the_operating_point(extracted, settings, tmp_path, name):
+    corner = settings.corner(name)
+    biases = settings.bias("tiehl", corner)
+    found = op_point(extracted, corner, biases, tmp_path / "op")
+    supplies = biases["VDD"] * found["vdd_current_pa"] + biases["VDDAO"] * found["vddao_current_pa"]
+    cell = liberty.read(ROOT / "lib" / f"mosize_{name}.lib").one("cell", "tiehl")
+    print(f"tiehl at {name}: Liberty {cell.number('cell_leakage_power') * 1e3:.4g} pW, supplies {supplies:.4g} pW")
+    assert leakage_problems(cell.number("cell_leakage_power"), supplies) == []
 
 
 def test_missing_netlist_fails(settings, tmp_path):

@@ -68,6 +68,13 @@ module rdff_1 (D, CLK, SAVE, NRESTORE, Q);
   endspecify
 endmodule
 
+module tiehl (L_HI, L_LO);
+  output L_HI;
+  output L_LO;
+  assign L_HI = 1'b1;
+  assign L_LO = 1'b0;
+endmodule
+
 module tap_1 ();
 endmodule
 
