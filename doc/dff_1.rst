@@ -220,8 +220,29 @@ NMOS and the PMOS half each on its own clock.
 The stack nodes of the clocked inverters have no contact, so those gate pairs sit one poly space apart.
 CLK and clock_b run along Metal1 tracks between the device rows.
 Where a net must cross another's Metal1, a vertical Metal2 jumper with a Via1 at each end carries it,
-one Metal2 space below the VDDAO rail (doc/template.rst), and the LEF covers the jumpers with OBS.
+and the LEF covers the jumpers with OBS.
+The jumpers run from 0.31 to 2.035 um, within the bounds of inner Metal2 ("Row template", section Pins).
+Their lowest Via1s sit 5 nm above the NMOS contact track, so that the Metal2 endcap clears the VSS via
+stacks of the block.
 D, CLK and Q are Metal1 pins with Via1 landings on the track and column grid.
+CLK runs along the track at 2.60 um, and a Metal1 stub drops from it to its landing at 2.10 um, the
+highest track whose Metal2 pad keeps under the VDDAO rail.
+
+.. list-table:: Pin labels, each on a Via1 landing
+   :header-rows: 1
+
+   * - pin
+     - x (um)
+     - y (um)
+   * - D
+     - 0.48
+     - 0.84
+   * - CLK
+     - 8.64
+     - 2.10
+   * - Q
+     - 10.56
+     - 1.26
 
 .. list-table:: dff_1 beside the kit's flip-flop
    :header-rows: 1

@@ -122,13 +122,42 @@ to the save inverter, which share one diffusion.
 - The clocked devices of the slave then stand apart, and each of their gate columns needs a CLK and a clock_b
   contact, which no Metal1 can cross. NRESTORE, restore and slave leave the latch over the feedback's clock column
   in Metal2, on the tracks at 0.82, 1.52 and 2.26 um. rdff_1 opens the track at 2.26 um to Metal2 but not to Via1,
-  whose landing would crowd the CLK track, and its inner Metal2 stays under inner_metal2_top.
+  whose landing would crowd the CLK track. Its inner Metal2 stays between inner_metal2_bottom and
+  inner_metal2_top, from 0.31 to 2.405 um.
 - Each VDDAO source has its contact under a Metal1 landing that ends one Metal1 space under the VDD rail, as in
   tap_1, with a tail down the contact column for the Metal1 area. A Via1 on the landing joins it to the VDDAO rail
   and touches no VDD metal.
 - The router takes more rounds for rdff_1 than for dff_1, weighs a pin on its own net's wiring by what its landing
   clashes with, and takes no step that clashes with the rails, the supply contacts or the clocks. It routes about one
-  seed in three or four, so draw_rdff_1 tries up to 24 seeds at a column pitch of 0.48 um.
+  seed in three or four, so draw_rdff_1 tries up to 24 seeds at a column pitch of 0.48 um. Seven of the 24 route,
+  and the drawing is the sixth seed's.
+- A pin's Via1 landing keeps its Metal2 pad within the bounds of inner Metal2 and one Metal2 space from the cell's
+  jumpers ("Row template", section Pins). CLK takes its landing on a Metal1 stub that drops from the CLK track to
+  2.10 um over the clock inverter's second gate.
+- The Metal2 that runs along tracks differs from seed to seed. The sixth seed lays 22.4 um of it, and the routing
+  seeds range from 17.0 to 22.9 um.
+
+.. list-table:: Pin labels, each on a Via1 landing
+   :header-rows: 1
+
+   * - pin
+     - x (um)
+     - y (um)
+   * - D
+     - 0.96
+     - 0.84
+   * - CLK
+     - 4.32
+     - 2.10
+   * - NRESTORE
+     - 12.00
+     - 0.84
+   * - Q
+     - 17.28
+     - 0.84
+   * - SAVE
+     - 19.68
+     - 1.68
 
 .. list-table:: rdff_1 beside dff_1
    :header-rows: 1
@@ -151,6 +180,9 @@ We measured the drain diffusions on the GDS as the pieces of active outside the 
 reach, with the nets named through the netlist that ``signoff extract`` matched to the schematic, and took the
 nearest pair of centres for each pair of nets.
 The NMOS and PMOS drains of a node share a column, so the nearest pair lies in one row.
+We did not measure them again after the pin landings moved. The active outside the poly of the present drawing
+is the same as that of the one measured, and only some PMOS drain contacts changed rows within their pieces, so
+the pieces and their centres are unchanged.
 
 .. list-table:: Nearest drain diffusion centres (um)
    :header-rows: 1
@@ -445,8 +477,8 @@ With the cut, the balloon node floats once SAVE falls. In our runs it creeps tow
 through the off PMOS of the save driver.
 The stored 1 survives and the stored 0 is lost, except at -40 C, where 1 ms is too short for the node to move.
 
-The patched PCell routes on a later seed than the real one, and drawing it takes about six minutes, most of
-the faults check's time.
+Both patched PCells route on their fourth seed, two seeds before the real one. ``make cells`` on a copy with
+balloon_cut.patch applied took 85 s on three cores.
 
 Not done
 --------

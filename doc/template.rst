@@ -31,6 +31,8 @@ every GDS, the LEF and ``mosizeloop/template.py`` to it, so each number is state
      - 2.82
    * - vddao_rail_top
      - 3.90
+   * - inner_metal2_bottom
+     - 0.31
    * - inner_metal2_top
      - 2.61
    * - nwell_bottom
@@ -89,14 +91,20 @@ Pins
 
 * Signal pins are Metal1. Each holds a Via1 landing, 0.29 um by 0.21 um or larger, centred on a
   Metal1 track and a Metal2 grid line inside the cell.
+* The Metal2 pad that the block router puts on a landing's Via1 is 0.29 um by 0.20 um, centred on
+  the Via1. It must lie between inner_metal2_bottom and inner_metal2_top and keep one Metal2 space
+  from the cell's own Metal2, so landings lie on the tracks from 0.42 to 2.10 um. A landing on the
+  top track at 2.52 um may exist, but it is never the only landing of a pin, and the pin's label
+  stands on a landing that meets these bounds.
 * VDD and VSS pins are the Metal1 rails and VDDAO is the Metal2 rail.
 * No via stack lands on a VDD edge. The only Via1s near a VDD edge join Metal1 to VDDAO, in tap_1
   and in rdff_1, and they touch no VDD metal. VSS edges keep their via stacks.
 * Logic cells route in Metal1 alone, except dff_1 and rdff_1, which cannot. They cross their own
-  Metal1 with Metal2 jumpers, each with a Via1 at both ends, inside the cell and no higher than
-  inner_metal2_top, one Metal2 space (Mn.b, 0.21 um) under the VDDAO rail. Jumpers run mostly
-  vertical, which leaves the tracks along the row to the block router, and the LEF covers them with
-  OBS.
+  Metal1 with Metal2 jumpers, each with a Via1 at both ends, inside the cell and between
+  inner_metal2_bottom and inner_metal2_top. The top bound lies one Metal2 space (Mn.b, 0.21 um)
+  under the VDDAO rail. The bottom bound lies one Metal2 space above the 0.10 um half-pad of the
+  via stacks that the block's power grid drops on the VSS rail. Jumpers run mostly vertical, which
+  leaves the tracks along the row to the block router, and the LEF covers them with OBS.
 
 Taps and the tap pitch
 ----------------------

@@ -10,6 +10,8 @@ VDDAO_RAIL_BOTTOM = 2820
 VDDAO_RAIL_TOP = 3900
 # one Metal2 space, M2.b, under the VDDAO rail
 INNER_METAL2_TOP = VDDAO_RAIL_BOTTOM - 210
+# one Metal2 space above the 0.10 um half-pad of a VSS via stack on the VSS rail
+INNER_METAL2_BOTTOM = 310
 
 NWELL_BOTTOM = 1380
 NWELL_TOP = ROW_HEIGHT + 300

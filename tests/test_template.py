@@ -12,6 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DRAWN = list(pcells.DRAWERS)
 # cells that jump over their own Metal1 in Metal2; every other logic cell has no Via1 at all
 METAL2_INSIDE = ("dff_1", "rdff_1")
+METAL2_SPACE = 210
+# a pin's Via1 landing in Metal1, and the Metal2 pad on its Via1
+LANDING_HALF = (145, 105)
+PAD_HALF = (145, 100)
 # cells whose Metal1 reaches the VDDAO rail through a Via1
 VDDAO_VIAS = ("tap_1", "rdff_1")
 
@@ -62,19 +66,111 @@ def jumper_problems(metal2, width):
     problems = []
     if not inside.is_empty() and inside.bbox().top > NOTE["inner_metal2_top"]:
         problems.append("Metal2 jumper within a space of the VDDAO rail")
+    if not inside.is_empty() and inside.bbox().bottom < NOTE["inner_metal2_bottom"]:
+        problems.append("Metal2 jumper within a space of a VSS via stack")
     if not (inside - db.Region(db.Box(0, 0, width, NOTE["row_height"]))).is_empty():
         problems.append("Metal2 jumper outside the cell")
     return problems
 
 
-def test_jumper_one_space_below_the_rail_passes_and_one_nm_more_fails():
-    rail = db.Box(0, NOTE["vddao_rail_bottom"], 4800, NOTE["vddao_rail_top"])
-    top = NOTE["inner_metal2_top"]
-    assert jumper_problems(db.Region(rail) + db.Region(db.Box(1000, 300, 1200, top)), 4800) == []
-    near = db.Region(rail) + db.Region(db.Box(1000, 300, 1200, top + 1))
+def pin_landings(pin, metal2, width, bounds=None):
+    """Grid points whose Via1 landing lies in the pin's Metal1 and whose Metal2 pad keeps within the bounds and a
+    Metal2 space from metal2."""
+    bottom, top = bounds or (NOTE["inner_metal2_bottom"], NOTE["inner_metal2_top"])
+    found = []
+    for x in range(NOTE["column_pitch"], width, NOTE["column_pitch"]):
+        for y in range(NOTE["track_pitch"], NOTE["row_height"], NOTE["track_pitch"]):
+            landing = db.Region(db.Box(x, y, x, y).enlarged(*LANDING_HALF))
+            pad = db.Region(db.Box(x, y, x, y).enlarged(*PAD_HALF))
+            if not (landing - pin).is_empty() or pad.bbox().bottom < bottom or pad.bbox().top > top:
+                continue
+            if not pad.interacting(metal2).is_empty() or not pad.separation_check(metal2, METAL2_SPACE).is_empty():
+                continue
+            found.append(db.Point(x, y))
+    return found
+
+
+def landing_problems(name, pin, label, metal2, width, bounds=None):
+    """What keeps the block router from dropping a Via1 on a signal pin at its label."""
+    found = pin_landings(pin, metal2, width, bounds)
+    if not found:
+        return [f"{name} has no Via1 landing"]
+    if label not in found:
+        return [f"{name} label stands off its Via1 landings"]
+    return []
+
+
+def test_jumper_one_space_within_the_bounds_passes_and_one_nm_more_fails():
+    rail = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], 4800, NOTE["vddao_rail_top"]))
+    top, bottom = NOTE["inner_metal2_top"], NOTE["inner_metal2_bottom"]
+    assert jumper_problems(rail + db.Region(db.Box(1000, bottom, 1200, top)), 4800) == []
+    near = rail + db.Region(db.Box(1000, bottom, 1200, top + 1))
     assert jumper_problems(near, 4800) == ["Metal2 jumper within a space of the VDDAO rail"]
-    outside = db.Region(rail) + db.Region(db.Box(4700, 300, 4900, 1000))
+    low = rail + db.Region(db.Box(1000, bottom - 1, 1200, top))
+    assert jumper_problems(low, 4800) == ["Metal2 jumper within a space of a VSS via stack"]
+    outside = rail + db.Region(db.Box(4700, 400, 4900, 1000))
     assert jumper_problems(outside, 4800) == ["Metal2 jumper outside the cell"]
+
+
+def test_jumper_bounds_take_the_worst_jumper_in_either_order():
+    rail = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], 4800, NOTE["vddao_rail_top"]))
+    good = db.Box(1000, 1000, 1200, 2000)
+    for bad, problem in ((db.Box(2000, NOTE["inner_metal2_bottom"] - 1, 2200, 1000),
+                          "Metal2 jumper within a space of a VSS via stack"),
+                         (db.Box(2000, 1000, 2200, NOTE["inner_metal2_top"] + 1),
+                          "Metal2 jumper within a space of the VDDAO rail")):
+        for first, second in ((good, bad), (bad, good)):
+            metal2 = rail.dup()
+            metal2.insert(first)
+            metal2.insert(second)
+            assert jumper_problems(metal2, 4800) == [problem]
+
+
+def _pin_at(*points):
+    pin = db.Region()
+    for x, y in points:
+        pin.insert(db.Box(x, y, x, y).enlarged(*LANDING_HALF))
+    return pin.merged()
+
+
+def test_landing_pad_at_the_bounds_passes_and_one_nm_past_fails():
+    bottom, top = NOTE["inner_metal2_bottom"], NOTE["inner_metal2_top"]
+    low, high = _pin_at((960, 420)), _pin_at((960, 2100))
+    assert landing_problems("A", low, db.Point(960, 420), db.Region(), 1920, (420 - PAD_HALF[1], top)) == []
+    assert landing_problems("A", low, db.Point(960, 420), db.Region(), 1920, (420 - PAD_HALF[1] + 1, top)) \
+        == ["A has no Via1 landing"]
+    assert landing_problems("A", high, db.Point(960, 2100), db.Region(), 1920, (bottom, 2100 + PAD_HALF[1])) == []
+    assert landing_problems("A", high, db.Point(960, 2100), db.Region(), 1920, (bottom, 2100 + PAD_HALF[1] - 1)) \
+        == ["A has no Via1 landing"]
+
+
+def test_landing_on_the_top_track_alone_fails():
+    assert landing_problems("CLK", _pin_at((960, 2520)), db.Point(960, 2520), db.Region(), 1920) \
+        == ["CLK has no Via1 landing"]
+    both = _pin_at((960, 2100), (960, 2520))
+    assert landing_problems("CLK", both, db.Point(960, 2520), db.Region(), 1920) \
+        == ["CLK label stands off its Via1 landings"]
+    assert landing_problems("CLK", both, db.Point(960, 2100), db.Region(), 1920) == []
+
+
+def test_landing_pad_one_metal2_space_from_a_jumper_passes_and_one_nm_less_fails():
+    pin, label = _pin_at((960, 1260)), db.Point(960, 1260)
+    edge = 960 + PAD_HALF[0] + METAL2_SPACE
+    clear = db.Region(db.Box(edge, 400, edge + 200, 2000))
+    near = db.Region(db.Box(edge - 1, 400, edge + 199, 2000))
+    above = db.Region(db.Box(800, 1260 + PAD_HALF[1] + METAL2_SPACE - 1, 1000, 2000))
+    over = db.Region(db.Box(860, 400, 1060, 2000))
+    assert landing_problems("A", pin, label, clear, 2400) == []
+    for metal2 in (near, above, over):
+        assert landing_problems("A", pin, label, metal2, 2400) == ["A has no Via1 landing"]
+
+
+def test_missing_or_off_grid_pin_has_no_landing():
+    assert landing_problems("A", db.Region(), db.Point(960, 1260), db.Region(), 1920) == ["A has no Via1 landing"]
+    assert landing_problems("A", _pin_at((1000, 1260)), db.Point(1000, 1260), db.Region(), 1920) \
+        == ["A has no Via1 landing"]
+    short = db.Region(db.Box(815, 1155, 1105, 1364))
+    assert landing_problems("A", short, db.Point(960, 1260), db.Region(), 1920) == ["A has no Via1 landing"]
 
 
 # TEMPLATE NUMBERS
@@ -122,9 +218,8 @@ def test_cell_frame(built, name):
     vddao = db.Region(db.Box(0, NOTE["vddao_rail_bottom"], width, NOTE["vddao_rail_top"]))
     metal2 = region("Metal2.drawing")
     assert (vddao - metal2).is_empty(), "VDDAO rail incomplete"
-    if name in METAL2_INSIDE:
-        assert not jumper_problems(metal2, width)
-    else:
+    assert jumper_problems(metal2, width) == []
+    if name not in METAL2_INSIDE:
         assert (metal2 - vddao).is_empty(), "Metal2 off the VDDAO rail"
     well = region("NWell.drawing")
     side = NOTE["nwell_side"]
@@ -166,18 +261,20 @@ def test_active_margins(built, name):
         assert part.bbox().right <= width - margin
 
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1"])
-def test_pins_on_tracks(built, name):
+@pytest.mark.parametrize("name", DRAWN)
+def test_pins_have_landings(built, name):
     _, region, texts = read_cell(built / "gds" / f"{name}.gds")
+    width = region("prBoundary.boundary").bbox().width()
     pins = region("Metal1.pin")
+    metal2 = region("Metal2.drawing")
     labels = [(t, p) for t, p in texts("Metal1.text") if t not in ("VDD", "VSS")]
     ports = lef.pin_directions(built / "cdl" / f"{name}.cdl")
-    assert {t for t, _ in labels} == {p for p in ports if p not in ("VDD", "VSS", "VDDAO")}
+    assert sorted(t for t, _ in labels) == sorted(p for p in ports if p not in ("VDD", "VSS", "VDDAO"))
+    problems = []
     for text, pos in labels:
-        assert pos.x % NOTE["column_pitch"] == 0, f"{text} off the Metal2 grid"
-        assert pos.y % NOTE["track_pitch"] == 0, f"{text} off the Metal1 tracks"
-        landing = db.Region(db.Box(pos.x - 145, pos.y - 105, pos.x + 145, pos.y + 105))
-        assert (landing - pins).is_empty(), f"{text} has no Via1 landing"
+        pin = pins.interacting(db.Region(db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1)))
+        problems += landing_problems(text, pin, pos, metal2, width)
+    assert problems == []
 
 
 @pytest.mark.parametrize("name", DRAWN)

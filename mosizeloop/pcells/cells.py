@@ -6,7 +6,7 @@ from .. import template as tp
 from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
                    PAD, POLY_CONT_TO_ACTIV, POLY_TO_ACTIV, STACK,
                    Canvas, Gate, LayoutError, NoLandingError, Row, Slot, SlotStrip, Strip, cell_width,
-                   contact_stack, draw_frame, lowest_track, pin_landing, poly_contact, sizes_nm)
+                   contact_stack, draw_frame, landing_tracks, lowest_track, pin_landing, poly_contact, sizes_nm)
 from .route import LANDING_LONG, LANDING_SHORT, M1, M2, VIA_HALF, Net, Router, RoutingError, Terminal
 
 PAD_METAL_HALF = CONT // 2 + METAL1_ENDCAP
@@ -191,8 +191,9 @@ FLOP_PITCH = (410, 480)
 FLOP_SEEDS = (1, 2, 3)
 PIN_HALF_WIDTH = 145
 PIN_HALF_HEIGHT = 105
-# how far a pin's landing may lie from the routing node it hangs on
-PIN_REACH = (300, 450)
+# How far a pin's landing may lie from the routing node it hangs on. 0.50 um lets the CLK track at 2.60 um
+# reach a landing on the 2.10 um track, the highest whose Metal2 pad stays under inner_metal2_top.
+PIN_REACH = (300, 500)
 
 
 def fingers(width, most):
@@ -526,7 +527,7 @@ def pin_terminal(xs, width):
     for gx in range(tp.COLUMN_PITCH, width, tp.COLUMN_PITCH):
         if gx - PIN_HALF_WIDTH < METAL1_SPACE // 2 or gx + PIN_HALF_WIDTH > width - METAL1_SPACE // 2:
             continue
-        for gy in range(tp.TRACK_PITCH, tp.ROW_HEIGHT - tp.TRACK_PITCH + 1, tp.TRACK_PITCH):
+        for gy in landing_tracks():
             landing = db.Box(gx - PIN_HALF_WIDTH, gy - PIN_HALF_HEIGHT, gx + PIN_HALF_WIDTH, gy + PIN_HALF_HEIGHT)
             for c, x in enumerate(xs):
                 for r, y in enumerate(FLOP_TRACKS[LOW_GAP_TRACK:], start=LOW_GAP_TRACK):
@@ -635,8 +636,8 @@ def _draw_flop(flop, layout, cell, s, pitch, onward, seed):
         if net.name in flop.pins:
             net.terminals.append(pin_terminal(xs, width))
     n_columns = {index[i] for i, slot in enumerate(slots) if slot.contacted("n")}
-    router = Router(xs, FLOP_TRACKS, flop.metal2_tracks, statics, width, tp.INNER_METAL2_TOP, n_columns,
-                    via_rows=FLOP_METAL2_TRACKS, **flop.router)
+    router = Router(xs, FLOP_TRACKS, flop.metal2_tracks, statics, width, tp.INNER_METAL2_BOTTOM, tp.INNER_METAL2_TOP,
+                    n_columns, via_rows=FLOP_METAL2_TRACKS, **flop.router)
     by_name = {net.name: net for net in nets}
     alone = {index[i] for i, slot in enumerate(slots) if slot.kind == "gate" and (slot.n is None or slot.p is None)}
     laid = {"clock_b": clock_paths(by_name["clock_b"], CLOCK_B_TRACK, clock_b_drop, ("n", "p", "both"), alone),

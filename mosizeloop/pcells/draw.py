@@ -20,6 +20,9 @@ METAL1_AREA = 90000
 METAL2_SPACE = 210
 CONTACT_PAD = CONT + 2 * ACTIV_ENCLOSES_CONT
 WELL_TO_ACTIV = 310
+# Metal2 pad of a pin's Via1: a Via1 of 0.19 um, enclosed by 0.05 um along x and 0.005 um along y
+LANDING_PAD_HALF_WIDTH = 145
+LANDING_PAD_HALF_HEIGHT = 100
 
 LAYER_NAMES = {
     "activ": "Activ.drawing",
@@ -263,6 +266,13 @@ def poly_contact(canvas, x, y, gate_x, net):
                x + CONT // 2, y + CONT // 2 + METAL1_ENDCAP, net=net)
 
 
+def landing_tracks():
+    """Metal1 tracks whose Via1 landing keeps its Metal2 pad within the inner Metal2 bounds."""
+    return [y for y in range(tp.TRACK_PITCH, tp.ROW_HEIGHT, tp.TRACK_PITCH)
+            if y - LANDING_PAD_HALF_HEIGHT >= tp.INNER_METAL2_BOTTOM
+            and y + LANDING_PAD_HALF_HEIGHT <= tp.INNER_METAL2_TOP]
+
+
 def pin_landing(canvas, net, x, y):
     """Metal1 landing for a Via1 on a grid point near (x, y), bridged along its track to the net."""
     others = db.Region()
@@ -272,7 +282,7 @@ def pin_landing(canvas, net, x, y):
     others.merge()
     points = [(gx, gy)
               for gx in range(tp.COLUMN_PITCH, canvas.width, tp.COLUMN_PITCH)
-              for gy in range(tp.TRACK_PITCH, tp.ROW_HEIGHT - tp.TRACK_PITCH + 1, tp.TRACK_PITCH)]
+              for gy in landing_tracks()]
     points.sort(key=lambda p: (abs(p[1] - y), abs(p[0] - x)))
     shapes = sorted(((hx, hy) for hx in range(145, 246, 10) for hy in (105, 125, 145)),
                     key=lambda s: (s[0] * s[1], s[1]))

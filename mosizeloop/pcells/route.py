@@ -4,7 +4,8 @@ import random
 
 import klayout.db as db
 
-from .draw import CONT, GATE_SPACE, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE, PAD, LayoutError
+from .draw import (CONT, GATE_SPACE, LANDING_PAD_HALF_HEIGHT, LANDING_PAD_HALF_WIDTH, METAL1_AREA, METAL1_ENDCAP,
+                   METAL1_SPACE, METAL2_SPACE, PAD, LayoutError)
 
 WIRE_HALF = CONT // 2
 VIA_HALF = 95
@@ -20,9 +21,9 @@ SPLIT_PADS = PAD + GATE_SPACE
 # a Via1 on a gate contact may sit this far off the track, towards the side away from the next track
 VIA_SHIFT = 35
 
-# inner Metal2 keeps a Metal2 space from the block router's Metal2 at a pin, a wire across and a Via2
-# landing up and down, so that the block router can reach the pin from Metal3
-PIN_METAL2 = (METAL2_HALF, LANDING_SHORT + METAL2_END)
+# inner Metal2 keeps a Metal2 space from the block router's Metal2 at a pin, the Via1 pad, a wire across and a
+# Via2 landing up and down, so that the block router can reach the pin from Metal3
+PIN_METAL2 = ((LANDING_PAD_HALF_WIDTH, LANDING_PAD_HALF_HEIGHT), (METAL2_HALF, LANDING_SHORT + METAL2_END))
 
 VIA_COST = 1200
 PIN_COST = 300
@@ -171,15 +172,17 @@ class Router:
     net against the shapes of the others, paying for each clash. Spots that still clash after a round
     cost more in the next, until a round ends with no clash.
 
-    Metal2 runs on tracks up to metal2_rows and takes a Via1 on tracks up to via_rows. With weigh_pins a pin on its
+    Metal2 runs on tracks up to metal2_rows and takes a Via1 on tracks up to via_rows. A track too low for the
+    endcap of a Via1 above metal2_bottom has its Metal2 and Via1s raised to fit. With weigh_pins a pin on its
     net's own wiring still pays for its landing's clashes and their history, so that it moves off a crowded spot.
     With prune no step is taken that clashes with the statics or the laid nets, which no round moves.
     """
 
-    def __init__(self, xs, ys, metal2_rows, statics, width, metal2_top, n_columns, via_rows=None, rounds=ROUNDS,
-                 weigh_pins=False, prune=False):
+    def __init__(self, xs, ys, metal2_rows, statics, width, metal2_bottom, metal2_top, n_columns, via_rows=None,
+                 rounds=ROUNDS, weigh_pins=False, prune=False):
         self.xs = xs
         self.ys = ys
+        self.via_ys = [max(y, metal2_bottom + METAL2_END) for y in ys]
         self.metal2_rows = metal2_rows
         self.via_rows = metal2_rows if via_rows is None else via_rows
         self.rounds = rounds
@@ -188,6 +191,7 @@ class Router:
         self.fixed = None
         self.statics = statics
         self.width = width
+        self.metal2_bottom = metal2_bottom
         self.metal2_top = metal2_top
         self.n_columns = n_columns
 
@@ -202,27 +206,27 @@ class Router:
 
     def m2_box(self, c, r1, r2, shift=0):
         x = self.xs[c]
-        lo, hi = sorted((self.ys[r1], self.ys[r2]))
+        lo, hi = sorted((self.via_ys[r1], self.via_ys[r2]))
         return db.Box(x - METAL2_HALF, lo + shift - METAL2_END, x + METAL2_HALF, hi + shift + METAL2_END)
 
     def m2_run(self, c1, c2, r):
         """Metal2 along a track, with a Via1 endcap at either end."""
         lo, hi = sorted((self.xs[c1], self.xs[c2]))
-        y = self.ys[r]
+        y = self.via_ys[r]
         return db.Box(lo - METAL2_END, y - METAL2_HALF, hi + METAL2_END, y + METAL2_HALF)
 
     def m2_step(self, a, b):
         return self.m2_box(a[0], a[1], b[1]) if a[0] == b[0] else self.m2_run(a[0], b[0], a[1])
 
     def via_box(self, c, r, shift=0):
-        x, y = self.xs[c], self.ys[r] + shift
+        x, y = self.xs[c], self.via_ys[r] + shift
         return db.Box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
     def _shifts(self, c, r):
         return (0, -VIA_SHIFT, VIA_SHIFT) if (c, r) in self.pad_spots else (0,)
 
     def landings(self, c, r, shift=0):
-        x, y = self.xs[c], self.ys[r] + shift
+        x, y = self.xs[c], self.via_ys[r] + shift
         flat = db.Box(x - LANDING_LONG, y - LANDING_SHORT, x + LANDING_LONG, y + LANDING_SHORT)
         if r == 0:
             # on an NMOS contact only a flat landing clears the VSS rail, and it is made long enough for the
@@ -364,12 +368,15 @@ class Router:
         self.counts[key] = count
         return count
 
-    def _pin_reach(self, centre):
-        """Metal2 the block router may put at a pin, a wire across and a Via2 landing up and down, less the space."""
-        return (centre.x - PIN_METAL2[0], centre.y - PIN_METAL2[1], centre.x + PIN_METAL2[0], centre.y + PIN_METAL2[1])
-
     def _pin_blockers(self, centre):
-        return [shape for shape in self.m2._clashing(None, *self._pin_reach(centre), True) if shape[0] in self.names]
+        """Inner Metal2 within a space of the Metal2 that the block router may put at a pin."""
+        found = {}
+        for half_x, half_y in PIN_METAL2:
+            reach = (centre.x - half_x, centre.y - half_y, centre.x + half_x, centre.y + half_y)
+            for shape in self.m2._clashing(None, *reach, True):
+                if shape[0] in self.names:
+                    found[id(shape)] = shape
+        return list(found.values())
 
     def _pin_clashes(self, net, landing):
         """Nets a pin's Metal1 would clash with, and every Metal2 that would keep the router off its Via1."""
@@ -407,6 +414,9 @@ class Router:
                 return path[::-1]
             for step, weight in self._neighbours(net, node):
                 if step in done or (self.fixed and self._fixed_blocked(net.name, node, step)):
+                    continue
+                # a Via1 on a pin's own spot would put its Metal2 within a space of the pin's Via1 pad
+                if entry and node[2] == M2 and step[2] == M1 and step[:2] in entry:
                     continue
                 extra = CLAIMED_COST if step[2] == M1 and (step[0], step[1]) in claimed else 0
                 base = weight + extra + self.history.get(step, 0)
@@ -629,7 +639,7 @@ class Router:
                 options = [db.Box(box.left - more, box.bottom, box.right, box.top),
                            db.Box(box.left, box.bottom, box.right + more, box.top),
                            db.Box(box.left - more // 2, box.bottom, box.right + more - more // 2, box.top)]
-            options = [o for o in options if o.top <= self.metal2_top and o.bottom >= 0] or options
+            options = [o for o in options if o.top <= self.metal2_top and o.bottom >= self.metal2_bottom] or options
             scored = [(len(self.m2.nets_clashing(net.name, option)), i, option) for i, option in enumerate(options)]
             self._put(net, "m2", min(scored)[2], nodes)
 
@@ -721,6 +731,8 @@ class Router:
             self.m1.remove(net.name, PIN_TAG)
             net.m1 = [box for box in net.m1 if box not in t.boxes]
             on = [spot for spot in t.spots if (*spot, M1) in net.nodes]
+            if not on:
+                raise RoutingError(f"the wiring laid for {net.name} passes no Via1 landing of its pin")
             t.spot = min(on, key=lambda spot: (self._pin_clashes(net, self._best_landing(net, t, spot)), spot))
             t.landing = self._best_landing(net, t, t.spot)
             t.boxes = list(t.landing[0])
