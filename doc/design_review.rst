@@ -8,10 +8,10 @@ Open parts fail in ``signoff run signoff/mosize.toml`` and stand in signoff/pend
 What is built now:
 
 - the row template
-- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, rdff_1, tap_1 and fill_1
+- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, tap_1 and fill_1
 - their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
 - the DC benches for signoff, and the DC sweep of our own that chose the starting sizes
-- the characteriser mosize lib, with setup, hold and pulse width for the flip-flop, the Liberty and Verilog views of the drawn cells, and the kit reference configuration signoff/kitref.toml
+- the characteriser mosize lib, with setup, hold and pulse width for the flip-flop, the Liberty and Verilog views of the drawn cells at four corners including ss_0p3325V_m40C, and the kit reference configuration signoff/kitref.toml
 - the sizing sweep of dff_1 and its hold and sleep benches
 - rdff_1's retention bench, its sleep benches and its balloon-cut faults
 
@@ -113,7 +113,7 @@ Findings of the design review
      - The thesis ALU has no constant, so no tiehl is placed and signoff's routed check fails on tiehl.
      - The block has a constant revision output mapped to tiehl.
      - signoff's routed check that tiehl is used
-     - open
+     - Partly built. tiehl is drawn and signed off as a cell (doc/tiehl.rst), and the block that uses it is open.
 
 Second review
 -------------
@@ -241,8 +241,8 @@ We keep the fix of each, listed below with the test or run that covers it.
      - serious
      - The only Via1 landing of CLK on dff_1 and rdff_1 was on the top track at y = 2.52 um, so its Metal2 pad ended 0.20 um under the VDDAO rail where 0.21 um is needed, and no flop clock pin had a legal access point. A VSS via stack's Metal2 pad lay 0.205 um from the flops' jumpers.
      - Inside a cell every Metal2 shape, landing pads included, stays between 0.31 and 2.61 um, and every signal pin has a landing whose pad meets both bounds.
-     - METAL2_TEST
-     - Built for every drawn cell (doc/template.rst).
+     - ``tests/test_template.py``, whose jumper and landing checks run on every drawn cell and fail 1 nm past either bound
+     - Built for every drawn cell. The flops' jumpers start at 0.31 um, and CLK lands at y = 2.10 um on dff_1 and rdff_1 (doc/template.rst).
    * - R4-4
      - serious
      - pick's stage budget of 1.2 us leaves 4.85 us for clock-to-Q and setup, but rdff_1 needs about 8.4 us at 0.3325 V, and signoff adds a 5 % late derate and 312.5 ns of setup uncertainty, so a path of 22 stages arrives at about 36.9 us against 31.25 us.

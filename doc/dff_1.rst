@@ -270,7 +270,7 @@ Timing views
 section Flip-flops).
 Setup and hold come from a bisection on a 10 % clock-to-Q push-out, with six steps, in 2 by 2 tables over
 the fastest and the slowest slew of the corner's grid.
-signoff's arcs check simulated each of these tables again at one grid point and passed at all three
+signoff's arcs check simulated each of these tables again at one grid point and passed at all four
 corners, and it found the cell working at each setup, hold and pulse width and disturbed 30 % short of it.
 
 .. list-table:: dff_1 in the committed Liberty (ns; constraints at the fastest slew of D and CLK)
@@ -280,38 +280,48 @@ corners, and it found the cell working at each setup, hold and pulse width and d
      - tt_0p35V_25C
      - ss_0p35V_m40C
      - tt_1p20V_25C
+     - ss_0p3325V_m40C
    * - CLK to Q, Q rising, grid middle
-     - 54.7
-     - 2430
-     - 0.493
+     - 63.1
+     - 2790
+     - 0.521
+     - 5670
    * - CLK to Q, Q falling, grid middle
-     - 43.9
-     - 2202
-     - 0.467
+     - 50.4
+     - 2580
+     - 0.500
+     - 5130
    * - setup, D rising / falling
-     - 19.5 / 25.3
-     - 855 / 1051
-     - 0.175 / 0.170
+     - 18.6 / 25.0
+     - 921 / 1050
+     - 0.159 / 0.177
+     - 1650 / 2090
    * - hold, D rising / falling
-     - -1.94 / -2.44
-     - -95.5 / -107
-     - -0.064 / -0.088
+     - -2.08 / -2.65
+     - -105 / -115
+     - -0.067 / -0.091
+     - -209 / -236
    * - pulse width, CLK high / low
-     - 23.4 / 23.4
-     - 923 / 1036
-     - 0.228 / 0.186
+     - 23.0 / 23.0
+     - 912 / 1010
+     - 0.214 / 0.171
+     - 2060 / 2060
    * - D / CLK capacitance (fF)
-     - 5.69 / 12.5
-     - 5.39 / 12.0
+     - 5.68 / 12.5
+     - 5.35 / 12.0
      - 8.75 / 17.0
+     - 5.36 / 12.1
    * - mean leakage (nW)
      - 0.0373
      - 0.000140
      - 0.639
+     - 0.000122
 
-The grid middle is a CLK slew of 13.9 ns into 12.0 fF at tt_0p35V_25C, 532 ns into 11.2 fF at
-ss_0p35V_m40C and 0.259 ns into 18.2 fF at tt_1p20V_25C.
-At the slowest CLK slew the hold grows positive (18.6 ns for a rising D at tt_0p35V_25C), because
+The grid middle is a CLK slew of 19.8 ns into 17.3 fF at tt_0p35V_25C, 788 ns into 16.7 fF at
+ss_0p35V_m40C, 0.303 ns into 21.3 fF at tt_1p20V_25C and 1597 ns into 16.7 fF at ss_0p3325V_m40C.
+These figures are from the committed Liberty, written by ``mosize lib --jobs 8`` after the CLK landing moved
+to 2.10 um.
+At the slowest CLK slew the hold grows positive (30.2 ns for a rising D at tt_0p35V_25C), because
 clock_b, and with it the master's gate, turns late against a slow CLK.
 The block's clock tree sets that slew.
 The second computations of setup and hold, a brute-force sweep of the D edge, are in

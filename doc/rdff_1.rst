@@ -403,27 +403,35 @@ SAVE and NRESTORE are inputs with a capacitance and no arc.
      - rdff_1 rise / fall
      - rdff_1 leakage, mean of the eight states
    * - tt_0p35V_25C
-     - 54.7 / 43.9 ns
-     - 95.8 / 77.9 ns
+     - 63.1 / 50.4 ns
+     - 102 / 82.3 ns
      - 58.4 pW
    * - ss_0p35V_m40C
-     - 2430 / 2202 ns
-     - 4030 / 4329 ns
+     - 2790 / 2580 ns
+     - 4300 / 4580 ns
      - 0.252 pW
    * - tt_1p20V_25C
-     - 0.49 / 0.47 ns
-     - 0.75 / 0.79 ns
+     - 0.52 / 0.50 ns
+     - 0.77 / 0.81 ns
      - 1100 pW
+   * - ss_0p3325V_m40C
+     - 5670 / 5130 ns
+     - 8660 / 8260 ns
+     - 0.226 pW
 
-The slave's gate has two devices in series and the slave node carries the restore driver, so rdff_1 is about
-1.7 times slower from CLK to Q than dff_1 and needs a high CLK pulse of 64 ns against 23 ns at tt_0p35V_25C.
-At ss_0p35V_m40C its clock-to-Q delay stays under a seventh of the 31.25 us period.
+The slave's gate has two devices in series and the slave node carries the restore driver, so rdff_1 is 1.5 to
+1.8 times slower from CLK to Q than dff_1 and needs a high CLK pulse of 62 ns against 23 ns at tt_0p35V_25C.
+At ss_0p3325V_m40C, the block's setup corner, its clock-to-Q delay at the grid's middle is 8.7 us and its setup
+1.9 to 2.1 us at the fastest slews, so the two take about a third of the 31.25 us period.
+The figures come from the committed Liberty, written by ``mosize lib --jobs 8`` after the CLK landing moved to
+2.10 um.
 
 signoff's arcs check does not simulate the capacitance of SAVE and NRESTORE, since no legal input sequence
 moves them.
 ``tests/test_rdff_benches.py`` therefore holds each to D's capacitance, which signoff does simulate, scaled by
 the gate area that each pin drives, within 30 % at each corner.
-At tt_0p35V_25C SAVE has 6.5 fF against 5.7 fF so scaled and NRESTORE 6.8 fF against 6.2 fF.
+SAVE and NRESTORE are driven at VDDAO, the supply of the always-on logic that drives them, and the Liberty
+relates both to VDDAO.
 
 The Verilog model has its own balloon register.
 SAVE high copies the state into it, NRESTORE low copies it back, and a rising CLK edge stores D only while
@@ -486,10 +494,8 @@ Not done
 - The PCell draws the sizes that the flop sweep chooses from, with clock and input inverters of one or two times
   inv_1's devices and enable devices up to 0.5 um long. With the latch devices twice as wide the folded
   three-device stacks do not route.
-- The flop's sizes are dff_1's. The series devices in the slave make rdff_1 about 1.7 times slower from CLK to Q,
+- The flop's sizes are dff_1's. The series devices in the slave make rdff_1 1.5 to 1.8 times slower from CLK to Q,
   and no sweep has yet weighed wider slave gates against area.
-- SAVE and NRESTORE name VDD as their related power pin in the Liberty, though SAVE's inverter and the balloon run
-  on VDDAO. No signed-off corner has VDDAO apart from VDD.
 - signoff's arcs check notes that its DC operating points lose the stored state in some of rdff_1's leakage
   states, and compares leakage only in the others. Our own operating points hold every state (doc/characterisation.rst).
 - mosize qcrit is not written, so no critical charge is measured on the balloon or the slave. The distances

@@ -49,6 +49,9 @@ def pwl(start, edges, vdd):
 
 # DECKS
 
+FLOP_RELTOL = 1e-4
+
+
 def deck_head(cell, corner, voltages):
     flop = cell.flop
     lines = [spice.header(corner.process, corner.vdd, corner.temp, f"{cell.name} at {corner.name}").rstrip("\n"),
@@ -60,6 +63,9 @@ def deck_head(cell, corner, voltages):
     lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 {level * tied:.6g} 1 {level * tied:.6g})"
               for pin, level in flop.tied]
     lines += [f"Cload_{out.lower()} {ch._node(out)} 0 1f" for out in cell.outputs]
+    # A setup trial of dff_1 at ss_0p35V_m40C, with D turning while the slave regenerated, stopped with a
+    # time step too small at ngspice's default reltol of 1e-3. At 1e-4 it ran, for 1.5 times the time.
+    lines.append(f".option reltol={FLOP_RELTOL:g}")
     return lines
 
 

@@ -40,7 +40,7 @@ module dff_1 (D, CLK, Q);
   specify
     (posedge CLK => (Q +: D)) = (63.1, 50.4);
     $setuphold(posedge CLK, posedge D, 18.6, -2.08);
-    $setuphold(posedge CLK, negedge D, 24.9, -2.65);
+    $setuphold(posedge CLK, negedge D, 25, -2.65);
     $width(posedge CLK, 23);
     $width(negedge CLK, 23);
   endspecify
@@ -60,11 +60,11 @@ module rdff_1 (D, CLK, SAVE, NRESTORE, Q);
   always @(NRESTORE or balloon) if (!NRESTORE) IQ <= balloon;
   assign Q = IQ;
   specify
-    if (enabled) (posedge CLK => (Q +: D)) = (104, 84.4);
-    $setuphold(posedge CLK &&& enabled, posedge D, 18.3, -3.68);
-    $setuphold(posedge CLK &&& enabled, negedge D, 25.8, -13.8);
-    $width(posedge CLK &&& enabled, 62.9);
-    $width(negedge CLK &&& enabled, 22.5);
+    if (enabled) (posedge CLK => (Q +: D)) = (102, 82.3);
+    $setuphold(posedge CLK &&& enabled, posedge D, 18, -3.58);
+    $setuphold(posedge CLK &&& enabled, negedge D, 25.1, -13.5);
+    $width(posedge CLK &&& enabled, 61.6);
+    $width(negedge CLK &&& enabled, 22);
   endspecify
 endmodule
 
