@@ -11,6 +11,9 @@ Vawake awake 0 pwl(0 1 10u 1 10.1u 0)
 Vasleep asleep 0 pwl(0 0 10u 0 10.1u 1)
 Bheader vddao vdd I = V(awake_level,vdd)*(v(awake) + 1e-12)
 Bcollapse vdd 0 I = V(vdd)*(v(asleep)*1e-4 + 1e-12)
+* the rest of the domain, without which ngspice's step fell below its floor as the header opened
+* at tt_1p20V_25C and 85 C
+Cdomain vdd 0 10p
 Vd d 0 {vddao}
 Vclk clk 0 0
 Xdut d clk q vdd vddao 0 dff_1

@@ -181,7 +181,10 @@ R2-1).
 In dff_1, D reaches only the gates of the input inverter.
 
 benches/sleep_dff_1.sp opens a header switch at 10 us and closes a 10 kOhm switch from VDD to VSS, the
-fixture that stands for the sleeping domain.
+fixture that stands for the sleeping domain, with 10 pF on VDD for the rest of the domain.
+The header draws from VDDAO and holds the awake VDD at the corner's vdd, which is 5 % under VDDAO at
+ss_0p3325V_m40C.
+Without the 10 pF the run at tt_1p20V_25C and 85 C stopped with a time step too small as the header opened.
 CLK stays low, D stays at VDDAO, and Q drives one inv_1.
 After 1 ms it prints ``d_current_na``, the magnitude of the mean current from D's source over the last
 100 us, and ``vdd_sleep_pct``, VDD at the end of sleep in % of VDDAO.
@@ -195,7 +198,7 @@ After 1 ms it prints ``d_current_na``, the magnitude of the mean current from D'
      - reason
    * - d_current_na
      - 1 nA
-     - ten times the gate current of the input inverter at tt_1p20V_25C and 85 C, the highest of the nine
+     - ten times the gate current of the input inverter at tt_1p20V_25C and 85 C, the highest of the
        conditions, and under 2 % of what a D wired straight to the master's gate draws at tt_0p35V_25C
    * - vdd_sleep_pct
      - 10 %
@@ -205,8 +208,9 @@ At tt_0p35V_25C and 25 C the test ``python3 -m pytest -s tests/test_dff_benches.
 drawn from D for dff_1 and 65 nA for the same schematic with D wired straight to the master's
 transmission gate, a deliberate test bug in tests/faults/dff_1_straight_d.patch.
 The test also solves the sleeping circuit as a DC point and holds the bench's figure to it within 20 %.
-In ``signoff run signoff/mosize.toml``, on the extracted netlist, the largest current from D over the
-nine conditions was 0.106 nA at tt_1p20V_25C and 85 C, and VDD ended below 0.001 % of VDDAO everywhere.
+With ``signoff sim signoff/mosize.toml sleep_dff_1``, on the extracted netlist, the largest current from D
+over the twelve conditions of the four corners was 0.106 nA at tt_1p20V_25C and 85 C, and VDD ended below
+0.001 % of VDDAO everywhere.
 
 Layout
 ------
