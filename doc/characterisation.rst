@@ -245,6 +245,26 @@ Second computations
      - a sweep of the D edge on a timeline and waveforms of the test's own, read with wrdata, nine gaps across the bracket and seven more inside the step where the flop starts to fail, with the far delay taken at the widest gap
      - 1.5 steps of the bisection, 3/128 of the bracket
 
+Two more second computations run on netlists from ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - figure
+     - second computation
+     - tolerance
+   * - inv_1 rise and fall delay at ss_0p3325V_m40C, grid middle (``tests/test_body_bias.py``)
+     - our own bench with the same ramp and thresholds, once with VDDAO held at 0.35 V and once with VDDAO at VDD
+     - 0.5 % with VDDAO held. With VDDAO at VDD the rising delay must be 1.03 to 1.15 times shorter and the falling one within 0.5 %.
+   * - tiehl leakage at tt_0p35V_25C, ss_0p3325V_m40C and tt_1p20V_25C (``tests/test_tiehl.py``)
+     - a DC operating point, the power that VDD and VDDAO deliver
+     - 5 %
+
+A characteriser that dropped the bias would write the delay with VDDAO at VDD, 1.065 times shorter on the
+rising edge at that point, and the first test fails then. A swapped edge fails it too, since the body effect
+slows only the rising output.
+
 The rise and fall capacitances of our cells differ by under 1 %, so the capacitance test catches a wrong factor but not a swapped edge.
 The energy test does catch a swapped edge, since the two energies differ in sign.
 

@@ -260,6 +260,8 @@ It runs two copies of the cell from the same D, CLK and NRESTORE.
 xsave gets a SAVE pulse before each sleep and xcontrol never does.
 Each copy sits on its own switched VDD, fed from VDDAO through a 1 kOhm header and pulled to VSS through a
 10 kOhm switch during sleep, with 10 pF for the rest of the domain.
+The header holds the awake VDD at the corner's vdd, so at ss_0p3325V_m40C the domain runs at 0.3325 V under a
+VDDAO of 0.35 V. D and CLK swing to VDD, and SAVE and NRESTORE to VDDAO, as the always-on logic drives them.
 
 The first phase stores 1 and the second stores 0, 1240 us each.
 In each phase CLK loads D, SAVE pulses, the domain sleeps for 1 ms, wakes, the complement of the stored
@@ -282,26 +284,27 @@ Q is read after the load, after the complement and after the restore, and VDD at
    * - vdd_sleep_pct
      - the highest switched VDD at the end of the four sleeps, in % of VDDAO
 
-A level counts where Q lies within 10 % of VDD from a rail.
+A level counts where Q lies within 10 % of VDDAO from a rail, so a high Q at 95 % of VDDAO counts at
+ss_0p3325V_m40C.
 Since the complement is clocked in before the restore, Q can come back only from the balloon.
 A control that did not take a value or its complement proves nothing, and its control_lost is 0, which
 fails its row.
 
-.. list-table:: Retention rows in ``signoff run signoff/mosize.toml`` in .ci/run at commit 87f3cfc, extracted netlist
+.. list-table:: Retention rows in ``signoff run signoff/mosize.toml`` on commit 2e92dae, extracted netlist
    :header-rows: 1
 
    * - row
      - limit
-     - result at tt_0p35V_25C, ss_0p35V_m40C and tt_1p20V_25C, each at -40, 25 and 85 C
+     - result at tt_0p35V_25C, ss_0p35V_m40C, tt_1p20V_25C and ss_0p3325V_m40C, each at -40, 25 and 85 C
    * - rdff_1_retention
      - held at least 1
-     - 1 in all nine runs
+     - 1 in all twelve runs
    * - rdff_1_retention_control
      - control_lost at least 1
-     - 1 in all nine runs
+     - 1 in all twelve runs
    * - rdff_1_sleep_collapse
      - vdd_sleep_pct at most 10
-     - 1.9e-06 to 1.5e-04 %
+     - 1.8e-06 to 1.4e-04 %
 
 The figures were checked once against the waveform.
 ``python3 -m pytest -s tests/test_rdff_benches.py`` runs the bench at tt_0p35V_25C and 25 C on a netlist
@@ -321,7 +324,7 @@ ngspice's default tolerances let runs at 1.2 V stop with a time step too small a
 converge across a clock, restore or supply edge with a balloon in its other state although nothing drives
 it there, in the schematic as well.
 The bench therefore sets reltol 1e-5, vntol 1e-8, abstol 1e-15 and chgtol 1e-17, with which every latch
-stayed where its drivers hold it at all nine corners and temperatures.
+stayed where its drivers hold it at all twelve corners and temperatures.
 It also starts from every node at 0 V instead of an operating point, which did not converge at -40 C for a
 balloon node with no driver.
 
@@ -335,7 +338,7 @@ with the project's rows rdff_1_sleep_d_current and rdff_1_sleep_d_collapse, the 
 It carries 10 pF on the switched VDD, without which ngspice's step fell below its floor as the header opened at
 tt_1p20V_25C and -40 C.
 
-.. list-table:: Sleep bench with D high in the same run, extracted netlist, nine runs
+.. list-table:: Sleep bench with D high in the same run, extracted netlist, twelve runs
    :header-rows: 1
 
    * - row
@@ -346,7 +349,7 @@ tt_1p20V_25C and -40 C.
      - 5.9e-05 to 0.106 nA, the highest at tt_1p20V_25C and 85 C
    * - rdff_1_sleep_d_collapse
      - at most 10 % of VDDAO
-     - 1.9e-06 to 1.3e-04 %
+     - 1.8e-06 to 1.3e-04 %
 
 Sleep leakage
 -------------
