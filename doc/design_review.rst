@@ -35,7 +35,7 @@ Findings of the design review
      - One rdff_1 behind one headsw_8 never collapses in sleep, because the header's off current holds VDD near VDDAO, so a flop without a balloon keeps its value and the retention row cannot catch a cut balloon.
      - Sleep benches pull VDD to VSS through a fixture switch, print vdd_sleep_pct (at most 10), sleep long against the balloon's leakage time constant, clock the complement in before restore, run both stored values and a control with SAVE low that must lose one. Header fingers use long L.
      - the retention row with vdd_sleep_pct and the control runs, and the fault entry that cuts the balloon's inner node
-     - Built for rdff_1. benches/retention.sp runs in ``signoff run signoff/mosize.toml`` as rdff_1_retention, rdff_1_sleep_collapse and rdff_1_retention_control on the extracted netlist at every corner at -40, 25 and 85 C, and the same run plants tests/faults/balloon_cut_both.patch and sees rdff_1_retention fail (doc/rdff_1.rst). Header fingers wait for headsw_8.
+     - Built for rdff_1. benches/retention.sp runs in ``signoff run signoff/mosize.toml`` as rdff_1_retention, rdff_1_sleep_collapse and rdff_1_retention_control on the extracted netlist at every corner at -40, 25 and 85 C, and the same run plants tests/faults/balloon_cut_both.patch. held was 0 in eight of the eleven runs that finished, but ngspice does not finish the run at tt_1p20V_25C and -40 C, so the fault is not caught and stands in signoff/pending (doc/rdff_1.rst). Header fingers wait for headsw_8.
    * - DR-2
      - serious
      - Sizes picked at tt alone leave each stage several times too slow at ss, -40 C, 0.35 V, so the ALU misses its 31.25 us period while tt shows margin, and the flip-flops had no sizing bench.

@@ -467,7 +467,7 @@ feedback (MN20 and MP20), from node balloon.
 Both patches say in their first lines that they are deliberate test bugs, and signoff applies them to a copy of
 the project, where ``make cells`` draws the cells again.
 
-.. list-table:: Faults in the same run
+.. list-table:: Faults in ``signoff run signoff/mosize.toml`` on commit 2e92dae
    :header-rows: 1
 
    * - entry
@@ -482,11 +482,21 @@ the project, where ``make cells`` draws the cells again.
      - tests/faults/balloon_cut_both.patch
      - the PCell and the CDL template, which names the cut piece balloon_cut, so that LVS matches and extraction
        runs
-     - rdff_1_retention, with held at 0 in six of the nine runs, at 25 and 85 C at each corner
+     - not caught. held was 0 in eight of the eleven runs that finished, at 25 and 85 C at each corner, but the
+       run at tt_1p20V_25C and -40 C did not finish, so the row errors instead of failing
 
 With the cut, the balloon node floats once SAVE falls. In our runs it creeps towards VDDAO, by the schematic
 through the off PMOS of the save driver.
-The stored 1 survives and the stored 0 is lost, except at -40 C, where 1 ms is too short for the node to move.
+The stored 0 is lost, and at tt_0p35V_25C and tt_1p20V_25C at 85 C the stored 1 too. At -40 C and the near-threshold
+corners 1 ms is too short for the node to move.
+At tt_1p20V_25C and -40 C the node ends the second sleep at 0.60 V, mid-rail, and the restore from it leaves
+balloon_b, the slave and slave_b all near their trip points.
+ngspice then crawls. In our own runs of that deck it had not passed 2424 us of the 2480 us after 4 minutes,
+and with looser tolerances, gear integration, KLU, a shunt of 1e15 Ohm or a resistive header in place of the
+B-source it stopped with a time step too small, in the same restore or at an earlier edge.
+The whole run with the bench's own settings had not finished after signoff's 30 minutes.
+The bench now allows 10 minutes a run, about 16 times the longest run of the real cell, and the fault stands in
+signoff/pending with this reason.
 
 Both patched PCells route on their fourth seed, two seeds before the real one. ``make cells`` on a copy with
 balloon_cut.patch applied took 85 s on three cores.

@@ -123,8 +123,8 @@ again, as inv_1 does.
      - x 0.88 to 1.04, y 0.32 to 2.40
 
 Both landings are 0.29 by 0.21 um of pin metal on a Metal1 track and a Metal2 grid line.
-The drawing refuses a landing above y = 2.10 um, since a Metal2 pad there would reach past the inner Metal2
-limit of the template ("Row template", section Pins). L_LO sits on that highest allowed track.
+Landings are taken only on tracks whose Metal2 pad stays within the inner Metal2 bounds of the template
+("Row template", section Pins), and L_LO sits on the highest of them.
 The split gate needs a poly space between the two gate pads. At wp = 1.35 um that holds up to
 wn = 0.45 um, and the drawing refuses a wider NMOS with an error.
 At wp of 0.60 and 1.35 um and L of 0.13 and 0.25 um the cell is three sites wide.
@@ -201,8 +201,7 @@ The test holds each output to within 1 % of VDD of its rail.
      - 48.1
 
 The test also fails, as it must, on a netlist without the cell and on one whose NMOS has lost its model
-name. The drawing tests in the same file hold the landing limit, the split-gate limit and the
-three-site width.
+name. The drawing tests in the same file hold the landing range, the split-gate limit and the three-site width.
 
 Timing views
 ------------

@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -58,3 +60,25 @@ def build_cells(root=".", names=None, out="build"):
     (out / "lef" / "mosize.lef").write_text(lef.cells_lef(entries))
     (out / "lef" / "mosize_tech.lef").write_text(lef.tech_lef())
     print(f"wrote {out / 'lef'}/mosize.lef and mosize_tech.lef")
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def extract_alone(root, name, scratch, timeout=600):
+    """One cell drawn and extracted by signoff in scratch, beside a copy of the project's signoff folder,
+    for tests that simulate the netlist signoff simulates. Returns the netlist's text."""
+    root, scratch = Path(root), Path(scratch)
+    if shutil.which("signoff") is None:
+        raise ExtractError("signoff is not on PATH")
+    shutil.copytree(root / "signoff", scratch / "signoff")
+    sizes = cell_sizes(root, name)
+    write_cdl(root, name, sizes, scratch / "build" / "cdl" / f"{name}.cdl")
+    write_gds(name, sizes, scratch / "build" / "gds" / f"{name}.gds")
+    done = subprocess.run(["signoff", "extract", "signoff/mosize.toml", name], cwd=scratch,
+                          capture_output=True, text=True, timeout=timeout)
+    netlist = scratch / "build" / "extracted" / f"{name}.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise ExtractError(f"signoff extract {name} failed: {done.stdout}{done.stderr}")
+    return netlist.read_text()

@@ -1,16 +1,14 @@
-import shutil
-import subprocess
 from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from mosizeloop import build, characterise, config, liberty, spice
+from mosizeloop import build, characterise, config, liberty, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "ss_0p3325V_m40C"
-# 17.5 mV of reverse body bias on the PMOS slowed the rising output 1.06 to 1.08 times over the
-# grid of the first run, so a bias that the characteriser dropped sits well under the lower bound.
+# 17.5 mV of reverse body bias on the PMOS slowed the rising output 1.06 to 1.08 times at the first,
+# middle and last grid points, so a bias that the characteriser dropped sits well under the lower bound.
 BODY_RATIO = (1.03, 1.15)
 # our bench and the characteriser share the ramp and thresholds, and agreed within 0.1 %
 AGREEMENT = 0.005
@@ -18,19 +16,7 @@ AGREEMENT = 0.005
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """inv_1 drawn, written and extracted by signoff in a copy of the project's signoff folder."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    root = tmp_path_factory.mktemp("extract")
-    shutil.copytree(ROOT / "signoff", root / "signoff")
-    sizes = build.cell_sizes(ROOT, "inv_1")
-    build.write_cdl(ROOT, "inv_1", sizes, root / "build" / "cdl" / "inv_1.cdl")
-    build.write_gds("inv_1", sizes, root / "build" / "gds" / "inv_1.gds")
-    done = subprocess.run(["signoff", "extract", "signoff/mosize.toml", "inv_1"], cwd=root,
-                          capture_output=True, text=True, timeout=600)
-    netlist = root / "build" / "extracted" / "inv_1.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
-    return netlist.read_text()
+    return build.extract_alone(ROOT, "inv_1", tmp_path_factory.mktemp("extract"))
 
 
 def middle_point(path):
@@ -100,6 +86,11 @@ def test_body_check_just_past_each_bound(table, held, same, words):
         assert problems == []
     else:
         assert any(words in p for p in problems), problems
+
+
+def test_extraction_refuses_an_unknown_cell(tmp_path):
+    with pytest.raises(sizing.SizingError, match="nocell_1"):
+        build.extract_alone(ROOT, "nocell_1", tmp_path)
 
 
 def test_body_check_refuses_a_missing_liberty(tmp_path):

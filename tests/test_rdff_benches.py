@@ -99,19 +99,7 @@ def test_sleep_leakage_agrees_with_balloon_devices_alone(tmp_path):
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """rdff_1 drawn, written and extracted by signoff in a copy of the project's signoff folder."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    root = tmp_path_factory.mktemp("extract")
-    shutil.copytree(ROOT / "signoff", root / "signoff")
-    sizes = build.cell_sizes(ROOT, "rdff_1")
-    build.write_cdl(ROOT, "rdff_1", sizes, root / "build" / "cdl" / "rdff_1.cdl")
-    build.write_gds("rdff_1", sizes, root / "build" / "gds" / "rdff_1.gds")
-    done = subprocess.run(["signoff", "extract", "signoff/mosize.toml", "rdff_1"], cwd=root,
-                          capture_output=True, text=True, timeout=600)
-    netlist = root / "build" / "extracted" / "rdff_1.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
-    return netlist.read_text()
+    return build.extract_alone(ROOT, "rdff_1", tmp_path_factory.mktemp("extract"))
 
 
 WAVES = ("v(q_save)", "v(q_control)", "v(vdd_save)", "v(vdd_control)", "v(xsave.balloon)", "v(xcontrol.balloon)")

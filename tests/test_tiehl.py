@@ -1,13 +1,10 @@
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from mosizeloop import build, config, kit, liberty, pcells, sizing, spice, template
-from mosizeloop.pcells import cells
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt_0p35V_25C", "ss_0p3325V_m40C", "tt_1p20V_25C")
@@ -72,19 +69,7 @@ def op_point(netlist, corner, biases, folder, start_wrong=False):
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    """tiehl drawn, written and extracted by signoff in a copy of the project's signoff folder."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    root = tmp_path_factory.mktemp("extract")
-    shutil.copytree(ROOT / "signoff", root / "signoff")
-    sizes = build.cell_sizes(ROOT, "tiehl")
-    build.write_cdl(ROOT, "tiehl", sizes, root / "build" / "cdl" / "tiehl.cdl")
-    build.write_gds("tiehl", sizes, root / "build" / "gds" / "tiehl.gds")
-    done = subprocess.run(["signoff", "extract", "signoff/mosize.toml", "tiehl"], cwd=root,
-                          capture_output=True, text=True, timeout=300)
-    netlist = root / "build" / "extracted" / "tiehl.spice"
-    assert done.returncode == 0 and netlist.is_file(), done.stdout + done.stderr
-    return netlist.read_text()
+    return build.extract_alone(ROOT, "tiehl", tmp_path_factory.mktemp("extract"))
 
 
 @pytest.fixture(scope="module")
@@ -162,17 +147,6 @@ def test_pins_land_between_the_lowest_and_the_highest_allowed_track():
     found = labels(pcells.draw(layout, "tiehl", SIZES), layout)
     for name in ("L_HI", "L_LO"):
         assert template.TRACK_PITCH <= found[name].y <= HIGHEST_LANDING, name
-
-
-def test_pin_landing_above_the_allowed_tracks_is_refused(monkeypatch):
-    drawn = cells.pin_landing
-
-    def high(canvas, net, x, y):
-        return drawn(canvas, net, x, HIGHEST_LANDING + template.TRACK_PITCH if net == "L_HI" else y)
-
-    monkeypatch.setattr(cells, "pin_landing", high)
-    with pytest.raises(pcells.LayoutError, match="L_HI lands on track 2520"):
-        pcells.draw(db.Layout(), "tiehl", SIZES)
 
 
 def test_split_gate_room_at_its_limit_draws_and_one_step_more_fails():

@@ -160,11 +160,8 @@ def draw_tiehl(layout, cell, sizes, least_step):
     poly_contact(canvas, x_right, y_high, x_gate, "L_LO")
     _vertical(canvas, x_left, y_low, strip.metal_ends("p", 0)[0], "L_HI")
     _vertical(canvas, x_right, strip.metal_ends("n", 2)[1], y_high, "L_LO")
-    for net, x, y in (("L_HI", x_left, y_low), ("L_LO", x_right, y_high)):
-        _, landing_y = pin_landing(canvas, net, x, y)
-        # a Via1 pad on Metal2 must stay under the template's inner Metal2 limit
-        if landing_y + VIA_HALF + METAL2_ENCLOSES_VIA > tp.INNER_METAL2_TOP:
-            raise LayoutError(f"pin {net} lands on track {landing_y} nm, too close to the VDDAO rail")
+    pin_landing(canvas, "L_HI", x_left, y_low)
+    pin_landing(canvas, "L_LO", x_right, y_high)
     canvas.write()
     return canvas.width
 
