@@ -276,11 +276,12 @@ There the limits of rising and falling D lie more than two tolerances apart, for
 The run behind the committed files
 ----------------------------------
 
-lib/ and verilog/ come from ``mosize lib --jobs 6`` on 2026-12-20, the run that first characterised rdff_1.
+lib/ and verilog/ come from ``mosize lib --jobs 8`` on 2026-12-20, run after the flops' CLK landings moved to
+2.10 um and their decks went to reltol 1e-4.
 signoff's rebuilt check holds them to the files that ``make check`` builds afresh, within 1 % or 0.5 ps.
-The table below is from that rebuild in ``.ci/run`` on a clean clone of commit 87f3cfc, pinned to two cores with
+The table below is from that rebuild in ``.ci/run`` on a clean clone of commit eb7224b, pinned to two cores with
 ``taskset -c 0,1``.
-It started 283 ngspice processes and took 365 s of wall time.
+It started 383 ngspice processes and took 579 s of wall time.
 The wall time of a cell includes the time its runs waited for a core, and the grid rows are the runs that found each corner's grid.
 
 .. list-table::
@@ -295,94 +296,144 @@ The wall time of a cell includes the time its runs waited for a core, and the gr
      - tt_0p35V_25C
      - 5
      - 10
-     - 1.9
+     - 2.5
    * - inv_1
      - tt_0p35V_25C
      - 3
      - 54
-     - 33.1
+     - 76.1
    * - buf_2
      - tt_0p35V_25C
      - 3
      - 54
-     - 70.7
+     - 41.8
    * - nand2_1
      - tt_0p35V_25C
      - 4
      - 108
-     - 77.9
+     - 83.6
    * - dff_1
      - tt_0p35V_25C
      - 39
      - 260
-     - 350.0
+     - 510.7
    * - rdff_1
      - tt_0p35V_25C
      - 40
      - 261
-     - 353.7
+     - 539.0
+   * - tiehl
+     - tt_0p35V_25C
+     - 1
+     - 1
+     - 0.3
    * - grid
      - ss_0p35V_m40C
      - 7
      - 12
-     - 31.1
+     - 98.6
    * - inv_1
      - ss_0p35V_m40C
      - 3
      - 54
-     - 194.8
+     - 201.4
    * - buf_2
      - ss_0p35V_m40C
      - 3
      - 54
-     - 182.8
+     - 206.0
    * - nand2_1
      - ss_0p35V_m40C
      - 4
      - 108
-     - 179.2
+     - 210.8
    * - dff_1
      - ss_0p35V_m40C
      - 39
      - 260
-     - 361.5
+     - 563.4
    * - rdff_1
      - ss_0p35V_m40C
      - 40
      - 261
-     - 365.1
+     - 569.8
+   * - tiehl
+     - ss_0p35V_m40C
+     - 1
+     - 1
+     - 0.5
    * - grid
      - tt_1p20V_25C
      - 4
      - 9
-     - 1.4
+     - 1.9
    * - inv_1
      - tt_1p20V_25C
      - 3
      - 54
-     - 11.2
+     - 12.0
    * - buf_2
      - tt_1p20V_25C
      - 3
      - 54
-     - 13.7
+     - 16.8
    * - nand2_1
      - tt_1p20V_25C
      - 4
      - 108
-     - 16.6
+     - 19.5
    * - dff_1
      - tt_1p20V_25C
      - 39
      - 260
-     - 337.2
+     - 499.0
    * - rdff_1
      - tt_1p20V_25C
      - 40
      - 261
-     - 348.0
+     - 507.0
+   * - tiehl
+     - tt_1p20V_25C
+     - 1
+     - 1
+     - 0.9
+   * - grid
+     - ss_0p3325V_m40C
+     - 7
+     - 12
+     - 99.6
+   * - inv_1
+     - ss_0p3325V_m40C
+     - 3
+     - 54
+     - 227.8
+   * - buf_2
+     - ss_0p3325V_m40C
+     - 3
+     - 54
+     - 232.6
+   * - nand2_1
+     - ss_0p3325V_m40C
+     - 4
+     - 108
+     - 238.1
+   * - dff_1
+     - ss_0p3325V_m40C
+     - 39
+     - 260
+     - 572.7
+   * - rdff_1
+     - ss_0p3325V_m40C
+     - 40
+     - 261
+     - 578.8
+   * - tiehl
+     - ss_0p3325V_m40C
+     - 1
+     - 1
+     - 0.9
 
-The same command with ``--config signoff/kitref.toml`` took 39 s on the same two cores, with 50 ngspice processes.
+The same command with ``--config signoff/kitref.toml`` took 64 s on the same two cores, with 50 ngspice processes.
 sg13g2_inv_1 took 269 points a corner and sg13g2_nand2_1 538, of which the midpoints that decide where the kit's grid needs more points are the larger part.
 
 Against the kit's own Liberty

@@ -211,7 +211,7 @@ Fourth review
 -------------
 
 The section "Review of the turn-3 changes" of "Design review of the mosizeloop plan" took in the block's locked specification, the 0.3325 V corner with vddao on every corner, the two locked header rows and the flow's own power script.
-One reviewer worked R4-1 to R4-5 by hand from the Liberty, the LEF and signoff's help.
+By that section, R4-1 to R4-5 are hand calculations from the Liberty, the LEF and signoff's help.
 P-1 to P-3 come from probes of the landed views in Yosys, OpenSTA, Icarus and OpenROAD.
 We keep the fix of each, listed below with the test or run that covers it.
 

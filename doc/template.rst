@@ -188,8 +188,10 @@ Every candidate's worst figures, pull currents and verdict are in ``data/dcstart
 ``python -m mosizeloop.dcstart CELL --from-table`` chooses again from that table without simulating.
 ``signoff sim signoff/mosize.toml dc_CELL --schematic`` on the chosen sizes printed the same worst
 figures.
-The corner ss_0p3325V_m40C joined the specification after the sizes were chosen, so the sweep keeps to
-the nine conditions of the other three corners and its table stays reproducible.
-signoff judges the DC rows at the new corner on the drawn cells, and they pass there. nand2_1 is the tight one, since its worst midpoint of 14.7 % lies only 0.25 points under
+nand2_1 is the tight one, since its worst midpoint of 14.7 % lies only 0.25 points under
 the 15 % that the margin allows. Four buf_2 candidates, whose operating point at ss_0p35V_m40C and
 -40 C ngspice reached only through its transient fallback, are recorded as failed and left out.
+
+The corner ss_0p3325V_m40C joined the specification after the sizes were chosen, so the sweep keeps to
+the nine conditions of the other three corners and its table stays reproducible.
+signoff judges the DC rows at the new corner on the drawn cells, and they pass there.
