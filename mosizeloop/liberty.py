@@ -187,7 +187,7 @@ def _delay_tables(cell):
         for timing in pin.find("timing"):
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 if timing.find(kind):
-                    yield pin, table(timing, kind)
+                    yield table(timing, kind)
 
 
 def limit_problems(library, flops=None):
@@ -198,7 +198,7 @@ def limit_problems(library, flops=None):
     problems = []
     slews, loads = [], []
     for cell in library.find("cell"):
-        for _, (index_1, index_2, _) in _delay_tables(cell):
+        for index_1, index_2, _ in _delay_tables(cell):
             slews += index_1 or []
             loads += index_2 or []
     if not slews or not loads:
@@ -340,7 +340,7 @@ def grid_limits(cells):
     slews += [s for r in cells if r.limits for s in r.limits.slews]
     loads = [c for r in cells for table in r.tables.values() for c in table.loads]
     if not slews or not loads:
-        raise ValueError("no timing table in the library, so it has no slew or load limit")
+        raise LibertyError("no timing table in the library, so it has no slew or load limit")
     return max(slews), max(loads)
 
 

@@ -59,7 +59,7 @@ def deck_head(cell, corner, voltages):
              "Xdut " + " ".join(ch._node(p) for p in cell.ports) + f" {cell.name}"]
     lines += [f"V{port.lower()} {ch._node(port)} 0 {volts:.6g}" for port, volts in voltages.items()]
     lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 0 1 0)" for pin in (flop.next_state, flop.clocked_on)]
-    tied = voltages[flop.tied_supply] if flop.tied else 0.0
+    tied = voltages[flop.tied_supply]
     lines += [f"Vin_{pin.lower()} {ch._node(pin)} 0 pwl(0 {level * tied:.6g} 1 {level * tied:.6g})"
               for pin, level in flop.tied]
     lines += [f"Cload_{out.lower()} {ch._node(out)} 0 1f" for out in cell.outputs]

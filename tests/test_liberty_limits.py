@@ -148,3 +148,8 @@ def test_missing_liberty_fails(tmp_path):
 def test_library_without_tables_fails():
     found = problems_of("library (empty) {\n  default_fanout_load : 1;\n}\n")
     assert found == ["no delay table with both indices, so the library has no slew or load axis"]
+
+
+def test_library_limits_need_a_table():
+    with pytest.raises(liberty.LibertyError, match="no timing table"):
+        liberty.grid_limits([])
