@@ -285,9 +285,16 @@ def _format(value):
     return str(value)
 
 
-def write_table(path, rows, columns=COLUMNS):
+def generator(cell):
+    return f"# written by python -m mosizeloop.dcstart {cell}"
+
+
+def write_table(path, rows, comment, columns=COLUMNS):
+    if not comment.startswith("#") or "\n" in comment:
+        raise DcstartError(f"table comment {comment!r} is not one line starting with #")
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
+        handle.write(comment + "\n")
         writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         for row in rows:
@@ -299,6 +306,15 @@ def load_table(path, columns=COLUMNS, numeric=NUMERIC):
     if not path.is_file():
         raise DcstartError(f"results table missing: {path}")
     with path.open(newline="") as handle:
+        # comment lines before the header name the command that wrote the table
+        skipped = 0
+        while True:
+            start = handle.tell()
+            line = handle.readline()
+            if not line.startswith("#"):
+                handle.seek(start)
+                break
+            skipped += 1
         reader = csv.reader(handle)
         try:
             head = next(reader)
@@ -310,7 +326,9 @@ def load_table(path, columns=COLUMNS, numeric=NUMERIC):
             raise DcstartError(f"{path}: columns {head} are not {list(columns)}")
         rows = []
         try:
-            for number, fields in enumerate(reader, start=2):
+            for number, fields in enumerate(reader, start=skipped + 2):
+                if fields and fields[0].startswith("#"):
+                    raise DcstartError(f"{path}: line {number}: comment among the rows")
                 if len(fields) != len(columns):
                     raise DcstartError(f"{path}: line {number} has {len(fields)} fields for {len(columns)} columns")
                 row = dict(zip(columns, fields))
@@ -379,7 +397,7 @@ def write_sizing(path, cell, row):
     problems = layout_problems(sizes)
     if problems:
         raise DcstartError(f"chosen sizes break the layout limits: {'; '.join(problems)}")
-    text = f"# written by python -m mosizeloop.dcstart {cell}\n[sizes]\n"
+    text = f"{generator(cell)}\n[sizes]\n"
     text += "".join(f"{k} = {round(v, 3)!r}\n" for k, v in sizes.items())
     path.write_text(text)
     sizing.load(path)
@@ -416,13 +434,13 @@ def main(argv=None):
         for index, sizes in enumerate(grid):
             _, _, area = cell_netlist(cell, sizes, f"{cell}_c{index}")
             rows.append(summarise(sizes, area, results[index], speed))
-        write_table(table, rows)
+        write_table(table, rows, generator(cell))
     rows = load_table(table)
     chosen, verdicts = select(rows, rows_limits, len(conditions))
     if not args.from_table:
         for row, verdict in zip(rows, verdicts):
             row["verdict"] = verdict
-        write_table(table, rows)
+        write_table(table, rows, generator(cell))
     row = rows[chosen]
     write_sizing(ROOT / "cells" / cell / "sizing.toml", cell, row)
     print(f"dcstart {cell}: chose wn {row['wn']:g}, ln {row['ln']:g}, wp {row['wp']:g}, lp {row['lp']:g} um "

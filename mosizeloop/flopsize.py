@@ -11,6 +11,7 @@ CELL = "dff_1"
 PROCESS, VDD, TEMP = "ss", 0.35, -40.0
 CORNER = "ss_0p35V_m40C"
 MAX_WORKERS = 3
+GENERATOR = "# written by python -m mosizeloop.flopsize"
 
 # Strengths are multiples of inv_1's devices; the feedback devices keep inv_1's widths.
 CLOCK_STRENGTHS = (1, 2)
@@ -218,7 +219,7 @@ def choose(rows):
 # TABLE
 
 def write_table(path, rows):
-    dcstart.write_table(path, rows, COLUMNS)
+    dcstart.write_table(path, rows, GENERATOR, COLUMNS)
 
 
 def read_table(path):
@@ -229,7 +230,7 @@ def read_table(path):
 
 
 def write_sizing(path, sizes):
-    lines = [f"# written by python -m mosizeloop.flopsize", "[sizes]"]
+    lines = [GENERATOR, "[sizes]"]
     lines += [f"{k} = {v:g}" for k, v in sizes.items()]
     path.write_text("\n".join(lines) + "\n")
 

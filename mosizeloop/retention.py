@@ -1,3 +1,4 @@
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -66,10 +67,19 @@ def figures(values):
     return result
 
 
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.exit(2, f"retention: {message}; {self.format_usage().strip()}\n")
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
+    parser = _Parser(prog="python3 -m mosizeloop.retention",
+                     description="Print the figures of the retention bench from its ngspice log.")
+    parser.add_argument("log", nargs="?", type=Path,
+                        help="the bench's log; without it, run.log in $SIGNOFF_DIR as signoff sets it")
+    args = parser.parse_args(argv)
+    if args.log is not None:
+        path = args.log
     elif "SIGNOFF_DIR" in os.environ:
         path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     else:

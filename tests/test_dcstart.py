@@ -79,11 +79,12 @@ def test_no_eligible_candidate_fails():
 def test_table_round_trip(tmp_path):
     path = tmp_path / "t.csv"
     failed = row(failure="at tt_1p20V_25C temp=85: ngspice failed", vm_pct="", nmh_pct="", nml_pct="", gain="")
-    dcstart.write_table(path, [STRONG, failed])
+    dcstart.write_table(path, [STRONG, failed], dcstart.generator("inv_1"))
+    assert path.read_text().splitlines()[0] == "# written by python -m mosizeloop.dcstart inv_1"
     back = dcstart.load_table(path)
     assert back[0]["wn"] == 0.2 and back[0]["ipd_na"] == 3.0 and back[0]["vm_where"] == STRONG["vm_where"]
     assert back[1]["vm_pct"] is None and back[1]["failure"]
-    dcstart.write_table(path, back)
+    dcstart.write_table(path, back, dcstart.generator("inv_1"))
     assert dcstart.load_table(path) == back
     chosen, verdicts = dcstart.select(back, ROWS, EXPECTED)
     assert chosen == 0 and "ngspice failed" in verdicts[1]
@@ -99,11 +100,43 @@ def write_lines(path, lines):
     return path
 
 
+COMMENT = "# written by python -m mosizeloop.dcstart inv_1"
+
+
 @pytest.fixture()
 def good_lines(tmp_path):
+    """Header and rows of a good table, without its comment line."""
     path = tmp_path / "good.csv"
-    dcstart.write_table(path, [STRONG, WEAK])
-    return path.read_text().splitlines()
+    dcstart.write_table(path, [STRONG, WEAK], COMMENT)
+    lines = path.read_text().splitlines()
+    assert lines[0] == COMMENT
+    return lines[1:]
+
+
+def test_table_reads_with_or_without_its_comment_line(tmp_path, good_lines):
+    with_comment = dcstart.load_table(write_lines(tmp_path / "with.csv", [COMMENT] + good_lines))
+    without = dcstart.load_table(write_lines(tmp_path / "without.csv", good_lines))
+    assert with_comment == without and len(without) == 2
+
+
+@pytest.mark.parametrize("where", [1, 2])
+def test_comment_line_among_the_rows_fails(tmp_path, good_lines, where):
+    lines = [COMMENT] + good_lines
+    lines.insert(where + 1, COMMENT)
+    with pytest.raises(dcstart.DcstartError, match=f"line {where + 2}: comment among the rows"):
+        dcstart.load_table(write_lines(tmp_path / "bad.csv", lines))
+
+
+def test_comment_line_after_the_rows_fails(tmp_path, good_lines):
+    with pytest.raises(dcstart.DcstartError, match="comment among the rows"):
+        dcstart.load_table(write_lines(tmp_path / "bad.csv", [COMMENT] + good_lines + [COMMENT]))
+
+
+@pytest.mark.parametrize("comment", ["written by python -m mosizeloop.dcstart inv_1", "# two\n# lines", ""])
+def test_writer_refuses_a_comment_that_is_not_one_line_starting_with_hash(tmp_path, comment):
+    with pytest.raises(dcstart.DcstartError, match="comment"):
+        dcstart.write_table(tmp_path / "t.csv", [STRONG], comment)
+    assert not (tmp_path / "t.csv").exists()
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -115,8 +148,9 @@ def good_lines(tmp_path):
     (lambda lines: [lines[0], lines[1].rsplit(",", 2)[0]] + lines[2:], "fields"),
     (lambda lines: [lines[0], lines[1].replace(",39.5,", ",nan,", 1)] + lines[2:], "finite"),
 ])
-def test_garbled_table_fails(tmp_path, good_lines, garble, message):
-    path = write_lines(tmp_path / "bad.csv", garble(good_lines))
+@pytest.mark.parametrize("comment", [[COMMENT], []])
+def test_garbled_table_fails(tmp_path, good_lines, garble, message, comment):
+    path = write_lines(tmp_path / "bad.csv", comment + garble(good_lines))
     with pytest.raises(dcstart.DcstartError, match=message):
         dcstart.load_table(path)
 
@@ -184,6 +218,15 @@ def test_committed_table_reproduces_sizing(cell, tmp_path, monkeypatch):
     chosen = [r for r in rows if r["verdict"] == "chosen"]
     assert len(chosen) == 1
     assert sizing.load(committed) == pytest.approx({k: chosen[0][k] for k in ("wn", "ln", "wp", "lp")})
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_table_is_what_the_writer_writes(cell, tmp_path):
+    table = ROOT / "data" / "dcstart" / f"{cell}.csv"
+    assert table.read_text().splitlines()[0] == f"# written by python -m mosizeloop.dcstart {cell}"
+    again = tmp_path / f"{cell}.csv"
+    dcstart.write_table(again, dcstart.load_table(table), dcstart.generator(cell))
+    assert again.read_bytes() == table.read_bytes()
 
 
 # PULL CURRENTS AGAINST THE DEVICE TABLE

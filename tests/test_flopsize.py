@@ -1,6 +1,12 @@
+import shutil
+from pathlib import Path
+
 import pytest
 
 from mosizeloop import flopsize
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLE = ROOT / "data" / "flopsize" / "dff_1.csv"
 
 BASE = {"wn": 0.3, "ln": 0.25, "wp": 1.35, "lp": 0.25}
 
@@ -115,3 +121,43 @@ def test_garbled_table_fails(tmp_path):
     path.write_text("clock_strength,verdict\n1,kept\n")
     with pytest.raises(flopsize.FlopsizeError, match="columns"):
         flopsize.read_table(path)
+
+
+def test_table_begins_with_its_generator_and_reads_without_it(tmp_path):
+    path = tmp_path / "t.csv"
+    flopsize.write_table(path, [row(3000.0, 1.5) | {"clock_strength": 1, "input_strength": 1, "l_feedback": 0.25,
+                                                   "failure": "ngspice failed", "verdict": "failed"}])
+    lines = path.read_text().splitlines()
+    assert lines[0] == "# written by python -m mosizeloop.flopsize"
+    rows = flopsize.read_table(path)
+    path.write_text("".join(line + "\n" for line in lines[1:]))
+    assert flopsize.read_table(path) == rows
+
+
+def test_comment_line_among_the_rows_fails(tmp_path):
+    lines = TABLE.read_text().splitlines()
+    lines.insert(4, lines[0])
+    path = tmp_path / "t.csv"
+    path.write_text("".join(line + "\n" for line in lines))
+    with pytest.raises(flopsize.FlopsizeError, match="line 5: comment among the rows"):
+        flopsize.read_table(path)
+
+
+# COMMITTED RESULTS
+
+def test_committed_table_is_what_the_writer_writes(tmp_path):
+    again = tmp_path / "dff_1.csv"
+    flopsize.write_table(again, flopsize.read_table(TABLE))
+    assert again.read_bytes() == TABLE.read_bytes()
+
+
+def test_committed_table_reproduces_sizing(tmp_path, monkeypatch):
+    (tmp_path / "data" / "flopsize").mkdir(parents=True)
+    shutil.copy(TABLE, tmp_path / "data" / "flopsize")
+    for cell in ("inv_1", "dff_1"):
+        (tmp_path / "cells" / cell).mkdir(parents=True)
+    shutil.copy(ROOT / "cells" / "inv_1" / "sizing.toml", tmp_path / "cells" / "inv_1")
+    monkeypatch.setattr(flopsize, "ROOT", tmp_path)
+    assert flopsize.main(["--from-table"]) == 0
+    again = tmp_path / "cells" / "dff_1" / "sizing.toml"
+    assert again.read_text() == (ROOT / "cells" / "dff_1" / "sizing.toml").read_text()

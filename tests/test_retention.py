@@ -1,6 +1,13 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import pytest
 
 from mosizeloop import retention
+
+ROOT = Path(__file__).resolve().parents[1]
 
 SUPPLY = 0.35
 
@@ -131,3 +138,46 @@ def test_main_prints_figures_and_fails_on_a_missing_log(tmp_path, capsys):
     assert retention.main([str(tmp_path / "absent.log")]) == 1
     log.write_text("ngspice crashed\n")
     assert retention.main([str(log)]) == 1
+
+
+# COMMAND LINE
+
+def test_help_prints_usage_and_succeeds(tmp_path):
+    # run from an empty folder, so that no stray module beside the caller shadows the standard library
+    env = {**os.environ, "PYTHONPATH": str(ROOT)}
+    env.pop("SIGNOFF_DIR", None)
+    done = subprocess.run([sys.executable, "-m", "mosizeloop.retention", "--help"], cwd=tmp_path, env=env,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0
+    assert done.stdout.startswith("usage: python3 -m mosizeloop.retention")
+    assert done.stderr == ""
+
+
+@pytest.mark.parametrize("argv", [["--bogus"], ["a.log", "b.log"]])
+def test_unknown_argument_fails_with_one_line(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        retention.main(argv)
+    assert stop.value.code == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert len(err.splitlines()) == 1 and err.startswith("retention: ") and "usage:" in err
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    assert retention.main([str(tmp_path / "absent.log")]) == 1
+    assert capsys.readouterr().err == f"retention: log missing: {tmp_path / 'absent.log'}\n"
+
+
+def test_without_argument_reads_the_signoff_log(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert retention.main([]) == 1
+    assert "run.log" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text(log_of(good_values()))
+    assert retention.main([]) == 0
+    assert "held = 1" in capsys.readouterr().out
+
+
+def test_without_argument_or_signoff_fails_with_one_line(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert retention.main([]) == 2
+    assert len(capsys.readouterr().err.splitlines()) == 1
