@@ -16,6 +16,12 @@ We run it from the project's root after ``make cells extract``::
     mosize lib --corners tt --cells nand2_1     one cell at every tt corner
     mosize lib --config signoff/kitref.toml     the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the kit's corners
 
+Before it simulates anything, ``mosize lib`` refuses a netlist that does not match its sources.
+Every device of the kit's MOS models in it must give w and l as numbers, since ngspice would otherwise take the model's default sizes without a word.
+The netlist must also be no older than the cell's sizing.toml and CDL template under cells/, nor than the layout and schematic that the configuration names for it.
+The error names the cell and the file and asks for ``make extract``, or for ``make cells`` when a configured layout or schematic is missing.
+``make cells`` rewrites every layout and schematic, so after a ``make lef`` we run ``make extract`` again before ``mosize lib``.
+
 It writes build/lib/NAME_CORNER.lib for each corner and, for signoff/mosize.toml, build/verilog/mosize.v.
 ``make lib`` copies them to lib/ and verilog/, which are committed, and signoff's rebuilt check holds the
 committed files to the ones that ``make check`` builds afresh.

@@ -1,3 +1,5 @@
+import glob
+import os
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -47,20 +49,83 @@ class Cell:
         return list(self.functions)
 
 
-def read_netlist(path, name):
-    """Ports of the subcircuit in a netlist from `signoff extract`; refuses anything it cannot read."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{name}: netlist missing: {path} (run signoff extract first)")
-    text = path.read_text()
-    ports, ended = None, False
+# the kit's MOS devices, subcircuits of its ngspice models that take their sizes from w and l
+MOS_MODELS = frozenset({"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"})
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
+_SIZE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
+REMAKE_NETLIST = "make extract"
+REMAKE_SOURCES = "make cells"
+
+
+def _statements(text):
+    """Netlist lines with their + continuations joined, each with the number of its first line."""
+    statements = []
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue
-        if not _LINE_START.match(stripped + " "):
-            raise CharacteriseError(f"{name}: {path} line {number} is not a netlist line: {stripped[:60]!r}")
-        fields = stripped.split()
+        if stripped.startswith("+") and statements:
+            statements[-1][1] += " " + stripped[1:].strip()
+        else:
+            statements.append([number, stripped])
+    return statements
+
+
+def size_value(text):
+    """A w or l as a number in metres, or None if it is not a number with an optional SPICE scale."""
+    match = _SIZE.fullmatch(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES[(match.group(2) or "").lower()]
+
+
+def _size_problems(fields):
+    """The model of a device line of one of the kit's MOS models and what is wrong with its w and l,
+    or (None, []) for any other line."""
+    positional = []
+    for word in fields:
+        if "=" in word:
+            break
+        positional.append(word)
+    sizes = fields[len(positional):]
+    positional = [word for word in positional if word.lower() != "params:"]
+    model = positional[-1] if len(positional) > 1 else ""
+    if model.lower() not in MOS_MODELS:
+        return None, []
+    given = {}
+    for word in sizes:
+        key, _, value = word.partition("=")
+        given.setdefault(key.lower(), []).append(value)
+    missing = [key for key in ("w", "l") if key not in given]
+    if missing:
+        return model, [" and ".join(f"no {key}=" for key in missing)]
+    problems = []
+    for key in ("w", "l"):
+        values = given[key]
+        if len(values) > 1:
+            problems.append(f"{key} given {len(values)} times")
+            continue
+        value = size_value(values[0])
+        if value is None:
+            problems.append(f"{key}={values[0]} is not a number with an optional scale suffix")
+        elif not value > 0:
+            problems.append(f"{key}={values[0]} is not a positive size")
+    return model, problems
+
+
+def read_netlist(path, name):
+    """Ports of the subcircuit in a netlist from `signoff extract`. It refuses anything it cannot read,
+    and any MOS device of the kit whose w or l is missing or not a number."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{name}: netlist missing: {path} (run {REMAKE_NETLIST})")
+    text = path.read_text()
+    ports, ended = None, False
+    for number, statement in _statements(text):
+        if not _LINE_START.match(statement + " "):
+            raise CharacteriseError(f"{name}: {path} line {number} is not a netlist line: {statement[:60]!r}")
+        fields = re.sub(r"\s*=\s*", "=", statement).split()
         if fields[0].lower() == ".subckt":
             if ports is not None:
                 raise CharacteriseError(f"{name}: {path} holds a second .subckt at line {number}")
@@ -72,14 +137,77 @@ def read_netlist(path, name):
             ended = True
         elif ports is None or ended:
             raise CharacteriseError(f"{name}: {path} line {number} lies outside the subcircuit")
+        elif fields[0][0] in "xXmM":
+            model, problems = _size_problems(fields)
+            if problems:
+                raise CharacteriseError(f"{name}: {path} line {number}, device {fields[0]} of {model}: "
+                                        f"{', '.join(problems)}; remake the netlist with {REMAKE_NETLIST}")
     if ports is None or not ended:
         raise CharacteriseError(f"{name}: {path} has no complete .subckt {name} ... .ends")
     return text, ports
 
 
+def netlist_path(config, name, root="."):
+    return Path(root) / config.setting(name, "extracted", "build/extracted/{cell}.spice").replace("{cell}", name)
+
+
+def _configured_files(config, name, key, root):
+    """The files a layout or schematic setting names for a cell, as signoff finds them, and the
+    patterns among them that name no file."""
+    setting = config.setting(name, key)
+    patterns = [setting] if isinstance(setting, str) else list(setting or [])
+    found, missing = [], []
+    for pattern in patterns:
+        if not pattern:
+            continue
+        whole = Path(root) / os.path.expandvars(pattern.replace("{cell}", name))
+        matches = [whole] if whole.exists() else [Path(p) for p in sorted(glob.glob(str(whole), recursive=True))]
+        if matches:
+            found += matches
+        else:
+            missing.append(whole)
+    return found, missing
+
+
+def netlist_sources(config, name, root="."):
+    """The files that a cell's extracted netlist is made from, and the problems of those missing.
+    A cell without a folder under cells, such as a kit cell, has only its configured layout and schematic."""
+    sources, problems = [], []
+    folder = Path(root) / "cells" / name
+    if folder.is_dir():
+        template = folder / f"{name}.cdl"
+        if not template.is_file():
+            problems.append(f"{name}: CDL template {template} is missing")
+        sources += [path for path in (folder / "sizing.toml", template) if path.is_file()]
+    for key in ("layout", "schematic"):
+        found, missing = _configured_files(config, name, key, root)
+        sources += found
+        problems += [f"{name}: {key} {path} is missing; draw it with {REMAKE_SOURCES}" for path in missing]
+    return sources, problems
+
+
+def stale_sources(config, name, root="."):
+    """Problems that make a cell's extracted netlist unfit to characterise, a source missing or one
+    modified after the netlist. An empty list means the netlist is current, and equal times are current."""
+    netlist = netlist_path(config, name, root)
+    if not netlist.is_file():
+        return [f"{name}: netlist missing: {netlist} (run {REMAKE_NETLIST})"]
+    made = netlist.stat().st_mtime_ns
+    sources, problems = netlist_sources(config, name, root)
+    for source in sources:
+        later = source.stat().st_mtime_ns - made
+        if later > 0:
+            problems.append(f"{name}: netlist {netlist} is older than its source {source} by {later / 1e9:.3g} s; "
+                            f"remake it with {REMAKE_NETLIST}")
+    return problems
+
+
 def load_cell(config, name, root="."):
-    netlist_path = Path(root) / config.setting(name, "extracted", "build/extracted/{cell}.spice").replace("{cell}", name)
-    text, ports = read_netlist(netlist_path, name)
+    path = netlist_path(config, name, root)
+    text, ports = read_netlist(path, name)
+    problems = stale_sources(config, name, root)
+    if problems:
+        raise CharacteriseError("\n".join(problems))
     signals = [p for p in ports if p not in logic.SUPPLIES]
     texts = logic.FUNCTIONS.get(name, {})
     if signals and not texts:
@@ -87,7 +215,7 @@ def load_cell(config, name, root="."):
     functions = {out: logic.Function(expr) for out, expr in texts.items()}
     missing = [out for out in functions if out not in signals]
     if missing:
-        raise CharacteriseError(f"{name}: outputs {missing} are not ports of {netlist_path}")
+        raise CharacteriseError(f"{name}: outputs {missing} are not ports of {path}")
     inputs = [p for p in signals if p not in functions]
     flop = logic.FLOPS.get(name)
     if flop:
