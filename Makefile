@@ -7,43 +7,67 @@ CONFIG := signoff/mosize.toml
 KITREF := signoff/kitref.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 STAGE := scripts/stage
+MOSIZE := $(PYTHON) -m mosizeloop.cli
+STAMP := build/stamp
 
-.PHONY: cells lef extract lib kitref test signoff check clean
+DRAW_SOURCES := $(wildcard cells/*/*) $(wildcard mosizeloop/pcells/*.py) \
+	$(addprefix mosizeloop/,build.py lef.py sizing.py template.py kit.py)
+LIB_SOURCES := $(wildcard mosizeloop/*.py) $(wildcard signoff/*.toml) $(wildcard lef/*.lef)
 
-cells:
-	$(PYTHON) -m mosizeloop.cli cells
+.PHONY: all install cells extract views kitref lef lib test signoff check clean
 
-# committed LEF views; signoff's rebuilt check holds them to build/lef
-lef: cells
-	cp build/lef/mosize.lef build/lef/mosize_tech.lef lef/
+all: views
+
+# INSTALL
+# A package installed from another checkout still serves, since make runs it from this folder.
+install:
+	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
+		|| { echo "make: $(PYTHON) is $$($(PYTHON) --version 2>&1); mosizeloop needs Python 3.11 (make PYTHON=...)"; exit 1; }
+	@$(PYTHON) -c 'import importlib.metadata as m, pytest, klayout.db; m.version("mosizeloop")' 2>/dev/null \
+		|| $(STAGE) install $(PYTHON) -m pip install --quiet -e ".[test]"
+
+# VIEWS UNDER build/
+cells: $(STAMP)/cells
+extract: $(STAMP)/extract
+views: $(STAMP)/views
+kitref: $(STAMP)/kitref
+
+$(STAMP)/cells: $(DRAW_SOURCES) | install
+	@$(STAGE) cells $(MOSIZE) cells
+	@mkdir -p $(@D) && touch $@
 
 # netlists that signoff simulates, for mosize lib to characterise
-extract:
-	signoff extract $(CONFIG) $$($(PYTHON) -m mosizeloop.cli cells --list)
-	signoff extract $(KITREF) $(KIT_CELLS)
+# a cell drawn alone by mosize cells is newer than the stamp, and is extracted again
+$(STAMP)/extract: $(STAMP)/cells $(CONFIG) $(KITREF) $(wildcard build/gds/*.gds build/cdl/*.cdl)
+	@$(STAGE) extract bash -c 'signoff extract $(CONFIG) $$($(MOSIZE) cells --list) && signoff extract $(KITREF) $(KIT_CELLS)'
+	@touch $@
 
-# committed Liberty and Verilog; signoff's rebuilt check holds them to build/lib and build/verilog
-lib: cells extract
-	$(PYTHON) -m mosizeloop.cli lib --config $(CONFIG)
+$(STAMP)/views: $(STAMP)/extract $(LIB_SOURCES) $(wildcard build/extracted/*.spice)
+	@$(STAGE) lib $(MOSIZE) lib --config $(CONFIG)
+	@touch $@
+
+$(STAMP)/kitref: $(STAMP)/extract $(LIB_SOURCES) $(wildcard build/extracted/*.spice)
+	@$(STAGE) lib-kitref $(MOSIZE) lib --config $(KITREF)
+	@touch $@
+
+# COMMITTED VIEWS
+# signoff's rebuilt check holds lef/, lib/ and verilog/ to the views under build/
+lef: $(STAMP)/cells
+	cp build/lef/mosize.lef build/lef/mosize_tech.lef lef/
+
+lib: $(STAMP)/views
 	cp build/lib/mosize_*.lib lib/
 	cp build/verilog/mosize.v verilog/
 
-kitref: extract
-	$(PYTHON) -m mosizeloop.cli lib --config $(KITREF)
-
-test:
+# TESTS AND SIGN-OFF
+test: install
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(STAMP)/views
 	signoff run $(CONFIG)
 
-# CI ENTRY
-check:
+check: $(STAMP)/views $(STAMP)/kitref
 	@$(STAGE) pytest $(PYTHON) -m pytest -q
-	@$(STAGE) cells $(MAKE) --no-print-directory cells
-	@$(STAGE) extract $(MAKE) --no-print-directory extract
-	@$(STAGE) lib $(PYTHON) -m mosizeloop.cli lib --config $(CONFIG)
-	@$(STAGE) lib-kitref $(PYTHON) -m mosizeloop.cli lib --config $(KITREF)
 	@$(STAGE) signoff-kitref signoff run $(KITREF)
 	@$(STAGE) signoff signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \

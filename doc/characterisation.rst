@@ -10,7 +10,7 @@ signoff/mosize.toml sets VDDAO to ``vddao``, a parameter of every locked corner.
 It equals vdd at three corners and stays at 0.35 V at ss_0p3325V_m40C, where VDD is 0.3325 V after the header's drop,
 so every PMOS body there sits 17.5 mV above its source.
 
-We run it from the project's root after ``make cells extract``::
+We run it from the project's root after ``make extract``::
 
     mosize lib                                  every drawn cell of signoff/mosize.toml at each of its corners
     mosize lib --corners tt --cells nand2_1     one cell at every tt corner
@@ -20,11 +20,14 @@ Before it simulates anything, ``mosize lib`` refuses a netlist that does not mat
 Every device of the kit's MOS models in it must give w and l as numbers, since ngspice would otherwise take the model's default sizes without a word.
 The netlist must also be no older than the cell's sizing.toml and CDL template under cells/, nor than the layout and schematic that the configuration names for it.
 The error names the cell and the file and asks for ``make extract``, or for ``make cells`` when a configured layout or schematic is missing.
-``make cells`` rewrites every layout and schematic, so after a ``make lef`` we run ``make extract`` again before ``mosize lib``.
+A redraw rewrites the layout and schematic of every cell it draws, and ``make extract`` then extracts again.
 
-It writes build/lib/NAME_CORNER.lib for each corner and, for signoff/mosize.toml, build/verilog/mosize.v.
+A whole run writes build/lib/NAME_CORNER.lib for each corner and, for signoff/mosize.toml, build/verilog/mosize.v.
 ``make lib`` copies them to lib/ and verilog/, which are committed, and signoff's rebuilt check holds the
 committed files to the ones that ``make check`` builds afresh.
+A run narrowed by ``--cells`` or ``--corners`` writes the same files under build/part/ instead, with a first line that names the cells and corners they hold.
+It removes the files of an earlier partial run that it did not write again, and says so, so build/part/ holds one run.
+build/lib and build/verilog keep the last whole run, which is what the rebuilt check and ``make lib`` read.
 Cells that are not drawn yet are left out, and the command says so.
 A cell with no signal port, such as tap_1 and fill_1, gets its area and supply pins only.
 A cell whose outputs are constants, tiehl, gets one leakage operating point and no arcs.
@@ -222,6 +225,12 @@ It names the cell and the corner, and for the last three the point that the run 
 A probe whose output does not settle in its window is run again with a window ten times longer, up to a fixed count of tries, and then fails.
 For a flop it also stops when a search finds no limit in its bracket, as set out above.
 Nothing is written for a corner that failed.
+
+The output folders are made and written into once before the first simulation, so a folder that can't take the results stops the command with one line before any ngspice run.
+Every file is written beside its place and moved over the older one, so a stopped run leaves each file whole.
+An interrupt (Ctrl-C) ends the ngspice runs under way, drops the queued ones and stops with one line and exit status 130.
+Nothing is written, and running the command again gives the same files as a run that was never stopped.
+``--jobs`` takes 1 or more, and ``--cells`` and ``--corners`` take a list with no empty name.
 
 Second computations
 -------------------

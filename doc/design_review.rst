@@ -273,3 +273,57 @@ We keep the fix of each, listed below with the test or run that covers it.
      - Each Liberty carries default_fanout_load, default_max_transition (the largest slew of its tables) and max_capacitance on every output, and SAVE and NRESTORE relate to VDDAO. The characteriser drives them at VDDAO.
      - ``tests/test_liberty_limits.py``, which reads each of these from the committed Liberty and has a planted gap for each
      - Built at all four corners.
+
+Trial of a clean clone
+----------------------
+
+A clean clone was tried as a new user would, following the README and fed bad input.
+Most bad input already gave one clear line and exit status 2. The cases below did not, and we keep the fix of each.
+Each covering test fails on the code before the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 28 28 16 13
+
+   * - id
+     - severity
+     - failing case
+     - fix we keep
+     - covered by
+     - state
+   * - U-1
+     - serious
+     - A size the drawer refuses, such as wn = 0.8 um on nand2_1, wrote an empty GDS and the new CDL over the good views. The check for a failed PCell tested for an empty box, and KLayout 0.30 gives a failed variant the box (0,0;0,0).
+     - ``mosize cells`` draws with the PCells' own drawer and draws every cell before it writes any. A refused size stops it with the cell, its sizes and the drawer's message, and build/ keeps its older views.
+     - ``tests/test_build.py``, at 5 nm past the widest NMOS of 0.77 um and at 50 um, through ``build.write_gds`` and the command
+     - Built.
+   * - U-2
+     - serious
+     - A run on some cells or corners wrote a one-cell LEF, Liberty or Verilog where the whole library goes, under a header that read as the whole library, so signoff's rebuilt check failed and ``make lib`` would have committed it.
+     - A partial run writes under build/part/, names the cells and corners it holds in its first line, and removes the files of an earlier partial run that it did not write again.
+     - ``tests/test_build.py`` and ``tests/test_cli.py``
+     - Built.
+   * - U-3
+     - serious
+     - A device line without w and l was characterised at the model's default sizes, and a netlist older than its sizes was characterised after a refused size, with no warning.
+     - ``mosize lib`` refuses a MOS device without numeric w and l, and a netlist older than the cell's sizing.toml, CDL template, layout or schematic, and names ``make extract``.
+     - ``tests/test_netlist_checks.py``
+     - Built.
+   * - U-4
+     - moderate
+     - An output folder that could not be written gave a traceback, in one case after every simulation had run, and Ctrl-C gave two tracebacks.
+     - The output folders are made and written into before the first simulation. An OSError prints one line. An interrupt ends the ngspice runs under way and exits 130 with one line.
+     - ``tests/test_cli.py``, whose interrupt case also compares the rerun's files with an uninterrupted run byte for byte
+     - Built.
+   * - U-5
+     - minor
+     - ``--jobs 0`` ran on every core, ``--jobs -1`` was taken, ``--corners ""`` meant every corner, and ``mosize cells nosuch`` named a missing CDL template.
+     - A count under 1 and an empty list or name are usage errors, and an unknown cell lists the drawn cells. Every option has help text.
+     - ``tests/test_cli.py`` and ``tests/test_build.py``
+     - Built.
+   * - U-6
+     - minor
+     - The set-up took four commands and a separate install, and the sweep tables did not say what made them.
+     - ``make`` installs the package when it is missing and builds the views, and ``make check`` runs the tests. The sweep tables begin with the command that wrote them.
+     - the two commands on a fresh clone, and ``tests/test_dcstart.py`` and ``tests/test_flopsize.py``
+     - Built.

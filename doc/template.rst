@@ -131,6 +131,10 @@ Devices in the cells
 * The PCells in ``mosizeloop/pcells`` take every W and L as a parameter. A width under 0.15 um, a
   length under 0.13 um or a size off the 5 nm grid is refused with an error that names the size and
   the limit.
+* A size that the row cannot hold is refused by the drawer, such as an NMOS wider than 0.77 um,
+  whose strip would reach into the well-to-Activ space under the N-well. ``mosize cells`` draws
+  every cell it was asked for before it writes any, so such a size stops it with the cell, its sizes
+  and the drawer's message, and the older GDS and CDL stay in build/.
 
 Starting sizes
 --------------

@@ -1,10 +1,14 @@
+import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from . import lef, pcells, sizing
+
+PART = "part"
 
 
 def cell_sizes(root, name):
@@ -13,53 +17,108 @@ def cell_sizes(root, name):
     return sizing.load(Path(root) / "cells" / name / "sizing.toml")
 
 
+def sizes_text(sizes):
+    return " ".join(f"{key}={value:g}" for key, value in (sizes or {}).items()) or "no sizes"
+
+
+class OutputError(RuntimeError):
+    pass
+
+
+def writable(folders):
+    """Make each output folder and write into it once, so that a folder that cannot take the results
+    fails before the first drawing or simulation rather than after the last."""
+    for folder in dict.fromkeys(map(Path, folders)):
+        try:
+            folder.mkdir(parents=True, exist_ok=True)
+            with tempfile.TemporaryFile(dir=folder):
+                pass
+        except OSError as error:
+            raise OutputError(f"cannot write into {folder}: {error.strerror or error}; nothing was run") from None
+
+
+def replace_file(path, write):
+    """Write through a scratch file beside path and move it over, so that a failed or stopped write
+    leaves the older file whole."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    scratch = path.with_name(f".{path.name}.writing")
+    try:
+        write(scratch)
+        os.replace(scratch, path)
+    finally:
+        scratch.unlink(missing_ok=True)
+    return path
+
+
+def cdl_text(root, name, sizes):
+    return sizing.render_cdl(Path(root) / "cells" / name / f"{name}.cdl", sizes or {})
+
+
 def write_cdl(root, name, sizes, out):
-    template = Path(root) / "cells" / name / f"{name}.cdl"
-    text = sizing.render_cdl(template, sizes or {})
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
-    return out
+    text = cdl_text(root, name, sizes)
+    return replace_file(out, lambda path: path.write_text(text))
+
+
+def draw_flat(name, sizes):
+    """The cell drawn by the same drawer as its PCell, flat under its own name. A size the drawer
+    refuses raises LayoutError naming the cell and the sizes."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    try:
+        cell = pcells.draw(layout, name, sizes)
+    except pcells.LayoutError as error:
+        raise pcells.LayoutError(f"{name} with {sizes_text(sizes)}: {error}") from None
+    cell.flatten(True)
+    return layout
+
+
+def write_layout(layout, out):
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    return replace_file(out, lambda path: layout.write(str(path), options))
 
 
 def write_gds(name, sizes, out):
-    """Draw one cell through the mosize PCell library and write it flat under its own name."""
-    library = pcells.register()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    params = dict(sizes or {})
-    variant = layout.create_cell(name, pcells.LIBRARY_NAME, params)
-    if variant is None:
-        raise pcells.LayoutError(f"the mosize library has no PCell {name}")
-    # a PCell that raises leaves an empty variant; draw directly to surface the error
-    if variant.bbox().empty():
-        check = db.Layout()
-        check.dbu = 0.001
-        pcells.draw(check, name, sizes)
-    flat = db.Layout()
-    flat.dbu = layout.dbu
-    top = flat.create_cell(name)
-    top.copy_tree(variant)
-    top.flatten(True)
-    del library
-    out.parent.mkdir(parents=True, exist_ok=True)
-    flat.write(str(out))
-    return out
+    return write_layout(draw_flat(name, sizes), out)
 
 
-def build_cells(root=".", names=None, out="build"):
+def build_cells(root=".", names=None, out="build", log=print):
+    """Draw every named cell before writing any, so that a refused size leaves build/ as it was.
+    A run on some of the cells writes its LEF under part/, apart from the library's."""
     root, out = Path(root), Path(root) / out
-    names = list(names or pcells.DRAWERS)
-    entries = []
+    names = list(dict.fromkeys(names or pcells.DRAWERS))
+    unknown = [name for name in names if name not in pcells.DRAWERS]
+    if unknown:
+        raise pcells.LayoutError(f"no drawn cell {', '.join(unknown)}; drawn cells: {', '.join(pcells.DRAWERS)}")
+    whole = set(names) == set(pcells.DRAWERS)
+    folder = out / "lef" if whole else out / PART / "lef"
+    writable([out / "gds", out / "cdl", folder])
+    drawn = []
     for name in names:
-        sizes = cell_sizes(root, name)
-        cdl = write_cdl(root, name, sizes, out / "cdl" / f"{name}.cdl")
-        gds = write_gds(name, sizes, out / "gds" / f"{name}.gds")
+        try:
+            sizes = cell_sizes(root, name)
+            layout = draw_flat(name, sizes)
+            text = cdl_text(root, name, sizes)
+        except (pcells.LayoutError, sizing.SizingError) as error:
+            raise type(error)(f"{error}; wrote nothing, so {out / 'gds'} and {out / 'cdl'} keep their "
+                              "older views") from None
+        drawn.append((name, layout, text))
+        log(f"drew {name} ({sizes_text(sizes)})")
+    entries = []
+    for name, layout, text in drawn:
+        gds = write_layout(layout, out / "gds" / f"{name}.gds")
+        cdl = replace_file(out / "cdl" / f"{name}.cdl", lambda path, text=text: path.write_text(text))
         entries.append((gds, cdl))
-        print(f"drew {name}: {gds}, {cdl}")
-    (out / "lef").mkdir(parents=True, exist_ok=True)
-    (out / "lef" / "mosize.lef").write_text(lef.cells_lef(entries))
-    (out / "lef" / "mosize_tech.lef").write_text(lef.tech_lef())
-    print(f"wrote {out / 'lef'}/mosize.lef and mosize_tech.lef")
+    log(f"wrote the GDS and CDL of {', '.join(names)} to {out / 'gds'} and {out / 'cdl'}")
+    text = lef.cells_lef(entries, None if whole else ", ".join(names))
+    replace_file(folder / "mosize.lef", lambda path: path.write_text(text))
+    replace_file(folder / "mosize_tech.lef", lambda path: path.write_text(lef.tech_lef()))
+    if whole:
+        log(f"wrote {folder}/mosize.lef and mosize_tech.lef")
+    else:
+        log(f"wrote {folder}/mosize.lef with {', '.join(names)} only; {out / 'lef'} keeps the whole library's "
+            "LEF from the last full run, which `make cells` renews")
 
 
 class ExtractError(RuntimeError):

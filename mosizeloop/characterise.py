@@ -395,21 +395,29 @@ class Runner:
         self.jobs = max(1, int(jobs))
         self.timeout = timeout
         self.pool = ThreadPoolExecutor(max_workers=self.jobs)
+        self.processes = spice.Processes()
         self.stats = {}
         self._lock = threading.Lock()
 
     def close(self):
         self.pool.shutdown(wait=True)
 
+    def stop(self):
+        """End the runs under way and drop the queued ones; their futures raise."""
+        self.processes.stop()
+        self.pool.shutdown(wait=False, cancel_futures=True)
+
     def submit(self, key, name, deck, figures, points):
+        if self.processes.stopped:
+            raise spice.Stopped("stopped before the run was queued")
         return self.pool.submit(self._run, key, name, deck, figures, points)
 
     def _run(self, key, name, deck, figures, points):
         folder = self.folder / key[1] / key[0] / name
         try:
-            log = spice.run(deck, folder, self.timeout)
+            log = spice.run(deck, folder, self.timeout, self.processes)
             values = spice.printed(log, figures)
-        except spice.SetupError:
+        except (spice.SetupError, spice.Stopped):
             raise
         except spice.SpiceError as error:
             raise CharacteriseError(f"{key[0]} at {key[1]}: {_failed_point(folder, points)}: {error}") from None

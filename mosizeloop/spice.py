@@ -1,6 +1,7 @@
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,37 @@ class SpiceError(RuntimeError):
 
 class SetupError(SpiceError):
     """The simulator or the kit is missing, so no run can succeed."""
+
+
+class Stopped(SpiceError):
+    """The run was stopped from outside, as by an interrupt."""
+
+
+class Processes:
+    """ngspice processes under way, so that an interrupt can end them all and start no more."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._live = set()
+        self.stopped = False
+
+    def start(self, args, **options):
+        with self._lock:
+            if self.stopped:
+                raise Stopped("stopped before ngspice started")
+            process = subprocess.Popen(args, **options)
+            self._live.add(process)
+        return process
+
+    def finish(self, process):
+        with self._lock:
+            self._live.discard(process)
+
+    def stop(self):
+        with self._lock:
+            self.stopped = True
+            for process in self._live:
+                process.kill()
 
 
 def subcircuits(cdl):
@@ -72,7 +104,7 @@ def with_header(deck, head, cells):
     return head + cells + "\n".join(lines[1:]) + "\n"
 
 
-def run(deck, folder, timeout=TIMEOUT_S):
+def run(deck, folder, timeout=TIMEOUT_S, processes=None):
     """Run one deck in its own folder; returns the log, and raises on any ngspice trouble."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -89,24 +121,31 @@ def run(deck, folder, timeout=TIMEOUT_S):
         if shutil.which(tool) is None:
             raise SetupError(f"{tool} is not on PATH")
     # line-buffered, so that a run stopped at its time-out leaves its log up to the point it was in
+    process = (processes or Processes()).start(
+        ["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     try:
-        done = subprocess.run(
-            ["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            text=True, timeout=timeout,
-        )
-    except subprocess.TimeoutExpired as expired:
-        partial = expired.stdout or ""
-        (folder / "run.log").write_text(partial if isinstance(partial, str) else partial.decode(errors="replace"))
+        log, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        partial, _ = process.communicate()
+        (folder / "run.log").write_text(partial or "")
         raise SpiceError(f"ngspice ran past {timeout} s in {folder}") from None
-    log = done.stdout
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.communicate()
+        if processes is not None:
+            processes.finish(process)
+    if processes is not None and processes.stopped:
+        raise Stopped(f"ngspice stopped in {folder}")
     (folder / "run.log").write_text(log)
     trouble = [m.group(0).strip() for m in _TROUBLE.finditer(log)]
     if _RECOVERED.search(log) and "transient op" not in log.lower():
         trouble = [line for line in trouble if not _RECOVERABLE.match(line)]
-    if done.returncode != 0 or trouble:
+    if process.returncode != 0 or trouble:
         detail = "; ".join(trouble[:5]) or (log.strip().splitlines() or ["no output"])[-1]
-        raise SpiceError(f"ngspice failed in {folder} (exit {done.returncode}): {detail}")
+        raise SpiceError(f"ngspice failed in {folder} (exit {process.returncode}): {detail}")
     return log
 
 

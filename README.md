@@ -20,26 +20,31 @@ inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, tap_1 and fill_1 have PCells, layou
 
 Every run on the kit needs `PDK_ROOT` (here /opt/pdk) and `PDK=ihp-sg13g2`. The Makefile exports both, and a shell that calls signoff directly should export them too.
 
-## Build and sign off
+## Set-up and tests
 
-We install the package with its test extra, draw and extract the cells, characterise them and run the sign-off:
+We work in Python 3.11, the `python3` on PATH (or `make PYTHON=python3.11`). `PDK_ROOT` must name the folder that holds ihp-sg13g2. The Makefile exports it, with /opt/pdk as its default, and a shell that calls `mosize lib` or signoff directly must export it too. On a fresh machine with the tools above, two commands set up and test the project:
 
-    pip install -e ".[test]"
-    make cells extract
-    mosize lib
-    signoff run signoff/mosize.toml
+    make
+    make check
+
+`make` installs the package and its test extra into that Python when they are missing, then builds the library's views under build/. It draws the cells (GDS, CDL and LEF), has `signoff extract` write the netlists that signoff simulates, and characterises them into Liberty and Verilog with `mosize lib` (doc/characterisation.rst). It rebuilds only what is older than its sources, and stamps in build/stamp/ record each step.
+
+`make check` runs pytest, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. Then it prints signoff/pending, and it fails when either sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH. `make test` runs pytest alone.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, with its reason.
 
-`make cells` writes the GDS, the schematics and the LEF views under build/. `make extract` has `signoff extract` write the netlists that signoff simulates, for our cells and for the kit's sg13g2_inv_1 and sg13g2_nand2_1. `mosize lib` characterises those netlists into build/lib/ and build/verilog/ (doc/characterisation.rst). The LEF, Liberty and Verilog views in lef/, lib/ and verilog/ are committed, and signoff's rebuilt check holds them to the ones just built, so after a change to a cell we run `make lef lib` and commit the three folders.
+## Working on cells
+
+The LEF, Liberty and Verilog views in lef/, lib/ and verilog/ are committed, and signoff's rebuilt check holds them to the ones just built. After a change to a cell we run `make lef lib` and commit the three folders.
+
+A whole `mosize lib` takes about 9 minutes on 2 cores (525 s in the lib step of `.ci/run` on a clean clone of 7b8c8d9) and about WALL8 on 8 cores (RUN8). While we work on one cell we narrow it, after `make extract` has drawn and extracted what changed:
+
+    make extract
+    mosize lib --cells nand2_1 --corners tt
+
+`mosize cells nand2_1` draws one cell alone. A run on some of the cells or corners writes its LEF, Liberty and Verilog under build/part/, and the first line of each file it writes names the cells and corners it holds. build/lef, build/lib and build/verilog keep the whole library of the last full run, so a partial run can't reach signoff's rebuilt check or `make lib`. `mosize lib` refuses a netlist older than the cell's sizes, template or views, and asks for `make extract`.
 
 signoff/kitref.toml runs the same characteriser on the kit's sg13g2_inv_1 and sg13g2_nand2_1 at the two corners where the kit ships Liberty, and signoff compares our tables with the kit's (`make kitref`, then `signoff run signoff/kitref.toml`).
-
-## Tests
-
-    make check
-
-This runs pytest, `make cells extract`, `mosize lib` on both configurations, the whole `signoff run signoff/kitref.toml` and the whole `signoff run signoff/mosize.toml`, then prints signoff/pending. It fails when either sign-off fails. Each stage prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH.
 
 ## Layout
 
