@@ -207,7 +207,7 @@ def load_cell(config, name, root="."):
     text, ports = read_netlist(path, name)
     problems = stale_sources(config, name, root)
     if problems:
-        raise CharacteriseError("\n".join(problems))
+        raise CharacteriseError("; ".join(problems))
     signals = [p for p in ports if p not in logic.SUPPLIES]
     texts = logic.FUNCTIONS.get(name, {})
     if signals and not texts:

@@ -531,9 +531,11 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
         names = drawn
     whole = names == drawn and chosen_corners == config.corners
     out = Path(out) if whole else Path(out) / PART
-    loaded = {name: ch.load_cell(config, name, root) for name in drawn}
-    grid_cells = [loaded[n] for n in drawn if loaded[n].arcs and not loaded[n].flop]
-    lib_paths = {corner.name: output_path(out, config, corner) for corner in chosen_corners}
+    # the grid comes from every drawn logic cell, also in a run on some of the cells
+    loaded = {name: ch.load_cell(config, name, root) for name in drawn if name in names or name not in logic.FLOPS}
+    grid_cells = [cell for cell in loaded.values() if cell.arcs and not cell.flop]
+    every_path = {corner.name: output_path(out, config, corner) for corner in config.corners}
+    lib_paths = {corner.name: every_path[corner.name] for corner in chosen_corners}
     verilog_name = config.library.get("verilog")
     verilog_path = out / "verilog" / Path(verilog_name).name if verilog_name else None
     run_folder = out / "lib" / "run" / config.name
@@ -596,7 +598,7 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
             log(f"verilog not written: its delays come from {VERILOG_CORNER}, which this run left out")
     if not whole:
         # files of an earlier partial run would read as part of this one
-        older = [output_path(out, config, c) for c in config.corners if c.name not in lib_paths]
+        older = [path for name, path in every_path.items() if name not in lib_paths]
         if verilog_path and VERILOG_CORNER not in results:
             older.append(verilog_path)
         for path in older:

@@ -37,7 +37,7 @@ Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that ever
 
 The LEF, Liberty and Verilog views in lef/, lib/ and verilog/ are committed, and signoff's rebuilt check holds them to the ones just built. After a change to a cell we run `make lef lib` and commit the three folders.
 
-A whole `mosize lib` takes about 9 minutes on 2 cores (525 s in the lib step of `.ci/run` on a clean clone of 7b8c8d9) and about WALL8 on 8 cores (RUN8). While we work on one cell we narrow it, after `make extract` has drawn and extracted what changed:
+A whole `mosize lib` takes about 9 minutes on 2 cores (525 s in the lib step of `.ci/run` on a clean clone of 7b8c8d9) and about 2.5 minutes on 8 cores (143 s for `mosize lib` at c5fc51e on this machine). While we work on one cell we narrow it, after `make extract` has drawn and extracted what changed:
 
     make extract
     mosize lib --cells nand2_1 --corners tt
