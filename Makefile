@@ -24,7 +24,7 @@ install:
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
 		|| { echo "make: $(PYTHON) is $$($(PYTHON) --version 2>&1); mosizeloop needs Python 3.11 (make PYTHON=...)"; exit 1; }
 	@$(PYTHON) -c 'import importlib.metadata as m, pytest, klayout.db; m.version("mosizeloop")' 2>/dev/null \
-		|| $(STAGE) install $(PYTHON) -m pip install --quiet -e ".[test]"
+		|| PIP_DISABLE_PIP_VERSION_CHECK=1 $(STAGE) install $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 
 # VIEWS UNDER build/
 cells: $(STAMP)/cells
