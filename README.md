@@ -18,11 +18,11 @@ inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, tap_1 and fill_1 have PCells, layou
 | IHP SG13G2 kit, ihp-sg13g2 under PDK_ROOT | models, layers, DRC deck |
 | signoff | the project's sign-off, on this machine's PATH from /opt/signoff; it also runs OpenSTA and Yosys on the Liberty |
 
-Every run on the kit needs `PDK_ROOT` (here /opt/pdk) and `PDK=ihp-sg13g2`. The Makefile exports both, and a shell that calls signoff directly should export them too.
+Every run on the kit needs `PDK_ROOT` (here /opt/pdk) and `PDK=ihp-sg13g2`.
 
 ## Set-up and tests
 
-We work in Python 3.11, the `python3` on PATH (or `make PYTHON=python3.11`). `PDK_ROOT` must name the folder that holds ihp-sg13g2. The Makefile exports it, with /opt/pdk as its default, and a shell that calls `mosize lib` or signoff directly must export it too. On a fresh machine with the tools above, two commands set up and test the project:
+We work in Python 3.11, the `python3` on PATH (or `make PYTHON=python3.11`). `PDK_ROOT` must name the folder that holds ihp-sg13g2. The Makefile exports it and `PDK`, with /opt/pdk as its default, and a shell that calls `mosize lib` or signoff directly must export them too. On a fresh machine with the tools above, two commands set up and test the project:
 
     make
     make check
@@ -52,7 +52,7 @@ signoff/kitref.toml runs the same characteriser on the kit's sg13g2_inv_1 and sg
 |---|---|
 | mosizeloop/ | the package, with PCells in pcells/ |
 | cells/CELL/ | the CDL template CELL.cdl and sizing.toml |
-| data/ | committed sweep tables behind each sizing, in data/dcstart/ and data/flopsize/ |
+| data/ | committed sweep tables behind each sizing, in data/dcstart/ and data/flopsize/, each beginning with the command that wrote it |
 | benches/ | the specification's benches for signoff, plain ngspice decks; mosizeloop/retention.py turns the retention bench's log into its figures |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | mosize.toml, kitref.toml, their locked limits, pending |
