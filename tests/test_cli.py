@@ -2,51 +2,28 @@ import os
 import signal
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
+import test_library
 from mosizeloop import cli
-from test_library import schematic_netlist
 
-CORNERS = ("tt_0p35V_25C", "tt_1p20V_25C")
-
-CONFIG = """
-kind = "cells"
-kit = "ihp-sg13g2"
-name = "unit"
-
-[library]
-cells = ["inv_1", "nand2_1"]
-lef = ["{root}/lef/mosize.lef"]
-bias = {{VDDAO = "vdd"}}
-verilog = "verilog/unit.v"
-extracted = "netlists/{{cell}}.spice"
-
+CORNERS = (test_library.CORNER, "tt_1p20V_25C")
+SECOND_CORNER = f"""
 [[corner]]
-name = "tt_0p35V_25C"
-process = "tt"
-vdd = 0.35
-temp = 25
-lib = ["lib/unit_tt_0p35V_25C.lib"]
-
-[[corner]]
-name = "tt_1p20V_25C"
+name = "{CORNERS[1]}"
 process = "tt"
 vdd = 1.2
 temp = 25
-lib = ["lib/unit_tt_1p20V_25C.lib"]
+lib = ["lib/unit_{CORNERS[1]}.lib"]
 """
 
 
 def project(folder):
-    folder = Path(folder)
-    (folder / "signoff").mkdir(parents=True)
-    (folder / "netlists").mkdir()
-    root = Path(__file__).resolve().parents[1]
-    (folder / "signoff" / "unit.toml").write_text(CONFIG.format(root=root))
-    for cell in ("inv_1", "nand2_1"):
-        (folder / "netlists" / f"{cell}.spice").write_text(schematic_netlist(cell))
+    """test_library's project of inv_1 and nand2_1 from their schematics, with a second corner."""
+    folder = test_library.project(folder)
+    config = folder / "signoff" / "unit.toml"
+    config.write_text(config.read_text() + SECOND_CORNER)
     return folder
 
 
@@ -99,23 +76,15 @@ def test_every_option_has_help():
 
 # FILE SYSTEM AND INTERRUPTS
 
-def test_unwritable_lib_folder_fails_before_simulating(tmp_path):
+@pytest.mark.parametrize("name", ["lib", "verilog"])
+def test_unwritable_output_folder_fails_before_simulating(tmp_path, name):
     folder = project(tmp_path)
     (folder / "build").mkdir()
-    (folder / "build" / "lib").write_text("a file where a folder belongs\n")
+    (folder / "build" / name).write_text("a file where a folder belongs\n")
     done = lib(folder)
     assert done.returncode == 2
-    assert "cannot write into build/lib" in one_line(done.stderr)
+    assert f"cannot write into build/{name}" in one_line(done.stderr)
     assert "points in" not in done.stdout
-
-
-def test_unwritable_verilog_folder_fails_before_simulating(tmp_path):
-    folder = project(tmp_path)
-    (folder / "build").mkdir()
-    (folder / "build" / "verilog").write_text("a file where a folder belongs\n")
-    done = lib(folder)
-    assert done.returncode == 2
-    assert "cannot write into build/verilog" in one_line(done.stderr)
     assert not (folder / "build" / "lib" / "run" / "unit" / CORNERS[0]).exists()
 
 
