@@ -19,11 +19,15 @@ LIB_SOURCES := $(wildcard mosizeloop/*.py) $(wildcard signoff/*.toml) $(wildcard
 all: views
 
 # INSTALL
-# A package installed from another checkout still serves, since make runs it from this folder.
+# The mosize command runs the checkout that the package was installed from, so a package installed
+# from another checkout is installed again from this one.
+INSTALLED_HERE := import pathlib, sys, pytest, klayout.db, mosizeloop; \
+	sys.exit(pathlib.Path(mosizeloop.__file__).resolve().parent != pathlib.Path("$(CURDIR)/mosizeloop").resolve())
+
 install:
 	@$(PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
 		|| { echo "make: $(PYTHON) is $$($(PYTHON) --version 2>&1); mosizeloop needs Python 3.11 (make PYTHON=...)"; exit 1; }
-	@$(PYTHON) -c 'import importlib.metadata as m, pytest, klayout.db; m.version("mosizeloop")' 2>/dev/null \
+	@$(PYTHON) -I -c '$(INSTALLED_HERE)' 2>/dev/null \
 		|| PIP_DISABLE_PIP_VERSION_CHECK=1 $(STAGE) install $(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
 
 # VIEWS UNDER build/

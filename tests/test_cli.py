@@ -2,6 +2,7 @@ import os
 import signal
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -88,27 +89,58 @@ def test_unwritable_output_folder_fails_before_simulating(tmp_path, name):
     assert not (folder / "build" / "lib" / "run" / "unit" / CORNERS[0]).exists()
 
 
+def running_in(folder):
+    """Processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if entry.name.isdigit() and Path(folder) in Path(os.readlink(entry / "cwd")).parents:
+                found.append(entry.name)
+        except OSError:
+            continue
+    return found
+
+
+def interrupt(folder, group):
+    """Start a run, interrupt it once its first cell is done, and return its status and stderr."""
+    process = subprocess.Popen([sys.executable, "-m", "mosizeloop.cli", "lib", "--config", "signoff/unit.toml",
+                                "--jobs", "2"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, start_new_session=True)
+    for line in process.stdout:
+        if " points in " in line:
+            break
+    if group:
+        os.killpg(process.pid, signal.SIGINT)
+    else:
+        os.kill(process.pid, signal.SIGINT)
+    _, stderr = process.communicate()
+    return process.returncode, stderr
+
+
 def test_interrupt_ends_with_one_line_and_a_rerun_matches(tmp_path):
     whole = project(tmp_path / "whole")
     done = lib(whole, "--jobs", "2")
     assert done.returncode == 0, done.stderr
     stopped = project(tmp_path / "stopped")
-    # a new session stands for the terminal: Ctrl-C reaches ngspice as well as mosize
-    process = subprocess.Popen([sys.executable, "-m", "mosizeloop.cli", "lib", "--config", "signoff/unit.toml",
-                                "--jobs", "2"], cwd=stopped, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True, start_new_session=True)
-    for line in process.stdout:
-        if " points in " in line:
-            break
-    os.killpg(process.pid, signal.SIGINT)
-    _, stderr = process.communicate()
-    assert process.returncode == 130
+    # a signal to the whole group stands for Ctrl-C at a terminal, which reaches ngspice as well as mosize
+    status, stderr = interrupt(stopped, group=True)
+    assert status == 130
     assert "interrupted" in one_line(stderr)
     assert not list((stopped / "build").rglob("*.lib")) and not list((stopped / "build").rglob("*.v"))
+    assert running_in(stopped) == []
     again = lib(stopped, "--jobs", "2")
     assert again.returncode == 0, again.stderr
     for name in [f"lib/unit_{corner}.lib" for corner in CORNERS] + ["verilog/unit.v"]:
         assert (stopped / "build" / name).read_bytes() == (whole / "build" / name).read_bytes(), name
+
+
+def test_interrupt_of_mosize_alone_ends_its_ngspice_runs(tmp_path):
+    folder = project(tmp_path)
+    status, stderr = interrupt(folder, group=False)
+    assert status == 130
+    assert "interrupted" in one_line(stderr)
+    assert running_in(folder) == []
+    assert not list((folder / "build").rglob("*.lib"))
 
 
 # PARTIAL RUNS
