@@ -197,7 +197,7 @@ def stale_sources(config, name, root="."):
     for source in sources:
         later = source.stat().st_mtime_ns - made
         if later > 0:
-            problems.append(f"{name}: netlist {netlist} is older than its source {source} by {later / 1e9:.3g} s; "
+            problems.append(f"{name}: netlist {netlist} is older than its source {source} by {later / 1e9:.1f} s; "
                             f"remake it with {REMAKE_NETLIST}")
     return problems
 

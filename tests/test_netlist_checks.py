@@ -116,7 +116,7 @@ def test_netlist_a_second_older_than_a_source_fails(tmp_path, source):
     os.utime(tmp_path / SOURCES[source], (MADE + 1, MADE + 1))
     problems = ch.stale_sources(config, "inv_1", tmp_path)
     assert len(problems) == 1
-    assert f"netlist {tmp_path / NETLIST} is older than its source {tmp_path / SOURCES[source]} by 1 s" in problems[0]
+    assert f"netlist {tmp_path / NETLIST} is older than its source {tmp_path / SOURCES[source]} by 1.0 s" in problems[0]
     assert problems[0].endswith("remake it with make extract")
     with pytest.raises(ch.CharacteriseError, match="is older than its source"):
         ch.load_cell(config, "inv_1", tmp_path)
@@ -189,6 +189,6 @@ def test_stale_netlist_is_refused_before_any_run(tmp_path):
     os.utime(template, (made, made))
     os.utime(sizing, (made + 1, made + 1))
     with pytest.raises(ch.CharacteriseError, match=rf"nand2_1: netlist .*nand2_1.spice is older than its source "
-                                                   rf"{re.escape(str(sizing))} by 1 s; remake it with make extract"):
+                                                   rf"{re.escape(str(sizing))} by 1.0 s; remake it with make extract"):
         library.characterise(load(folder), None, None, 1, folder, folder / "build", print, "test")
     assert no_runs(folder)
