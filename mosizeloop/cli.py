@@ -49,6 +49,8 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
+    # progress lines reach a pipe or a log file as they are printed, not at the end of a run
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         if args.command == "cells" and args.list:
             print(" ".join(pcells.DRAWERS))

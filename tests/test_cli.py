@@ -101,13 +101,19 @@ def running_in(folder):
     return found
 
 
+def buffered_environment():
+    """The environment without PYTHONUNBUFFERED, so that the progress line the test waits for comes
+    only as early as mosize itself prints it."""
+    return {key: value for key, value in os.environ.items() if key != "PYTHONUNBUFFERED"}
+
+
 def interrupt(folder, group):
     """Start a run, interrupt it once its first cell is done, and return its status and stderr."""
     # A shell starts a background job with SIGINT ignored, and Python then keeps it ignored. The run
     # stands for a command in the foreground of a terminal, so it gets the default action back.
     process = subprocess.Popen([sys.executable, "-m", "mosizeloop.cli", "lib", "--config", "signoff/unit.toml",
                                 "--jobs", "2"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
-                               text=True, start_new_session=True,
+                               text=True, start_new_session=True, env=buffered_environment(),
                                preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))
     for line in process.stdout:
         if " points in " in line:
