@@ -51,13 +51,16 @@ def replace_file(path, write):
     return path
 
 
+def write_text(path, text):
+    return replace_file(path, lambda scratch: scratch.write_text(text))
+
+
 def cdl_text(root, name, sizes):
     return sizing.render_cdl(Path(root) / "cells" / name / f"{name}.cdl", sizes or {})
 
 
 def write_cdl(root, name, sizes, out):
-    text = cdl_text(root, name, sizes)
-    return replace_file(out, lambda path: path.write_text(text))
+    return write_text(out, cdl_text(root, name, sizes))
 
 
 def draw_flat(name, sizes):
@@ -108,12 +111,11 @@ def build_cells(root=".", names=None, out="build", log=print):
     entries = []
     for name, layout, text in drawn:
         gds = write_layout(layout, out / "gds" / f"{name}.gds")
-        cdl = replace_file(out / "cdl" / f"{name}.cdl", lambda path, text=text: path.write_text(text))
+        cdl = write_text(out / "cdl" / f"{name}.cdl", text)
         entries.append((gds, cdl))
     log(f"wrote the GDS and CDL of {', '.join(names)} to {out / 'gds'} and {out / 'cdl'}")
-    text = lef.cells_lef(entries, None if whole else ", ".join(names))
-    replace_file(folder / "mosize.lef", lambda path: path.write_text(text))
-    replace_file(folder / "mosize_tech.lef", lambda path: path.write_text(lef.tech_lef()))
+    write_text(folder / "mosize.lef", lef.cells_lef(entries, None if whole else ", ".join(names)))
+    write_text(folder / "mosize_tech.lef", lef.tech_lef())
     if whole:
         log(f"wrote {folder}/mosize.lef and mosize_tech.lef")
     else:

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import characterise as ch
 from . import config as cf
 from . import kit, lef, liberty, logic, pcells, verilog
-from .build import PART, replace_file, writable
+from .build import PART, writable, write_text
 from . import sequential as sq
 
 VERILOG_CORNER = "tt_0p35V_25C"
@@ -587,12 +587,11 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
         text = liberty.library_text(
             f"{config.name} cells at {corner.name}, characterised on the netlists of signoff extract",
             path.stem, corner, voltages, results[corner.name], first_line)
-        replace_file(path, lambda scratch, text=text: scratch.write_text(text))
+        write_text(path, text)
         log(f"wrote {path}")
     if verilog_path:
         if VERILOG_CORNER in results:
-            text = verilog.text(results[VERILOG_CORNER], first_line)
-            replace_file(verilog_path, lambda scratch: scratch.write_text(text))
+            write_text(verilog_path, verilog.text(results[VERILOG_CORNER], first_line))
             log(f"wrote {verilog_path}")
         else:
             log(f"verilog not written: its delays come from {VERILOG_CORNER}, which this run left out")

@@ -120,8 +120,9 @@ def run(deck, folder, timeout=TIMEOUT_S, processes=None):
     for tool in ("ngspice", "stdbuf"):
         if shutil.which(tool) is None:
             raise SetupError(f"{tool} is not on PATH")
+    processes = processes or Processes()
     # line-buffered, so that a run stopped at its time-out leaves its log up to the point it was in
-    process = (processes or Processes()).start(
+    process = processes.start(
         ["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, env=environment,
         stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     try:
@@ -135,9 +136,8 @@ def run(deck, folder, timeout=TIMEOUT_S, processes=None):
         if process.poll() is None:
             process.kill()
             process.communicate()
-        if processes is not None:
-            processes.finish(process)
-    if processes is not None and processes.stopped:
+        processes.finish(process)
+    if processes.stopped:
         raise Stopped(f"ngspice stopped in {folder}")
     (folder / "run.log").write_text(log)
     trouble = [m.group(0).strip() for m in _TROUBLE.finditer(log)]
