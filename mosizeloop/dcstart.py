@@ -285,8 +285,8 @@ def _format(value):
     return str(value)
 
 
-def generator(cell):
-    return f"# written by python -m mosizeloop.dcstart {cell}"
+def generator(cell, module="dcstart"):
+    return f"# written by python -m mosizeloop.{module} {cell}"
 
 
 def write_table(path, rows, comment, columns=COLUMNS):
