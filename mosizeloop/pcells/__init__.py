@@ -40,6 +40,8 @@ PARAMETERS["rdff_1"] = PARAMETERS["dff_1"] + [
 PARAMETERS["tiehl"] = [("wn", "L_LO pull-down NMOS width (um)", 0.3), ("ln", "NMOS length (um)", 0.25),
                        ("wp", "L_HI pull-up PMOS width (um)", 0.6), ("lp", "PMOS length (um)", 0.25)]
 
+PARAMETERS["headsw_8"] = [("wp", "PMOS finger width (um)", 1.2), ("lp", "PMOS finger length (um)", 0.45)]
+
 
 class CellPCell(db.PCellDeclarationHelper):
     """One library cell as a PCell; sizes in um, named as in the cell's sizing.toml."""

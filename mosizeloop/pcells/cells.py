@@ -7,6 +7,7 @@ from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_AREA, METAL1_ENDCAP, ME
                    PAD, POLY_CONT_TO_ACTIV, POLY_TO_ACTIV, STACK,
                    Canvas, Gate, LayoutError, NoLandingError, Row, Slot, SlotStrip, Strip, cell_width,
                    contact_stack, draw_frame, landing_tracks, lowest_track, pin_landing, poly_contact, sizes_nm)
+from .header import draw_headsw_8
 from .route import LANDING_LONG, LANDING_SHORT, M1, M2, VIA_HALF, Net, Router, RoutingError, Terminal
 
 PAD_METAL_HALF = CONT // 2 + METAL1_ENDCAP
@@ -788,10 +789,11 @@ DRAWERS = {
     "rdff_1": draw_rdff_1,
     "tiehl": draw_tiehl,
     "tap_1": draw_tap_1,
+    "headsw_8": draw_headsw_8,
     "fill_1": draw_fill_1,
 }
 
-SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1", "tiehl")
+SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1", "tiehl", "headsw_8")
 
 
 def draw(layout, name, sizes=None):

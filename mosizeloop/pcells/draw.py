@@ -70,11 +70,12 @@ def sizes_nm(sizes, names=("wn", "ln", "wp", "lp")):
 class Canvas:
     """Shapes of one cell, kept as merged regions per layer until written."""
 
-    def __init__(self, layout, cell, width):
+    def __init__(self, layout, cell, width, height=tp.ROW_HEIGHT):
         self.layout = layout
         self.cell = cell
         self.layers = layer_indexes(layout)
         self.width = width
+        self.height = height
         self.regions = {key: db.Region() for key in self.layers}
         self.nets = {}
         self.labels = []
@@ -107,7 +108,7 @@ class Canvas:
                 piece = pin_shapes.merged().interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
                 self.cell.shapes(self.layers["metal1_pin"]).insert(piece)
             self.cell.shapes(self.layers[f"{layer}_text"]).insert(db.Text(net, x, y))
-        self.cell.shapes(self.layers["boundary"]).insert(db.Box(0, 0, self.width, tp.ROW_HEIGHT))
+        self.cell.shapes(self.layers["boundary"]).insert(db.Box(0, 0, self.width, self.height))
 
 
 # ROW FRAME
