@@ -9,7 +9,8 @@ import pytest
 from mosizeloop import build, dcstart, kit, lef, pcells, sizing, template
 
 ROOT = Path(__file__).resolve().parents[1]
-DRAWN = list(pcells.DRAWERS)
+# single-row cells; headsw_8, two rows high, has its own frame tests
+DRAWN = [name for name in pcells.DRAWERS if name not in pcells.DOUBLE_HEIGHT]
 # cells that jump over their own Metal1 in Metal2; every other logic cell has no Via1 at all
 METAL2_INSIDE = ("dff_1", "rdff_1")
 METAL2_SPACE = 210
@@ -248,7 +249,7 @@ def test_no_via_on_vdd_rail(built, name):
     assert landings.separation_check(vdd_metal, 180).is_empty(), "VDDAO landing within a Metal1 space of VDD"
 
 
-@pytest.mark.parametrize("name", DRAWN)
+@pytest.mark.parametrize("name", list(pcells.DRAWERS))
 def test_active_margins(built, name):
     _, region, _ = read_cell(built / "gds" / f"{name}.gds")
     width = region("prBoundary.boundary").bbox().width()
@@ -277,7 +278,7 @@ def test_pins_have_landings(built, name):
     assert problems == []
 
 
-@pytest.mark.parametrize("name", DRAWN)
+@pytest.mark.parametrize("name", list(pcells.DRAWERS))
 def test_lef_matches_gds(built, name):
     _, region, _ = read_cell(built / "gds" / f"{name}.gds")
     box = region("prBoundary.boundary").bbox()

@@ -1,11 +1,11 @@
 import klayout.db as db
 
-from .cells import DRAWERS, SIZED, draw
+from .cells import DOUBLE_HEIGHT, DRAWERS, SIZED, draw
 from .draw import LayoutError
 
 LIBRARY_NAME = "mosize"
 
-__all__ = ["DRAWERS", "SIZED", "LayoutError", "draw", "register"]
+__all__ = ["DOUBLE_HEIGHT", "DRAWERS", "SIZED", "LayoutError", "draw", "register"]
 
 
 INVERTER_SIZES = [("wn", "NMOS width (um)", 0.15), ("ln", "NMOS length (um)", 0.25),

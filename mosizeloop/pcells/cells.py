@@ -794,6 +794,7 @@ DRAWERS = {
 }
 
 SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1", "tiehl", "headsw_8")
+DOUBLE_HEIGHT = ("headsw_8",)
 
 
 def draw(layout, name, sizes=None):

@@ -31,7 +31,8 @@ VIA_BELOW_LANDING_TOP = 10
 # row that stay inside the rows' inner Metal2 bounds.
 STRAP_TRACK = 2 * tp.TRACK_PITCH
 STRAP_PAD_HALF = (145, 100)
-# SLEEP enters on Metal1 in the upper row, over the poly trunk that joins the gate bars of both rows.
+# SLEEP enters on Metal1 in the upper row, a Via1 landing wide over three tracks, above the poly trunk that joins
+# the gate bars of both rows.
 SLEEP_CONTACT = 630
 SLEEP_BOTTOM = tp.RAIL_WIDTH // 2 + METAL1_SPACE + 10
 SLEEP_TOP = 3 * tp.TRACK_PITCH + 105
@@ -93,7 +94,7 @@ def draw_headsw_8(layout, cell, sizes):
     gates = [x + pitch(length) // 2 for x in xs[:-1]]
     cell_w = width_for(length)
     trunk_x = tp.COLUMN_PITCH * (xs[-1] // tp.COLUMN_PITCH)
-    if trunk_x - xs[STRAP_COLUMN] < LANDING_HALF_WIDTH + METAL1_SPACE + CONT // 2 + CONT:
+    if trunk_x - xs[STRAP_COLUMN] < 2 * LANDING_HALF_WIDTH + METAL1_SPACE:
         raise LayoutError(f"length {length} nm leaves no room for the SLEEP pin beside the VDD strap")
     canvas = Canvas(layout, cell, cell_w, HEIGHT)
     rows = Halves(canvas)
@@ -141,7 +142,8 @@ def draw_headsw_8(layout, cell, sizes):
     rows.box("poly", trunk_x - pad, SLEEP_CONTACT - pad, trunk_x + pad, SLEEP_CONTACT + pad, rows=(True,))
     rows.box("cont", trunk_x - CONT // 2, SLEEP_CONTACT - CONT // 2, trunk_x + CONT // 2, SLEEP_CONTACT + CONT // 2,
              rows=(True,))
-    rows.box("metal1", trunk_x - CONT // 2, SLEEP_BOTTOM, trunk_x + CONT // 2, SLEEP_TOP, net="SLEEP", rows=(True,))
+    rows.box("metal1", trunk_x - LANDING_HALF_WIDTH, SLEEP_BOTTOM, trunk_x + LANDING_HALF_WIDTH, SLEEP_TOP, net="SLEEP",
+             rows=(True,))
     canvas.label("SLEEP", trunk_x, tp.ROW_HEIGHT + SLEEP_LABEL)
 
     # VDD STRAP
