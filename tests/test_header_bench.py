@@ -18,7 +18,6 @@ FINGERS = 8
 TOLERANCE = 0.02
 
 _FINGER = re.compile(r"^X\S+\s+(?:\S+\s+){4}sg13_lv_pmos\b(.*)$", re.IGNORECASE | re.MULTILINE)
-_SIZE = re.compile(r"\b([wl])\s*=\s*(\S+?)u(?=\s|$)", re.IGNORECASE)
 _LOAD = re.compile(r"^\.param\s+wake_load\s*=\s*(\S+?)p\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -37,21 +36,20 @@ def deck_fingers(deck):
     """W and L in um of every sg13_lv_pmos instance that the deck itself places."""
     fingers = []
     for match in _FINGER.finditer(deck):
-        sizes = {}
-        for name, text in _SIZE.findall(match.group(1)):
-            try:
-                sizes[name.lower()] = float(text)
-            except ValueError:
-                raise ValueError(f"finger size {name}={text}u is not a number") from None
-        if set(sizes) != {"w", "l"}:
-            raise ValueError(f"finger without both w and l in um: {match.group(0).strip()}")
-        fingers.append((sizes["w"], sizes["l"]))
+        tokens = match.group(1).split()
+        parameters = dict(token.split("=", 1) for token in tokens if "=" in token)
+        if len(parameters) != len(tokens) or set(parameters) != {"w", "l"}:
+            raise ValueError(f"finger with other parameters than w and l: {match.group(0).strip()}")
+        try:
+            fingers.append(tuple(float(parameters[name].removesuffix("u")) for name in ("w", "l")))
+        except ValueError:
+            raise ValueError(f"finger size is not a number in um: {match.group(0).strip()}") from None
     return fingers
 
 
 def check_fingers(deck, sizes):
-    fingers = deck_fingers(deck)
-    expected = [(sizes["wp"], sizes["lp"])] * FINGERS
+    fingers = [(round(w, 4), round(l, 4)) for w, l in deck_fingers(deck)]
+    expected = [(round(sizes["wp"], 4), round(sizes["lp"], 4))] * FINGERS
     if fingers != expected:
         raise ValueError(f"ideal fingers {fingers} are not {FINGERS} of w={sizes['wp']}u l={sizes['lp']}u")
 
@@ -95,7 +93,10 @@ def second_computation(folder, swapped=False):
     point = (1 - DROP) * vddao
     slope = np.interp(point, vdd, np.gradient(current, vdd))
     charged = vdd <= point
-    load_f = float(_LOAD.search(BENCH.read_text()).group(1)) * 1e-12
+    load = _LOAD.search(BENCH.read_text())
+    if load is None:
+        raise ValueError("the bench names no wake_load in pF")
+    load_f = float(load.group(1)) * 1e-12
     wake_s = load_f * np.trapezoid(1 / current[charged], vdd[charged])
     off_a = table["i(voff)"][0]
     return {"ron_ohm": -1 / slope, "off_na": off_a * 1e9, "wake_us": wake_s * 1e6,
@@ -129,6 +130,8 @@ def test_lost_finger_fails_the_finger_check():
 @pytest.mark.parametrize("line", [
     "Xbad d g s b sg13_lv_pmos w=1.2xu l=0.45u",
     "Xbad d g s b sg13_lv_pmos w=1.2u",
+    "Xbad d g s b sg13_lv_pmos w=1.2u l=0.45u m=2",
+    "Xbad d g s b sg13_lv_pmos w=1.2n l=0.45u",
 ])
 def test_garbled_finger_fails(line):
     with pytest.raises(ValueError, match="finger"):
@@ -151,6 +154,13 @@ def test_bench_agrees_with_ideal_fingers(tmp_path):
         assert not within(found[figure] / 2, second[figure]), figure
     for figure in ("ron_ohm", "off_na"):
         assert not within(found[figure], swapped[figure]), figure
+
+
+def test_cell_with_a_finger_lost_reads_eight_sevenths(tmp_path):
+    cell = re.sub(r"^XMP7 .*\n", "", schematic_cell(), flags=re.MULTILINE)
+    deck = spice.with_header(BENCH.read_text(), header(), cell)
+    found = bench_figures(spice.run(deck, tmp_path / "bench"))
+    assert within(found["ron_ratio"], FINGERS / (FINGERS - 1))
 
 
 # BENCH LOG
