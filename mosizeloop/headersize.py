@@ -16,9 +16,10 @@ CELL = "headsw_8"
 MODULE = "headersize"
 
 # CANDIDATE GRID
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.35, 0.45, 0.55, 0.72)
-WIDTHS_UM = (0.5, 0.7, 0.9, 1.1, 1.3)
-CAP = 40
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.3, 0.35, 0.4, 0.45, 0.55, 0.72)
+# the drawer takes fingers up to 1.4 um, where the active meets the N-well enclosure
+WIDTHS_UM = (0.5, 0.8, 1.1, 1.3, 1.4)
+CAP = 48
 MAX_WORKERS = 2
 CELL_HEIGHT_UM = 2 * template.ROW_HEIGHT / 1000
 

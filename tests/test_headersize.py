@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from mosizeloop import headersize, pcells, sizing
+from mosizeloop.pcells import header
 
 ROOT = Path(__file__).resolve().parents[1]
 MINIMUM, CONDITIONS = headersize.on_off_row()
@@ -259,9 +260,9 @@ def test_sweep_records_refused_sizes_and_failed_runs(tmp_path, monkeypatch):
 
 def test_grid_is_the_stated_one():
     grid = headersize.candidates()
-    assert len(grid) == 7 * 5 <= headersize.CAP
-    assert sorted({s["lp"] for s in grid}) == [0.13, 0.18, 0.25, 0.35, 0.45, 0.55, 0.72]
-    assert max(s["wp"] for s in grid) == 1.3
+    assert len(grid) == 9 * 5 <= headersize.CAP
+    assert sorted({s["lp"] for s in grid}) == [0.13, 0.18, 0.25, 0.3, 0.35, 0.4, 0.45, 0.55, 0.72]
+    assert sorted({s["wp"] for s in grid}) == [0.5, 0.8, 1.1, 1.3, 1.4]
     for sizes in grid:
         assert {k: sizing.check_size(k, v) for k, v in sizes.items()} == pytest.approx(sizes)
         assert all(round(v, 3) == v for v in sizes.values())
@@ -269,7 +270,7 @@ def test_grid_is_the_stated_one():
 
 def test_grid_over_cap_fails():
     with pytest.raises(headersize.HeadersizeError, match="cap"):
-        headersize.candidates(cap=34)
+        headersize.candidates(cap=44)
 
 
 def test_too_many_workers_fail(tmp_path):
@@ -284,3 +285,61 @@ def test_bench_holds_the_drain_at_the_drop():
     assert "Xoff vddao off_drain vddao 0 headsw_8_sized" in deck
     assert deck.count("sg13_lv_pmos w=1.3u l=0.35u") == 8
     assert ".param vddao=0.35" in deck and "mos_ss" in deck and ".temp -40" in deck
+
+
+# AREA FROM THE DRAWER
+
+def test_area_is_the_drawn_width_times_two_rows():
+    for wp in (0.5, 1.4):
+        assert headersize.drawn_area({"wp": wp, "lp": 0.35}) == pytest.approx(header.width_for(350) / 1000 * 6.72)
+    assert headersize.drawn_area({"wp": 1.4, "lp": 0.72}) > headersize.drawn_area({"wp": 1.4, "lp": 0.35})
+
+
+def test_size_the_drawer_refuses_is_a_failed_candidate(tmp_path, monkeypatch):
+    monkeypatch.setattr(headersize, "measure", lambda sizes, condition, folder: (100.0, 0.01))
+    rows = headersize.sweep([{"wp": 1.405, "lp": 0.35}, {"wp": 1.4, "lp": 0.35}], CONDITIONS, tmp_path / "runs",
+                            workers=1)
+    refused = [row for row in rows if row["wp"] == 1.405]
+    assert len(refused) == len(CONDITIONS)
+    assert all(row["failure"].startswith("drawer refuses: headsw_8 with wp=1.405 lp=0.35: PMOS finger width 1405 nm")
+               and "N-well" in row["failure"] for row in refused)
+    chosen, verdicts = pick(tmp_path, rows)
+    assert chosen == (1.4, 0.35) and verdicts[(1.405, 0.35)].startswith("rejected")
+
+
+# COMMITTED RESULTS
+
+TABLE = ROOT / "data" / "headersize" / "headsw_8.csv"
+SIZING = ROOT / "cells" / "headsw_8" / "sizing.toml"
+
+
+def test_committed_table_reproduces_sizing(tmp_path, monkeypatch):
+    assert TABLE.read_text().splitlines()[0] == COMMENT
+    assert SIZING.read_text().splitlines()[0] == COMMENT
+    grouped = headersize.load_table(TABLE, CONDITIONS)
+    assert list(grouped) == [(s["wp"], s["lp"]) for s in headersize.candidates()]
+    target = _project(tmp_path, monkeypatch)
+    (tmp_path / "data" / "headersize").mkdir(parents=True)
+    shutil.copy(TABLE, tmp_path / "data" / "headersize")
+    assert headersize.main(["headsw_8", "--from-table"]) == 0
+    assert target.read_text() == SIZING.read_text()
+    chosen = [key for key, rows in grouped.items() if all(r["verdict"] == "chosen" for r in rows.values())]
+    assert len(chosen) == 1
+    assert sizing.load(SIZING) == pytest.approx(dict(zip(("wp", "lp"), chosen[0])))
+
+
+def test_committed_table_is_what_the_writer_writes(tmp_path):
+    grouped = headersize.load_table(TABLE, CONDITIONS)
+    again = tmp_path / "headsw_8.csv"
+    headersize.write_table(again, [row for rows in grouped.values() for row in rows.values()])
+    assert again.read_bytes() == TABLE.read_bytes()
+
+
+def test_committed_pick_matches_a_fresh_run(tmp_path):
+    sizes = sizing.load(SIZING)
+    committed = headersize.load_table(TABLE, CONDITIONS)[(round(sizes["wp"], 3), round(sizes["lp"], 3))][SLOW]
+    slow = next(c for c in CONDITIONS if (c.corner, c.temp) == SLOW)
+    on_na, off_na = headersize.measure(sizes, slow, tmp_path / "run")
+    assert on_na == pytest.approx(committed["on_na"], rel=1e-5)
+    assert off_na == pytest.approx(committed["off_na"], rel=1e-5)
+    assert headersize.drawn_area(sizes) == pytest.approx(committed["area_um2"], rel=1e-5)
