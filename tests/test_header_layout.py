@@ -108,7 +108,7 @@ def test_every_via_lands_on_a_vddao_rail_or_the_vdd_strap(drawn):
         upright = y - MIDDLE if y > MIDDLE else MIDDLE - y
         assert NOTE["inner_metal2_bottom"] <= upright - 100 and upright + 100 <= NOTE["inner_metal2_top"]
     sources = vias - on_strap
-    assert sources.count() == 2 * 3, "three source strips in each row"
+    assert sources.count() == 2 * 4, "three source strips and a well tie in each row"
 
 
 def test_sleep_has_a_landing_in_the_upper_row(drawn):

@@ -69,8 +69,11 @@ class MosizeLibrary(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "mosizeloop near-threshold cells"
+        # KLayout's helper keeps each parameter's place on the class, so every cell gets a class of its own:
+        # headsw_8 names wp first, where the other cells name wn.
         for name in DRAWERS:
-            self.layout().register_pcell(name, CellPCell(name))
+            declaration = type(f"{name}_declaration", (CellPCell,), {})
+            self.layout().register_pcell(name, declaration(name))
         self.register(LIBRARY_NAME)
 
 

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .. import template as tp
-from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONT_SPACE, CONT_TO_GATE, CONTACT_PAD, METAL1_ENDCAP, METAL1_SPACE,
+from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONT_SPACE, CONT_TO_GATE, CONTACT_PAD, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE,
                    POLY_ENCLOSES_CONT, WELL_TO_ACTIV, Canvas, LayoutError, cell_width, left_part, right_part,
                    sizes_nm)
 
@@ -37,6 +37,13 @@ SLEEP_CONTACT = 630
 SLEEP_BOTTOM = tp.RAIL_WIDTH // 2 + METAL1_SPACE + 10
 SLEEP_TOP = 3 * tp.TRACK_PITCH + 105
 SLEEP_LABEL = 2 * tp.TRACK_PITCH
+# Each row ties its own N-well to VDDAO at the cell's right end, out of the pSD and one pSD space from it and
+# from a neighbour's pSD at the cell edge, so that the wells are on VDDAO in the cell's own extraction as well.
+PSD_ENCLOSES_ACTIV = 180
+TIE_FROM_PSD = 300
+TIE_FROM_EDGE = 300
+# Act.d sets the tie area
+TIE_BOTTOM = ACTIVE_TOP - 420
 
 
 def pitch(length):
@@ -50,8 +57,16 @@ def columns_x(length):
     return [first + k * pitch(length) for k in range(len(COLUMNS))]
 
 
+def psd_right(length):
+    return columns_x(length)[-1] + CONTACT_PAD // 2 + PSD_ENCLOSES_ACTIV
+
+
+def tie_x(length):
+    return psd_right(length) + TIE_FROM_PSD + CONTACT_PAD // 2
+
+
 def width_for(length):
-    return cell_width(columns_x(length)[-1] + CONTACT_PAD // 2, tp.PPLUS_EDGE_MARGIN)
+    return cell_width(tie_x(length) + CONTACT_PAD // 2, TIE_FROM_EDGE)
 
 
 def contact_bottoms(width):
@@ -111,7 +126,7 @@ def draw_headsw_8(layout, cell, sizes):
     canvas.box("metal1", 0, tp.ROW_HEIGHT - half, cell_w, tp.ROW_HEIGHT + half, net="VSS")
     canvas.label("VSS", cell_w // 2, tp.ROW_HEIGHT)
     rows.box("nwell", -tp.NWELL_SIDE, tp.NWELL_BOTTOM, cell_w + tp.NWELL_SIDE, tp.NWELL_TOP)
-    rows.box("psd", 0, tp.NWELL_BOTTOM, cell_w, tp.PSD_TOP)
+    rows.box("psd", 0, tp.NWELL_BOTTOM, psd_right(length), tp.PSD_TOP)
 
     # FINGERS
     active_bottom = ACTIVE_TOP - width
@@ -129,6 +144,17 @@ def draw_headsw_8(layout, cell, sizes):
                      LANDING_TOP, net="VDDAO")
             via_top = LANDING_TOP - VIA_BELOW_LANDING_TOP
             rows.box("via1", x - VIA_HALF, via_top - 2 * VIA_HALF, x + VIA_HALF, via_top)
+
+    # WELL TIES
+    x = tie_x(length)
+    rows.box("activ", x - CONTACT_PAD // 2, TIE_BOTTOM, x + CONTACT_PAD // 2, ACTIVE_TOP)
+    rows.box("cont", x - CONT // 2, CONTACT_TOP - CONT, x + CONT // 2, CONTACT_TOP)
+    tail = -(-(METAL1_AREA - 2 * LANDING_HALF_WIDTH * LANDING_HEIGHT) // CONT // 10) * 10
+    rows.box("metal1", x - CONT // 2, LANDING_TOP - LANDING_HEIGHT - tail, x + CONT // 2, LANDING_TOP, net="VDDAO")
+    rows.box("metal1", x - LANDING_HALF_WIDTH, LANDING_TOP - LANDING_HEIGHT, x + LANDING_HALF_WIDTH, LANDING_TOP,
+             net="VDDAO")
+    via_top = LANDING_TOP - VIA_BELOW_LANDING_TOP
+    rows.box("via1", x - VIA_HALF, via_top - 2 * VIA_HALF, x + VIA_HALF, via_top)
 
     # GATES AND SLEEP
     bar_top = active_bottom - GATE_ENDCAP
