@@ -14,7 +14,7 @@ DRAW_SOURCES := $(wildcard cells/*/*) $(wildcard mosizeloop/pcells/*.py) \
 	$(addprefix mosizeloop/,build.py lef.py sizing.py template.py kit.py)
 LIB_SOURCES := $(wildcard mosizeloop/*.py) $(wildcard signoff/*.toml) $(wildcard lef/*.lef)
 
-.PHONY: all install cells extract views kitref lef lib test signoff check clean
+.PHONY: all install cells extract views kitref lef lib test rows signoff check clean
 
 all: views
 
@@ -67,11 +67,17 @@ lib: $(STAMP)/views
 test: install
 	$(PYTHON) -m pytest -q
 
+# signoff places headsw_8 between upright taps and in 6.72 um rows whose lower row is upright, while the
+# block flips that row, so the kit's deck runs on our own placement of the block's flips in its stead
+rows: $(STAMP)/cells
+	@$(STAGE) rows $(PYTHON) -m mosizeloop.rows
+
 signoff: $(STAMP)/views
 	signoff run $(CONFIG)
 
 check: $(STAMP)/views $(STAMP)/kitref
 	@$(STAGE) pytest $(PYTHON) -m pytest -q
+	@$(STAGE) rows $(PYTHON) -m mosizeloop.rows
 	@$(STAGE) signoff-kitref signoff run $(KITREF)
 	@$(STAGE) signoff signoff run $(CONFIG); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; \

@@ -215,16 +215,3 @@ def test_planted_cases_fail_in_their_own_junctions(pair, tmp_path):
     assert places == {"past the limit (junction_002)", "tap upright (junction_003)"}
     assert ("back", "M1.b", "past the limit (junction_002)", 1) in groups
     assert {rule for _, rule, where, _ in groups if "junction_003" in where} >= {"NW.f", "pSD.b"}
-
-
-def test_library_arrangement_passes():
-    gds = ROOT / "build" / "gds"
-    missing = [name for name in pcells.DRAWERS if not (gds / f"{name}.gds").is_file()]
-    assert not missing, f"no GDS for {', '.join(missing)} under build/gds; run `make cells` first"
-    done = subprocess.run([sys.executable, "-m", "mosizeloop.rows", "--gds", str(gds), "--out",
-                           str(ROOT / "build" / "rows" / "test")], capture_output=True, text=True,
-                          env={**os.environ, "PYTHONPATH": str(ROOT)})
-    lines = done.stdout.splitlines()
-    assert lines[0] == f"junctions: {len(rows.arrangement({name: 480 for name in pcells.DRAWERS}))}"
-    assert lines[-1] == "ROWS PASS", done.stdout + done.stderr
-    assert done.returncode == 0
