@@ -16,14 +16,14 @@ Vdrop dropped 0 {(1-drop)*vddao}
 Vcell_on vdd_cell dropped 0
 Videal_on vdd_ideal dropped 0
 Xon low vdd_cell vddao 0 headsw_8
-Xfinger0 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger1 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger2 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger3 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger4 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger5 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger6 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
-Xfinger7 vdd_ideal low vddao vddao sg13_lv_pmos w=1.2u l=0.45u
+Xfinger0 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger1 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger2 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger3 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger4 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger5 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger6 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
+Xfinger7 vdd_ideal low vddao vddao sg13_lv_pmos w=1.4u l=0.3u
 
 * OFF STATE
 Vcell_off vdd_off 0 0
