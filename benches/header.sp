@@ -1,8 +1,8 @@
 header on-resistance, on and off current and wake time of headsw_8
 * Every bias follows VDDAO, so ss_0p3325V_m40C with its VDD below VDDAO gets the same bench.
 .param drop=0.05
-* The wake load stands for the switched rail of a sensor-node domain of a few thousand cells at a
-* few fF each with its wiring, woken by this one header alone.
+* The wake load is a fixed 10 pF, so that wake times compare across corners and sizes. The block's
+* own wake follows from its switched capacitance per header, which it has yet to measure.
 .param wake_load=10p
 .csparam wake_load={wake_load}
 Vddao vddao 0 {vddao}

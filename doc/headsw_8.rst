@@ -173,7 +173,8 @@ The bench benches/header.sp biases everything from VDDAO and prints these figure
 The on-resistance is the slope taken over half a percent of VDDAO either side of the drop. Below threshold
 the current saturates within a few kT/q, so the slope lies above the drop over the current, 33 kOhm against
 26 kOhm at tt_0p35V_25C and 25 C. A header held to the slope drops less than 5 % at the matching current.
-The 10 pF load stands for the switched rail of a domain of a few thousand cells woken by one header.
+The wake load is a fixed 10 pF, so that wake times compare across corners and sizes. It stands for no
+particular block. The block's wake follows from its switched capacitance per header, once it is measured.
 
 Results
 -------

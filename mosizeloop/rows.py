@@ -242,6 +242,11 @@ def deck_command(klayout, deck, options, gds, report):
     return command
 
 
+COMPLETED = re.compile(r"KLayout DRC run for .* completed")
+# the main deck logs each rule as it starts it, the maximal deck each rule's count at its end
+RULE_RUN = re.compile(r"Executing rule \S+|^Rule \S+: \d+ error")
+
+
 def run_deck(name, deck, options, gds, folder, klayout="klayout", timeout=TIMEOUT):
     """Runs one deck into folder/NAME.lyrdb and returns the report's path. A deck that stops with an
     error or runs out of time raises RowsError."""
@@ -263,9 +268,15 @@ def run_deck(name, deck, options, gds, folder, klayout="klayout", timeout=TIMEOU
     if done.returncode != 0:
         raise RowsError(f"{name}: deck stopped with exit status {done.returncode}; see {log}")
     # KLayout leaves with status 0 when the deck's script raises while writing the report
-    errors = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("ERROR")]
+    lines = log.read_text(errors="replace").splitlines()
+    errors = [line for line in lines if line.startswith("ERROR")]
     if errors:
         raise RowsError(f"{name}: {errors[0]}; see {log}")
+    # A deck whose switches leave out every rule still writes an empty report and leaves with status 0.
+    if not any(COMPLETED.search(line) for line in lines):
+        raise RowsError(f"{name}: the deck's log has no completion line; see {log}")
+    if not any(RULE_RUN.search(line) for line in lines):
+        raise RowsError(f"{name}: the deck ran no rule; see {log}")
     return report
 
 

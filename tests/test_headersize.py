@@ -343,3 +343,12 @@ def test_committed_pick_matches_a_fresh_run(tmp_path):
     assert on_na == pytest.approx(committed["on_na"], rel=1e-5)
     assert off_na == pytest.approx(committed["off_na"], rel=1e-5)
     assert headersize.drawn_area(sizes) == pytest.approx(committed["area_um2"], rel=1e-5)
+
+
+def test_every_committed_area_is_the_drawn_one():
+    table = headersize.load_table(TABLE, CONDITIONS)
+    assert len(table) == 45
+    for (wp, lp), rows in table.items():
+        areas = {row["area_um2"] for row in rows.values()}
+        assert len(areas) == 1
+        assert areas.pop() == pytest.approx(headersize.drawn_area({"wp": wp, "lp": lp}), rel=1e-5), (wp, lp)

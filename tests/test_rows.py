@@ -147,8 +147,13 @@ def stand_in(folder, body):
     return str(path)
 
 
+RAN = "echo 'Executing rule NW.b'; echo \"KLayout DRC run for tables 'main' completed in 1 seconds\""
+
+
 @pytest.mark.parametrize("body, message", [
-    ("exit 0", "no report"),
+    (f"{RAN}; exit 0", "no report"),
+    ("echo \"KLayout DRC run for tables 'main' completed in 1 seconds\"; exit 0", "ran no rule"),
+    ("echo 'Executing rule NW.b'; exit 0", "no completion line"),
     ("exit 3", "exit status 3"),
     ("echo 'ERROR: RuntimeError: Unable to open file'; exit 0", "ERROR: RuntimeError"),
     ("exec sleep 30", "ran out of its 1 s"),
@@ -183,7 +188,7 @@ def test_earlier_reports_are_removed(pair, tmp_path):
     for name in ("front", "back", "extra"):
         (tmp_path / "run" / f"{name}.lyrdb").write_text((CASES / "rows_clean.lyrdb").read_text())
     with pytest.raises(rows.RowsError, match="no report"):
-        one_frame(pair, tmp_path, stand_in(tmp_path, "exit 0"))
+        one_frame(pair, tmp_path, stand_in(tmp_path, f"{RAN}; exit 0"))
 
 
 # DECK RUNS
