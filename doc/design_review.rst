@@ -8,14 +8,15 @@ Open parts fail in ``signoff run signoff/mosize.toml`` and stand in signoff/pend
 What is built now:
 
 - the row template
-- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, tap_1 and fill_1
+- PCells and layouts of inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, headsw_8, tap_1 and fill_1
 - their schematics in build/cdl/, written by ``make cells`` from each cell's CDL template and, for the sized cells, its sizing.toml
 - the DC benches for signoff, and the DC sweep of our own that chose the starting sizes
 - the characteriser mosize lib, with setup, hold and pulse width for the flip-flop, the Liberty and Verilog views of the drawn cells at four corners including ss_0p3325V_m40C, and the kit reference configuration signoff/kitref.toml
 - the sizing sweep of dff_1 and its hold and sleep benches
 - rdff_1's retention bench, its sleep benches and its balloon-cut faults
+- the header headsw_8, its finger sweep, its bench, its contact faults and ``make rows``, which stands in for signoff's drc and abutment of the two-row cell
 
-The sweep, pick, qcrit, the header and the block are open.
+The sweep, pick, qcrit and the block are open.
 
 Findings of the design review
 -----------------------------
@@ -34,8 +35,8 @@ Findings of the design review
      - serious
      - One rdff_1 behind one headsw_8 never collapses in sleep, because the header's off current holds VDD near VDDAO, so a flop without a balloon keeps its value and the retention row cannot catch a cut balloon.
      - Sleep benches pull VDD to VSS through a fixture switch, print vdd_sleep_pct (at most 10), sleep long against the balloon's leakage time constant, clock the complement in before restore, run both stored values and a control with SAVE low that must lose one. Header fingers use long L.
-     - the retention row with vdd_sleep_pct and the control runs, and the fault entry that cuts the balloon's inner node
-     - Built for rdff_1. benches/retention.sp runs in ``signoff run signoff/mosize.toml`` as rdff_1_retention, rdff_1_sleep_collapse and rdff_1_retention_control on the extracted netlist at every corner at -40, 25 and 85 C, and the same run plants tests/faults/balloon_cut_both.patch. held was 0 in eight of the eleven runs that finished, but ngspice does not finish the run at tt_1p20V_25C and -40 C, so the fault is not caught and stands in signoff/pending (doc/rdff_1.rst). Header fingers wait for headsw_8.
+     - the retention row with vdd_sleep_pct and the control runs, the fault entry that cuts the balloon's inner node, and the header sweep in data/headersize/headsw_8.csv
+     - Built for rdff_1. benches/retention.sp runs in ``signoff run signoff/mosize.toml`` as rdff_1_retention, rdff_1_sleep_collapse and rdff_1_retention_control on the extracted netlist at every corner at -40, 25 and 85 C, and the same run plants tests/faults/balloon_cut_both.patch. held was 0 in eight of the eleven runs that finished, but ngspice does not finish the run at tt_1p20V_25C and -40 C, so the fault is not caught and stands in signoff/pending (doc/rdff_1.rst). Built for the header. ``python -m mosizeloop.headersize headsw_8`` chose L 0.30 um over L 0.13 um, which carries a fifth of the on current at ss_0p3325V_m40C and -40 C, and whose on/off ratio at tt_0p35V_25C and 85 C falls under 1000 (doc/headsw_8.rst).
    * - DR-2
      - serious
      - Sizes picked at tt alone leave each stage several times too slow at ss, -40 C, 0.35 V, so the ALU misses its 31.25 us period while tt shows margin, and the flip-flops had no sizing bench.
@@ -47,7 +48,7 @@ Findings of the design review
      - pdngen drops every one-row headsw_8 with only a warning (PDN-0223), so the block is built with no header.
      - headsw_8 is two rows high on mosize_site_double, the floorplan adds those rows, and the flow stops unless the header count is the expected one.
      - the header count check in the block flow and signoff's routed check that headsw_8 is used
-     - open
+     - Partly built. headsw_8 is drawn two rows high on mosize_site_double, and its LEF names that site (``tests/test_header_layout.py``). The floorplan and the header count check wait for the block.
    * - DR-4
      - serious
      - With no via on the VDD edges each row pair's switched rail is a separate piece while the DEF has one VDD net, and pdngen's default VDD stripes short to the VDDAO rail through their via stacks.
@@ -94,14 +95,14 @@ Findings of the design review
      - moderate
      - A header at L 0.13 carries too little current at ss, -40 C, 0.35 V, each small drop costs a large factor in delay, and the first on-resistance limit had no budget behind it.
      - Header L and width come from the sweep. The on-resistance row at ss_0p35V_m40C is fixed from the block's measured peak current per header and a drop of 5 % of VDDAO, and checked once in an ngspice run of the extracted domain. The rows stand in signoff/pending until then.
-     - the header's rows, once the block exists
-     - open
+     - the header sweep, and the header's rows once the block exists
+     - Partly built. The sweep chose W 1.4 um and L 0.30 um, 27.4 nA at the 5 % drop at ss_0p3325V_m40C and -40 C, against 5.5 nA at L 0.13 um. The rows for the absolute on-resistance and the wake time stand in signoff/pending until the block measures its peak current per header.
    * - DR-12
      - moderate
      - A wide header finger has two or more contacts per strip, so deleting one contact leaves LVS matching and the on-resistance nearly unchanged, and the fault goes uncaught.
      - The patch removes every contact of the outer strip that serves one finger only, and the fault entry names that strip. The on-resistance limit lies between R(8) and R(7).
-     - the header contact fault, its lvs and on-resistance entries
-     - open
+     - the faults header_contact_lvs and header_contact_on_resistance, and ``tests/test_header_layout.py``, which applies the first patch to a copy and counts the contacts left
+     - Built. At W 1.4 um every strip carries four contacts, and at 0.64 um two (``tests/test_header_layout.py``). ``signoff run signoff/mosize.toml`` plants both patches, header_contact_lvs against lvs:headsw_8 and header_contact_on_resistance against spec:headsw_8_ron_ratio, where the intact cell reads at most 1.025 and seven fingers 8/7 of that.
    * - DR-13
      - moderate
      - qcrit on a latch that is transparent, such as dff_1's master with CLK low, cannot flip the node, so the bisection has no bracket and reports its ceiling, and a short judging window reads a node that is still regenerating.
@@ -326,4 +327,114 @@ Each covering test fails on the code before the fix.
      - The set-up took four commands and a separate install, and the sweep tables did not say what made them.
      - ``make`` installs the package when it is missing and builds the views, and ``make check`` runs the tests. The sweep tables begin with the command that wrote them.
      - the two commands on a fresh clone, and ``tests/test_dcstart.py`` and ``tests/test_flopsize.py``
+     - Built.
+
+Review of the header switch
+---------------------------
+
+The header departs from the architecture in two places. It ties its own N-wells to VDDAO, and its VDD strap
+crosses the middle VSS rail in Metal2, which the row template keeps free elsewhere. One reviewer who had not
+worked on it read the architecture, the first review and the header's sources, tests and notes, and ran
+short probes on the committed cell. H-1 to H-3 are what we met while building the cell, and R5-1 to R5-12
+are the reviewer's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 28 28 16 13
+
+   * - id
+     - severity
+     - failing case
+     - fix we keep
+     - covered by
+     - state
+   * - H-1
+     - serious
+     - signoff's extraction with wire resistance leaves the N-wells of a cell without taps floating. The two rows' fingers then have bodies of their own, no longer match the schematic, and the extraction of headsw_8 with ``parasitics = "rc"`` fails. A probe with inv_1 at "rc" fails the same way.
+     - Each row of headsw_8 ties its N-well to VDDAO at the cell's right end, one site wider.
+     - pex:headsw_8 in ``signoff run signoff/mosize.toml``
+     - Built.
+   * - H-2
+     - serious
+     - signoff's drc places the two-row cell between upright taps, and its abutment builds 6.72 um rows with the lower single row upright. The block flips that row, so every placement beside headsw_8 meets the wrong rail and fails N-well and pSD rules.
+     - drc:headsw_8 and abutment:rows_6.72um stand in signoff/pending with a reason that starts with 'tool:'. ``make rows`` runs the kit's decks on 420 junctions in the block's flips, and ``make check`` runs it.
+     - ``make rows`` and ``tests/test_rows.py``, whose planted cases fail one Metal1 space plus 5 nm from the header and with a tap upright in the lower row
+     - Built. The tool rows stay open.
+   * - H-3
+     - moderate
+     - KLayout's PCell helper keeps each parameter's place on the class. With one class for every cell, headsw_8's parameters, wp first, moved inv_1's wp onto its wn, and the library drew inv_1 with a PMOS of 0.15 um.
+     - Each cell's PCell declaration is a class of its own.
+     - ``test_pcell_library_draws_the_same`` for inv_1 and for headsw_8
+     - Built.
+   * - R5-1
+     - serious
+     - At ff_0p35V_85C and 85 C the extracted header reads an on/off ratio of 624 against 1000, and no candidate of the sweep passes there (751 at best, W 1.4 um and L 0.72 um). Two fingers in series do not help, since both currents halve.
+     - None yet. The corner is not signed off, and the row's corners or the SLEEP drive must be decided before it joins. We ease no row.
+     - the header sweep at ff_0p35V_85C, once the corner joins
+     - Open. The pending row of ff_0p35V_85C names it.
+   * - R5-2
+     - serious
+     - headsw_8 had no Liberty cell and no Verilog model, so the load of SLEEP (15.9 fF at tt_0p35V_25C by the reviewer's charge run) was invisible to the block's SLEEP tree.
+     - ``mosize lib`` writes headsw_8 with its area, supply pins and SLEEP's capacitance at each corner, and the Verilog has a module with SLEEP alone.
+     - ``tests/test_header_library.py`` and signoff's liberty check
+     - STATE_R5_2
+   * - R5-3
+     - moderate
+     - The sweep scores on current per um2 at ss_0p3325V_m40C and -40 C only. At tt_1p20V_25C one header covers the peak current of about one switching inv_1, against twelve at the slow corner, so the nominal corner may set the header count, and there L 0.25 um wins by 18 %.
+     - The pick is run again once the block's drop run gives the peak current per header at each corner.
+     - the block's drop run and the header rows
+     - Open until the block is built.
+   * - R5-4
+     - moderate
+     - The bench's on-resistance is the slope at the 5 % drop, 1.53 times the drop over the current at ss_0p35V_m40C and -40 C. A row on it would ask for about half as many headers again as a 5 % drop needs.
+     - ron_ratio keeps the slope, where a lost finger reads 8/7 either way. The absolute row is written on the on current at the drop when the block gives its peak current.
+     - the pending row headsw_8_on_resistance
+     - Open until the block is built.
+   * - R5-5
+     - moderate
+     - The block's power script puts a via stack where a VSS stripe crosses a VSS rail. Over a header, its Metal2 pad would lie within a Metal2 space of the VDD strap, or short VDD to VSS.
+     - The power script keeps the VSS stripes off the header columns and places no VSS stack inside a headsw_8. The LEF shows the strap as an obstruction.
+     - the block's routed DRC and LVS
+     - Open until the block is built.
+   * - R5-6
+     - moderate
+     - Nothing bounds the inrush. One header draws about 1.1 mA at tt_1p20V_25C and -40 C with VDD at VSS, and all headers turn on within one tree delay, so VDDAO may droop at the balloons during a wake at 1.2 V.
+     - The block's domain run adds a wake at tt_1p20V_25C with the real header count, checks VDDAO at the farthest rdff_1, and checks that retention survives it.
+     - the block's domain run
+     - Open until the block is built.
+   * - R5-7
+     - minor
+     - A header column may push a tap off the tap pitch, which leaves 0.23 um of latch-up reach at 33.12 um.
+     - The flow places header columns between tap columns and checks the tap positions.
+     - the block's DRC with the latch-up rules
+     - Open until the block is built.
+   * - R5-8
+     - minor
+     - The wake load of 10 pF was described as a domain of a few thousand cells woken by one header, which no block of these headers is.
+     - The deck and the note state it as a fixed load for comparing corners and sizes.
+     - benches/header.sp and doc/headsw_8.rst
+     - Built.
+   * - R5-9
+     - minor
+     - ``make rows`` places a single-row cell above or below the header only with left edges in line. The reviewer placed the 320 other offsets once and found no violation.
+     - None. The offsets are left out of the gate for its run time.
+     - the reviewer's probe, not a test
+     - Open, as a listed miss.
+   * - R5-10
+     - minor
+     - A deck whose switches left out every rule wrote an empty report, and ``make rows`` read it as clean.
+     - ``make rows`` fails a deck log with no completion line or no rule run.
+     - ``tests/test_rows.py``
+     - Built.
+   * - R5-11
+     - minor
+     - The record of ``make rows`` on file was of the cell at L 0.40 um, and the stage had no place in the CI time.
+     - ``make rows`` runs in every ``make check`` on the cells just built, and CI prints its wall time.
+     - the CI stage times
+     - Built.
+   * - R5-12
+     - minor
+     - The pick wins by 1 % and the committed table's areas were checked for the chosen candidate only, so a drawer change could leave a stale pick.
+     - A test draws all 45 candidates and compares each area with the table.
+     - ``tests/test_headersize.py``
      - Built.
