@@ -31,6 +31,7 @@ build/lib and build/verilog keep the last whole run, which is what the rebuilt c
 Cells that are not drawn yet are left out, and the command says so.
 A cell with no signal port, such as tap_1 and fill_1, gets its area and supply pins only.
 A cell whose outputs are constants, tiehl, gets one leakage operating point and no arcs.
+A power switch, headsw_8, gets its pin's capacitance and one leakage state, as set out under Power switches.
 
 Limits for the block
 --------------------
@@ -259,6 +260,9 @@ Second computations
    * - dff_1 setup and hold of rising and falling D
      - a sweep of the D edge on a timeline and waveforms of the test's own, read with wrdata, nine gaps across the bracket and seven more inside the step where the flop starts to fail, with the far delay taken at the widest gap
      - 1.5 steps of the bisection, 3/128 of the bracket
+   * - headsw_8 rise and fall capacitance of SLEEP (``tests/test_header_library.py``)
+     - the mean over SLEEP's swing of the small-signal capacitance, from an AC run at 1 MHz at 36 levels from VSS to VDDAO
+     - 2 %
 
 Two more second computations run on netlists from ``signoff extract``.
 
@@ -478,3 +482,36 @@ A retention flop also names its save pin and its restore pin, and its model has 
 SAVE high copies the state into it, and NRESTORE low copies it back into the state.
 A rising CLK edge stores D only while NRESTORE is high, as the cell's slave gate is then off.
 
+Power switches
+~~~~~~~~~~~~~~
+
+headsw_8 connects the switched VDD to VDDAO while SLEEP is low, and has no logic output.
+``logic.SWITCHES`` names its pin, the supply it switches from and the switched rail, and the netlist must have SLEEP as its one signal port besides VDD, VDDAO and VSS.
+signoff's configuration lets a bench stand in for its logic and arcs, so no signoff check simulates its Liberty figures again.
+
+- SLEEP's capacitance is the charge that its source delivers over each edge, less the gate's steady current, divided by the swing, at the grid's middle slew, as for the other inputs. SLEEP swings from VSS to VDDAO, since always-on logic drives it.
+- During the edges a source holds VDD at the corner's vdd, as the domain's capacitance would. The window is ten ramps, and it is run again ten times longer while the charge over its first half differs by more than 1 % from that over all of it.
+- The leakage is one DC operating point of the off switch, SLEEP at VDDAO and VDD at VSS, as in a sleeping domain. It sums the power that VDDAO and SLEEP's source deliver.
+
+The Liberty cell is a coarse-grain switch, and OpenSTA and Yosys read it without a warning.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - group
+     - attributes
+   * - cell
+     - ``switch_cell_type : coarse_grain``, ``dont_use`` and ``dont_touch``, so that synthesis never places it
+   * - ``pg_pin (VDDAO)``
+     - ``pg_type : primary_power``
+   * - ``pg_pin (VDD)``
+     - ``pg_type : internal_power``, ``direction : output``, ``switch_function : "SLEEP"``, ``pg_function : "VDDAO"``
+   * - ``pg_pin (VSS)``
+     - ``pg_type : primary_ground``
+   * - ``pin (SLEEP)``
+     - ``switch_pin : true``, ``related_power_pin : VDDAO``, and the capacitances
+   * - ``leakage_power``
+     - ``when : "SLEEP"``, equal to ``cell_leakage_power``
+
+Its Verilog module has the input SLEEP alone and no body.

@@ -1,4 +1,5 @@
 import glob
+import math
 import os
 import re
 import threading
@@ -43,6 +44,7 @@ class Cell:
     inputs: list
     arcs: list
     flop: logic.Flop = None
+    switch: logic.Switch = None
 
     @property
     def outputs(self):
@@ -209,6 +211,9 @@ def load_cell(config, name, root="."):
     if problems:
         raise CharacteriseError("; ".join(problems))
     signals = [p for p in ports if p not in logic.SUPPLIES]
+    switch = logic.SWITCHES.get(name)
+    if switch:
+        return _switch_cell(name, path, text, ports, signals, switch)
     texts = logic.FUNCTIONS.get(name, {})
     if signals and not texts:
         raise CharacteriseError(f"{name}: signal ports {signals} but no function is known for the cell")
@@ -240,6 +245,16 @@ def _flop_cell(name, text, ports, functions, inputs, flop):
     if len(functions) != 1:
         raise CharacteriseError(f"{name}: a flop is characterised with one output, it has {list(functions)}")
     return Cell(name, text, ports, functions, inputs, flop.arcs(list(functions)), flop)
+
+
+def _switch_cell(name, path, text, ports, signals, switch):
+    if signals != [switch.pin]:
+        raise CharacteriseError(f"{name}: a power switch has the one signal port {switch.pin}, "
+                                f"{path} has {signals or 'none'}")
+    missing = [port for port in (switch.supply, switch.switched, "VSS") if port not in ports]
+    if missing:
+        raise CharacteriseError(f"{name}: supplies {missing} of the switch are not ports of {path}")
+    return Cell(name, text, ports, {}, [switch.pin], [], switch=switch)
 
 
 def supply_voltages(config, cell, corner):
@@ -377,6 +392,72 @@ def leakage_deck(cell, corner, voltages):
         figures.append(f"leak{index}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", figures
+
+
+# POWER SWITCHES
+
+# the pin's window is this many ramps, and widened tenfold while its charge still moves
+SWITCH_HALF_PER_RAMP = 10
+SWITCH_STEPS_PER_RAMP = 50
+# share by which the charge over the first half of the window may differ from that over all of it
+SWITCH_SETTLED = 0.01
+
+
+def switch_deck(cell, corner, voltages, slew, half):
+    """The off switch at its operating point, then one rise and one fall of its pin from VSS to the
+    supply, each edge followed by `half` s. The switched rail sits at VSS for the operating point, as
+    in a sleeping domain, and at its own voltage for the edges, as the domain's capacitance holds it."""
+    switch = cell.switch
+    pin = _node(switch.pin)
+    swing = voltages[switch.supply]
+    ramp = slew * RAMP_PER_SLEW
+    lines = [spice.header(corner.process, corner.vdd, corner.temp,
+                          f"{cell.name} switch at {corner.name}").rstrip("\n"),
+             f".param rail=0 low={switch.off_level * swing:.6g} high={swing:.6g}",
+             spice.subcircuits(cell.netlist).rstrip("\n"),
+             "Xdut " + " ".join(_node(p) for p in cell.ports) + f" {cell.name}"]
+    for port, volts in voltages.items():
+        lines.append(f"V{port.lower()} {_node(port)} 0 " + ("{rail}" if port == switch.switched else f"{volts:.6g}"))
+    times = (ramp, 2 * ramp, ramp + half, 2 * ramp + half)
+    lines.append(f"Vin_{pin} {pin} 0 pwl(0 {{low}} {_g(times[0])} {{low}} {_g(times[1])} {{high}} "
+                 f"{_g(times[2])} {{high}} {_g(times[3])} {{low}})")
+    power = " + ".join([f"v({_node(port)})*i(v{port.lower()})" for port in voltages] + [f"v({pin})*i(vin_{pin})"])
+    lines += [".control", 'echo "point leak"', "op", f"let p = -({power})", 'echo "leak = $&p"', "destroy all",
+              'echo "point edges"', f"alterparam rail={voltages[switch.switched]:.6g}", "alterparam low=0", "reset"]
+    step = ramp / SWITCH_STEPS_PER_RAMP
+    lines.append(f"tran {_g(step)} {_g(2 * ramp + 2 * half)} 0 {_g(step)}")
+    figures = ["leak"]
+    for edge, start in (("rise", ramp), ("fall", ramp + half)):
+        tail = start + (1 - TAIL) * half
+        lines += [f"meas tran mq_{edge} integ i(vin_{pin}) from={_g(start)} to={_g(tail)}",
+                  f"meas tran mh_{edge} integ i(vin_{pin}) from={_g(start)} to={_g(start + (1 - TAIL) * half / 2)}",
+                  f"meas tran mg_{edge} avg i(vin_{pin}) from={_g(tail)} to={_g(start + half)}"]
+        for figure in "qhg":
+            lines.append(f'echo "{figure}_{edge} = $&m{figure}_{edge}"')
+            figures.append(f"{figure}_{edge}")
+    lines += ["destroy all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", figures
+
+
+def switch_edges(values, half, where):
+    """Leakage (W) and the charge that each edge of the pin draws (pC), less the gate's steady current,
+    and whether each charge has settled within the first half of its window."""
+    leakage = values["leak"]
+    if not (math.isfinite(leakage) and leakage > 0):
+        raise CharacteriseError(f"{where}: leakage of the off switch is {leakage} W, not a positive number")
+    window = (1 - TAIL) * half
+    charges, settled = {}, True
+    for edge in ("rise", "fall"):
+        # the source's current flows into its + node while the pin charges, so rising input charge is -q
+        sign = -1 if edge == "rise" else 1
+        whole = sign * (values[f"q_{edge}"] - values[f"g_{edge}"] * window) * 1e12
+        early = sign * (values[f"h_{edge}"] - values[f"g_{edge}"] * window / 2) * 1e12
+        if not (math.isfinite(whole) and whole > 0):
+            raise CharacteriseError(f"{where}: the pin's {edge} draws {whole} pC, not a positive charge")
+        if not abs(whole - early) <= SWITCH_SETTLED * whole:
+            settled = False
+        charges[edge] = whole
+    return leakage, charges, settled
 
 
 # RUNS

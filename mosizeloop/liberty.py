@@ -347,6 +347,8 @@ def grid_limits(cells):
 def cell_lines(result, top_load):
     """A cell's group. An output without arcs, such as a tie cell's, may drive the library's top load."""
     cell = result.cell
+    if cell.switch:
+        return switch_lines(result)
     out = [f"  cell ({cell.name}) {{", f"    area : {_num(result.area)};"]
     supplies = [p for p in cell.ports if p in logic.SUPPLIES]
     if not cell.functions:
@@ -420,6 +422,46 @@ def cell_lines(result, top_load):
             out.append("      }")
         out.append("    }")
     out.append("  }")
+    return out
+
+
+def switch_lines(result):
+    """A coarse-grain header. Synthesis must never place it, so it is dont_use and dont_touch."""
+    cell, switch = result.cell, result.cell.switch
+    out = [f"  cell ({cell.name}) {{", f"    area : {_num(result.area)};",
+           "    dont_touch : true;", "    dont_use : true;",
+           "    switch_cell_type : coarse_grain;"]
+    for port in (p for p in cell.ports if p in logic.SUPPLIES):
+        out += [f"    pg_pin ({port}) {{", f"      voltage_name : {port};"]
+        if port == switch.switched:
+            off = logic.when(switch.off)
+            out += ["      pg_type : internal_power;", "      direction : output;",
+                    f'      switch_function : "{off}";', f'      pg_function : "{switch.supply}";']
+        elif port == switch.supply:
+            out.append("      pg_type : primary_power;")
+        else:
+            out.append(f"      pg_type : {PG_TYPES[port]};")
+        out.append("    }")
+    if len(result.leakage) != 1:
+        raise LibertyError(f"{cell.name}: a switch has one leakage state, the off one; it has {len(result.leakage)}")
+    # the off switch with its switched rail at VSS, as in a sleeping domain
+    state, value = result.leakage[0]
+    out += [f"    cell_leakage_power : {_num(value)};",
+            "    leakage_power () {",
+            f'      when : "{logic.when(state)}";',
+            f"      value : {_num(value)};",
+            "    }"]
+    rise, fall = result.capacitance[switch.pin]
+    out += [f"    pin ({switch.pin}) {{",
+            "      direction : input;",
+            "      switch_pin : true;",
+            f"      related_power_pin : {switch.supply};",
+            "      related_ground_pin : VSS;",
+            f"      capacitance : {_num((rise + fall) / 2)};",
+            f"      rise_capacitance : {_num(rise)};",
+            f"      fall_capacitance : {_num(fall)};",
+            "    }",
+            "  }"]
     return out
 
 

@@ -171,6 +171,8 @@ class CornerRun:
     def run_cell(self, cell):
         area = cell_area(self.config, cell, self.root)
         result = CellResult(cell, self.voltages(cell), area)
+        if cell.switch:
+            return self.run_switch(cell, result)
         if not cell.functions:
             return result
         if not cell.arcs:
@@ -189,6 +191,29 @@ class CornerRun:
             result.leakage.append((state, values[f"leak{index}"] * 1e9))
         result.capacitance = self.capacitance(cell, tables)
         return result
+
+    def run_switch(self, cell, result):
+        """The pin's charge over its swing at the grid's middle slew, as for other inputs, and the
+        leakage of the off switch."""
+        switch = cell.switch
+        slew = self.grid(cell).middle()[0] * 1e-9
+        half = ch.SWITCH_HALF_PER_RAMP * slew * ch.RAMP_PER_SLEW
+        where = f"{cell.name} at {self.corner.name}"
+        for attempt in range(PROBE_TRIES):
+            deck, figures = ch.switch_deck(cell, self.corner, result.voltages, slew, half)
+            described = {"leak": f"{switch.pin} off, {switch.switched} at VSS",
+                         "edges": f"{switch.pin} slew {slew * 1e9:.4g} ns, window {half * 1e9:.4g} ns"}
+            values = self.runner.submit((cell.name, self.corner.name), f"switch{attempt}", deck, figures,
+                                        described).result()
+            leakage, charges, settled = ch.switch_edges(values, half, where)
+            if settled:
+                result.leakage.append((switch.off, leakage * 1e9))
+                swing = result.voltages[switch.supply]
+                result.capacitance[switch.pin] = (charges["rise"] / swing, charges["fall"] / swing)
+                return result
+            half *= 10
+        raise ch.CharacteriseError(f"{where}: the charge of {switch.pin} still moves at the end of a "
+                                   f"{half / 10 * 1e9:.4g} ns window")
 
     def choose_sides(self, cell, grid):
         s_lo, s_hi = grid.slews[0] * 1e-9, grid.slews[-1] * 1e-9

@@ -3,7 +3,8 @@ import re
 from dataclasses import dataclass
 
 # Output functions of every cell that has logic, in Liberty's syntax. Cells without an entry
-# and without signal ports (tap_1, fill_1) are physical only.
+# and without signal ports (tap_1, fill_1) are physical only. A power switch in SWITCHES has an
+# input and no logic output.
 FUNCTIONS = {
     "inv_1": {"Y": "!A"},
     "buf_2": {"X": "A"},
@@ -53,6 +54,24 @@ class Flop:
 FLOPS = {"dff_1": Flop("CLK", "D"),
          "rdff_1": Flop("CLK", "D", tied=(("NRESTORE", 1), ("SAVE", 0)), save="SAVE", restore="NRESTORE",
                         tied_supply="VDDAO")}
+
+
+@dataclass(frozen=True)
+class Switch:
+    """A power switch with no logic output. The switched rail follows supply while pin is away from
+    off_level. The pin swings between VSS and supply, the rail of the always-on logic that drives it."""
+    pin: str
+    supply: str
+    switched: str
+    off_level: int = 1
+
+    @property
+    def off(self):
+        return {self.pin: self.off_level}
+
+
+SWITCHES = {"headsw_8": Switch("SLEEP", supply="VDDAO", switched="VDD")}
+
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
 
