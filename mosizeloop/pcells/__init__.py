@@ -1,11 +1,11 @@
 import klayout.db as db
 
-from .cells import DRAWERS, SIZED, draw
+from .cells import DOUBLE_HEIGHT, DRAWERS, SIZED, draw
 from .draw import LayoutError
 
 LIBRARY_NAME = "mosize"
 
-__all__ = ["DRAWERS", "SIZED", "LayoutError", "draw", "register"]
+__all__ = ["DOUBLE_HEIGHT", "DRAWERS", "SIZED", "LayoutError", "draw", "register"]
 
 
 INVERTER_SIZES = [("wn", "NMOS width (um)", 0.15), ("ln", "NMOS length (um)", 0.25),
@@ -39,6 +39,8 @@ PARAMETERS["rdff_1"] = PARAMETERS["dff_1"] + [
 ]
 PARAMETERS["tiehl"] = [("wn", "L_LO pull-down NMOS width (um)", 0.3), ("ln", "NMOS length (um)", 0.25),
                        ("wp", "L_HI pull-up PMOS width (um)", 0.6), ("lp", "PMOS length (um)", 0.25)]
+
+PARAMETERS["headsw_8"] = [("wp", "PMOS finger width (um)", 1.2), ("lp", "PMOS finger length (um)", 0.45)]
 
 
 class CellPCell(db.PCellDeclarationHelper):
