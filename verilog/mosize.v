@@ -68,6 +68,10 @@ module rdff_1 (D, CLK, SAVE, NRESTORE, Q);
   endspecify
 endmodule
 
+module headsw_8 (SLEEP);
+  input SLEEP;
+endmodule
+
 module tiehl (L_HI, L_LO);
   output L_HI;
   output L_LO;
