@@ -61,7 +61,8 @@ Sites and rails
   eight horizontal Metal1 tracks at the kit's 0.42 um pitch, counted from the VSS edge, and the
   vertical Metal2 grid is the kit's 0.48 um pitch from the cell origin.
 * ``mosize_site_double`` is 0.48 um by 6.72 um. It is kept for the header headsw_8, which spans two
-  rows with its switched VDD rails at both edges and VSS in the middle.
+  rows with its switched VDD rails at both edges and VSS in the middle. The block flips its first row,
+  so every double row starts on a VDD edge.
 * The VSS rail is Metal1 centred on y = 0 and the switched VDD rail is Metal1 centred on y = 3.36,
   both rail_width wide and across the full cell width.
 * The always-on VDDAO rail is Metal2 across the full cell width, from vddao_rail_bottom to
@@ -84,7 +85,8 @@ Wells and implants
 * Every P+ active keeps pplus_edge_margin from the cell sides. Beside a tap_1 the pSD of a logic
   cell ends at the cell side, and this margin is the pSD enclosure of "SG13G2 Layout Rules"
   rule pSD.c. N+ active keeps nplus_edge_margin, half of the active space Act.b rounded up.
-* The substrate is biased to VSS through tap_1 only.
+* The substrate is biased to VSS through tap_1 only. headsw_8 alone ties its two N-wells to VDDAO
+  itself, so that its extraction with wire resistance sees the fingers' bodies on VDDAO.
 
 Pins
 ----
@@ -97,6 +99,8 @@ Pins
   top track at 2.52 um may exist, but it is never the only landing of a pin, and the pin's label
   stands on a landing that meets these bounds.
 * VDD and VSS pins are the Metal1 rails and VDDAO is the Metal2 rail.
+* headsw_8 joins its two VDD rails by a Metal2 strap across its middle VSS rail, the one Metal2
+  shape of the library outside a row's inner bounds. No VSS via stack may land on a headsw_8.
 * No via stack lands on a VDD edge. The only Via1s near a VDD edge join Metal1 to VDDAO, in tap_1
   and in rdff_1, and they touch no VDD metal. VSS edges keep their via stacks.
 * Logic cells route in Metal1 alone, except dff_1 and rdff_1, which cannot. They cross their own

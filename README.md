@@ -4,7 +4,7 @@ mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up t
 
 ## Cells drawn now
 
-inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C, tt_1p20V_25C and ss_0p3325V_m40C. The last is the block's setup corner, the switched VDD after the header's 5 % drop with VDDAO and the N-wells held at 0.35 V. dff_1 is the first flip-flop (doc/dff_1.rst), rdff_1 is dff_1 with a balloon latch on VDDAO that keeps its state while VDD is off (doc/rdff_1.rst), and tiehl gives synthesis its constants (doc/tiehl.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1, headsw_8) are not drawn yet, and their items stand in signoff/pending.
+inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, headsw_8, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C, tt_1p20V_25C and ss_0p3325V_m40C. The last is the block's setup corner, the switched VDD after the header's 5 % drop with VDDAO and the N-wells held at 0.35 V. dff_1 is the first flip-flop (doc/dff_1.rst), rdff_1 is dff_1 with a balloon latch on VDDAO that keeps its state while VDD is off (doc/rdff_1.rst), tiehl gives synthesis its constants (doc/tiehl.rst), and headsw_8 is the two-row PMOS header that switches a domain's VDD (doc/headsw_8.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1) are not drawn yet, and their items stand in signoff/pending.
 
 ## Tools
 
@@ -29,7 +29,9 @@ We work in Python 3.11, the `python3` on PATH (or `make PYTHON=python3.11`). `PD
 
 `make` installs the package and its test extra into that Python when they are missing, then builds the library's views under build/. It draws the cells (GDS, CDL and LEF), has `signoff extract` write the netlists that signoff simulates, and characterises them into Liberty and Verilog with `mosize lib` (doc/characterisation.rst). It rebuilds only what is older than its sources, and stamps in build/stamp/ record each step.
 
-`make check` runs pytest, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. Then it prints signoff/pending, and it fails when either sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH. `make test` runs pytest alone.
+`make check` runs pytest and `make rows`, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. Then it prints signoff/pending, and it fails when either sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH. `make test` runs pytest alone.
+
+`make rows` stands in for signoff's drc and abutment of the two-row headsw_8. signoff places that cell with the lower single row upright, while the block flips it, so `make rows` places the block's own flips around the header and runs the kit's KLayout decks on them (doc/headsw_8.rst). Those two signoff items stand in signoff/pending with a reason that starts with 'tool:'.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, with its reason.
 
@@ -52,7 +54,7 @@ signoff/kitref.toml runs the same characteriser on the kit's sg13g2_inv_1 and sg
 |---|---|
 | mosizeloop/ | the package, with PCells in pcells/ |
 | cells/CELL/ | the CDL template CELL.cdl and sizing.toml |
-| data/ | committed sweep tables behind each sizing, in data/dcstart/ and data/flopsize/, each beginning with the command that wrote it |
+| data/ | committed sweep tables behind each sizing, in data/dcstart/, data/flopsize/ and data/headersize/, each beginning with the command that wrote it |
 | benches/ | the specification's benches for signoff, plain ngspice decks; mosizeloop/retention.py turns the retention bench's log into its figures |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
 | signoff/ | mosize.toml, kitref.toml, their locked limits, pending |
