@@ -1,6 +1,9 @@
 header on-resistance, on and off current and wake time of headsw_8
-* Every bias follows VDDAO, so ss_0p3325V_m40C with its VDD below VDDAO gets the same bench.
+* The on state holds the switched VDD at a drop of 5 % of VDDAO, or at the corner's VDD where a corner
+* sets it lower, as for a larger drop. ss_0p3325V_m40C sets it at the same 5 %, so every locked corner
+* is judged at the 5 % drop.
 .param drop=0.05
+.param vdd_on={min(vdd, (1-drop)*vddao)}
 * The wake load is a fixed 10 pF, so that wake times compare across corners and sizes. The block's
 * own wake follows from its switched capacitance per header, which it has yet to measure.
 .param wake_load=10p
@@ -12,7 +15,7 @@ Vhigh high 0 {vddao}
 * ON STATE
 * The cell and eight ideal fingers of its own size share one source at the drop, each through its
 * own meter, so the two on-resistances are taken at the same bias and in the same run.
-Vdrop dropped 0 {(1-drop)*vddao}
+Vdrop dropped 0 {vdd_on}
 Vcell_on vdd_cell dropped 0
 Videal_on vdd_ideal dropped 0
 Xon low vdd_cell vddao 0 headsw_8

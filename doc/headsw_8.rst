@@ -150,7 +150,8 @@ header, which stands in for logic and arcs.
   below it. Every junction is closed with tap_1, because the kit's latch-up rules run under these options.
   ``make check`` runs it after pytest.
 
-The bench benches/header.sp biases everything from VDDAO and prints these figures.
+The bench benches/header.sp biases everything from VDDAO. It holds VDD at the 5 % drop for the on state,
+or at the corner's VDD where a corner sets it lower, and prints these figures.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -181,8 +182,8 @@ Results
 
 The figures below come from ``signoff sim signoff/mosize.toml header --corner C`` on each of the four
 corners at 57e5d27, on the netlist of ``signoff extract signoff/mosize.toml headsw_8`` with wire
-resistance. ss_0p3325V_m40C gives the same figures as ss_0p35V_m40C, because the bench biases from VDDAO
-alone.
+resistance. ss_0p3325V_m40C gives the same figures as ss_0p35V_m40C, because its VDD lies at the same 5 %
+drop under VDDAO and the bench biases from VDDAO.
 
 .. list-table:: headsw_8 at W 1.4 um, L 0.30 um
    :header-rows: 1

@@ -465,7 +465,7 @@ Balloon-cut faults
 Two [[fault]] entries of signoff/mosize.toml cut the balloon latch's inner node, the drains of the balloon
 feedback (MN20 and MP20), from node balloon.
 Both patches say in their first lines that they are deliberate test bugs, and signoff applies them to a copy of
-the project, where ``make cells`` draws the cells again.
+the project, where ``python3 -m mosizeloop.cli cells`` draws the cells again with the copy's own package.
 
 .. list-table:: Faults in ``signoff run signoff/mosize.toml`` on commit 2e92dae
    :header-rows: 1
