@@ -1,12 +1,11 @@
 import klayout.db as db
 
 from .. import template as tp
-from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONT_SPACE, CONT_TO_GATE, CONTACT_PAD, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE,
-                   POLY_ENCLOSES_CONT, WELL_TO_ACTIV, Canvas, LayoutError, cell_width, left_part, right_part,
-                   sizes_nm)
+from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONT_SPACE, CONT_TO_GATE, CONTACT_PAD, METAL1_AREA, METAL1_ENDCAP,
+                   METAL1_SPACE, POLY_ENCLOSES_CONT, WELL_TO_ACTIV, Canvas, LayoutError, cell_width, left_part,
+                   right_part, sizes_nm)
 
 HEIGHT = 2 * tp.ROW_HEIGHT
-FINGERS = 8
 # four fingers in each row, between source strips at both ends: S D S D S
 COLUMNS = ("VDDAO", "VDD", "VDDAO", "VDD", "VDDAO")
 STRAP_COLUMN = 1
@@ -76,11 +75,12 @@ def contact_bottoms(width):
     return [CONTACT_TOP - CONT - k * (CONT + CONT_SPACE) for k in range(count)]
 
 
-def check(width, length):
+def check(width):
     if width < NARROWEST:
         raise LayoutError(f"PMOS finger width {width} nm is under {NARROWEST} nm, the least that holds a contact")
     if width > WIDEST:
-        raise LayoutError(f"PMOS finger width {width} nm reaches out of the N-well enclosure; the widest is {WIDEST} nm")
+        raise LayoutError(f"PMOS finger width {width} nm reaches out of the N-well enclosure; "
+                          f"the widest is {WIDEST} nm")
 
 
 class Halves:
@@ -104,7 +104,7 @@ class Halves:
 def draw_headsw_8(layout, cell, sizes):
     s = sizes_nm(sizes, names=("wp", "lp"))
     width, length = s["wp"], s["lp"]
-    check(width, length)
+    check(width)
     xs = columns_x(length)
     gates = [x + pitch(length) // 2 for x in xs[:-1]]
     cell_w = width_for(length)
@@ -116,13 +116,13 @@ def draw_headsw_8(layout, cell, sizes):
 
     # RAILS AND WELLS
     half = tp.RAIL_WIDTH // 2
+    reach = tp.ROW_HEIGHT - tp.VDDAO_RAIL_BOTTOM
     for y in (0, HEIGHT):
         canvas.box("metal1", 0, y - half, cell_w, y + half, net="VDD")
-        canvas.box("metal2", 0, y - (tp.ROW_HEIGHT - tp.VDDAO_RAIL_BOTTOM), cell_w, y + (tp.ROW_HEIGHT - tp.VDDAO_RAIL_BOTTOM))
+        canvas.box("metal2", 0, y - reach, cell_w, y + reach)
         canvas.label("VDD", cell_w // 2, y)
         canvas.label("VDDAO", cell_w // 2, y, layer="metal2")
-        canvas.cell.shapes(canvas.layers["metal2_pin"]).insert(
-            db.Box(0, y - (tp.ROW_HEIGHT - tp.VDDAO_RAIL_BOTTOM), cell_w, y + (tp.ROW_HEIGHT - tp.VDDAO_RAIL_BOTTOM)))
+        canvas.cell.shapes(canvas.layers["metal2_pin"]).insert(db.Box(0, y - reach, cell_w, y + reach))
     canvas.box("metal1", 0, tp.ROW_HEIGHT - half, cell_w, tp.ROW_HEIGHT + half, net="VSS")
     canvas.label("VSS", cell_w // 2, tp.ROW_HEIGHT)
     rows.box("nwell", -tp.NWELL_SIDE, tp.NWELL_BOTTOM, cell_w + tp.NWELL_SIDE, tp.NWELL_TOP)
