@@ -10,7 +10,7 @@ import pytest
 from mosizeloop import build, kit, lef, pcells, sizing
 from mosizeloop.pcells import header
 
-from test_template import NOTE, landing_problems
+from test_template import NOTE, cell_regions, landing_problems
 
 ROOT = Path(__file__).resolve().parents[1]
 HEIGHT = 2 * NOTE["row_height"]
@@ -20,20 +20,7 @@ SIZES = sizing.load(ROOT / "cells" / "headsw_8" / "sizing.toml")
 
 
 def regions(layout):
-    cell = layout.top_cells()[0]
-    layers = kit.layers()
-
-    def region(name):
-        index = layout.find_layer(*layers[name])
-        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
-
-    def texts(name):
-        index = layout.find_layer(*layers[name])
-        if index is None:
-            return []
-        return [(s.text_string, s.text_pos) for s in cell.each_shape(index) if s.is_text()]
-
-    return region, texts
+    return cell_regions(layout)[1:]
 
 
 @pytest.fixture(scope="module")
@@ -199,8 +186,9 @@ def test_pcell_library_draws_the_same():
 
 # PLANTED FAULT
 
-@pytest.mark.skipif(shutil.which("patch") is None, reason="patch is not installed")
 def test_contact_fault_takes_every_contact_of_one_outer_strip(tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "mosizeloop", copy / "mosizeloop", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "cells", copy / "cells")

@@ -44,6 +44,10 @@ def built(tmp_path_factory):
 def read_cell(path):
     layout = db.Layout()
     layout.read(str(path))
+    return cell_regions(layout)
+
+
+def cell_regions(layout):
     cell = layout.top_cells()[0]
     layers = kit.layers()
 
