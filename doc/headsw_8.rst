@@ -295,6 +295,10 @@ Faults
        in the CDL template, so LVS matches and the extracted cell conducts through seven fingers.
      - spec:headsw_8_ron_ratio, as R(7) is 1.14 times R(8)
 
+``signoff run signoff/mosize.toml --only faults`` at 577b5df caught both. LVS of the first found two device
+groups and an unmatched net on the bare strip. With the second, ron_ratio read 1.143 to 1.173 over the twelve
+corners and temperatures, against at most 1.025 for the whole cell.
+
 In the block
 ------------
 
