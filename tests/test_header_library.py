@@ -7,7 +7,9 @@ import pytest
 
 from mosizeloop import characterise as ch
 from mosizeloop import config as cf
-from mosizeloop import liberty, library, logic, sizing, spice, verilog
+from mosizeloop import liberty, library, logic, spice, verilog
+
+from test_library import schematic_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "headsw_8"
@@ -43,19 +45,13 @@ END {CELL}
 """
 
 
-def schematic_netlist():
-    """The header's schematic as a netlist; these tests check the characteriser, not the layout."""
-    sizes = sizing.load(ROOT / "cells" / CELL / "sizing.toml")
-    return spice.subcircuits(sizing.render_cdl(ROOT / "cells" / CELL / f"{CELL}.cdl", sizes))
-
-
 def project(folder, netlist=None):
     folder = Path(folder)
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
     (folder / "netlists").mkdir(exist_ok=True)
     (folder / "signoff" / "unit.toml").write_text(CONFIG)
     (folder / "cell.lef").write_text(LEF)
-    (folder / "netlists" / f"{CELL}.spice").write_text(schematic_netlist() if netlist is None else netlist)
+    (folder / "netlists" / f"{CELL}.spice").write_text(schematic_netlist(CELL) if netlist is None else netlist)
     return cf.load("signoff/unit.toml", folder)
 
 
@@ -88,7 +84,7 @@ def test_sleep_capacitance_against_small_signal_sweep(characterised, tmp_path):
         lines += [f"alterparam bias={level:.6g}", "reset", f"ac lin 1 {frequency:g} {frequency:g}",
                   f"let c = -imag(i(vsleep)) / (2 * pi * {frequency:g})", f'echo "c{index} = $&c"', "destroy all"]
     lines += [".endc", ".end"]
-    deck = spice.header("tt", VDD, 25) + schematic_netlist() + "\n".join(lines) + "\n"
+    deck = spice.header("tt", VDD, 25) + schematic_netlist(CELL) + "\n".join(lines) + "\n"
     log = spice.run(deck, tmp_path)
     found = spice.printed(log, [f"c{index}" for index in range(len(levels))])
     curve = np.array([found[f"c{index}"] for index in range(len(levels))])

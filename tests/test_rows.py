@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mosizeloop import build, pcells, rows
+from mosizeloop import build, rows
 from mosizeloop import template as tp
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -1,14 +1,12 @@
-import math
-
 import klayout.db as db
 
 from .. import template as tp
-from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_AREA, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
+from .draw import (CONT, CONTACT_PAD, GATE_SPACE, METAL1_ENDCAP, METAL1_SPACE, METAL2_SPACE,
                    PAD, POLY_CONT_TO_ACTIV, POLY_TO_ACTIV, STACK,
                    Canvas, Gate, LayoutError, NoLandingError, Row, Slot, SlotStrip, Strip, cell_width,
                    contact_stack, draw_frame, landing_tracks, lowest_track, pin_landing, poly_contact, sizes_nm)
 from .header import draw_headsw_8
-from .route import LANDING_LONG, LANDING_SHORT, M1, M2, VIA_HALF, Net, Router, RoutingError, Terminal
+from .route import M1, M2, Net, Router, RoutingError, Terminal, vddao_landing, vddao_via
 
 PAD_METAL_HALF = CONT // 2 + METAL1_ENDCAP
 WIRE_HALF = 80
@@ -197,10 +195,6 @@ RDFF_ROUNDS = 70
 RDFF_PITCH = (480,)
 RDFF_SEEDS = tuple(range(1, 25))
 VDD_CONTACT = 2940
-# A VDDAO source reaches the rail through a Via1 on a landing that ends one Metal1 space under the VDD rail,
-# as in tap_1. A tail down the contact column gives the landing its Metal1 area.
-VDDAO_LANDING_TOP = tp.ROW_HEIGHT - tp.RAIL_WIDTH // 2 - METAL1_SPACE
-METAL2_ENCLOSES_VIA = 5
 STACK_NODES = ("master_n", "master_p", "slave_n", "slave_p", "slave_gate_n", "slave_gate_p", "slave_hold_n",
                "slave_hold_p", "restore_n", "restore_p", "save_n", "save_p", "balloon_n", "balloon_p")
 # tracks each net runs along by choice: the latch nodes at the PMOS drain contacts, the inverter outputs
@@ -617,20 +611,6 @@ def _slot_keys(slots):
     return [(slot.kind, key(slot.n), key(slot.p)) for slot in slots]
 
 
-def _vddao_landing(x):
-    bottom = VDDAO_LANDING_TOP - 2 * LANDING_SHORT
-    landing = db.Box(x - LANDING_LONG, bottom, x + LANDING_LONG, VDDAO_LANDING_TOP)
-    tail = 10 * math.ceil((METAL1_AREA - landing.area()) / CONT / 10)
-    return [landing, db.Box(x - CONT // 2, bottom - tail, x + CONT // 2, bottom)]
-
-
-def _vddao_via(x):
-    top = VDDAO_LANDING_TOP - (LANDING_SHORT - VIA_HALF)
-    if top - 2 * VIA_HALF - METAL2_ENCLOSES_VIA < tp.VDDAO_RAIL_BOTTOM:
-        raise LayoutError("VDDAO rail does not enclose the Via1 of a VDDAO source")
-    return db.Box(x - VIA_HALF, top - 2 * VIA_HALF, x + VIA_HALF, top)
-
-
 def _draw_flop(flop, layout, cell, s, pitch, onward, seed):
     slots = flop_slots(flop.groups(s), onward)
     # every PMOS contact region has the full row height, so that its drain contact sits on the contact
@@ -653,7 +633,7 @@ def _draw_flop(flop, layout, cell, s, pitch, onward, seed):
             statics.append(("m1", "VDD", db.Box(slot.x - CONT // 2 - METAL1_ENDCAP, VDD_CONTACT - CONT // 2,
                                                 slot.x + CONT // 2 + METAL1_ENDCAP, tp.ROW_HEIGHT)))
         if slot.kind == "diff" and slot.p == "VDDAO":
-            statics += [("m1", "VDDAO", box) for box in _vddao_landing(slot.x)]
+            statics += [("m1", "VDDAO", box) for box in vddao_landing(slot.x)]
 
     strip.add_bridges(flop.bridged, tp.NMOS_BOTTOM + FLOP_FINGER["split"] + POLY_TO_ACTIV,
                       FLOP_TRACKS[LOW_GAP_TRACK] + PAD // 2 + GATE_SPACE)
@@ -684,7 +664,7 @@ def _draw_flop(flop, layout, cell, s, pitch, onward, seed):
         if slot.p in ("VDD", "VDDAO"):
             _cont(canvas, slot.x, VDD_CONTACT)
         if slot.p == "VDDAO":
-            box = _vddao_via(slot.x)
+            box = vddao_via(slot.x)
             canvas.box("via1", box.left, box.bottom, box.right, box.top)
     pads = {}
     for net in nets:

@@ -1,9 +1,10 @@
 import klayout.db as db
 
 from .. import template as tp
-from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONT_SPACE, CONT_TO_GATE, CONTACT_PAD, METAL1_AREA, METAL1_ENDCAP,
-                   METAL1_SPACE, POLY_ENCLOSES_CONT, WELL_TO_ACTIV, Canvas, LayoutError, cell_width, left_part,
+from .draw import (ACTIV_ENCLOSES_CONT, CONT, CONT_SPACE, CONT_TO_GATE, CONTACT_PAD, METAL1_ENDCAP, METAL1_SPACE,
+                   POLY_ENCLOSES_CONT, WELL_TO_ACTIV, Canvas, LayoutError, cell_width, left_part,
                    right_part, sizes_nm)
+from .route import LANDING_LONG, LANDING_SHORT, VIA_HALF, vddao_landing, vddao_via
 
 HEIGHT = 2 * tp.ROW_HEIGHT
 # four fingers in each row, between source strips at both ends: S D S D S
@@ -19,13 +20,10 @@ NARROWEST = CONT + 2 * ACTIV_ENCLOSES_CONT
 GATE_ENDCAP = 180
 BAR = 200
 TRUNK = 200
-# The VDDAO landing ends one Metal1 space under the VDD rail, as rdff_1's balloon source does, and covers the
-# top contact of a source strip so that its Via1 sits over that contact.
-LANDING_TOP = tp.ROW_HEIGHT - tp.RAIL_WIDTH // 2 - METAL1_SPACE
-LANDING_HALF_WIDTH = 145
-LANDING_HEIGHT = 210
-VIA_HALF = 95
-VIA_BELOW_LANDING_TOP = 10
+# The VDDAO landing of rdff_1's balloon source covers the top contact of a source strip, so that its Via1 sits
+# over that contact.
+LANDING_HALF_WIDTH = LANDING_LONG
+LANDING_HEIGHT = 2 * LANDING_SHORT
 # The switched VDD of the two rows meets in a Metal2 strap across the VSS rail, landed on Metal1 tracks in each
 # row that stay inside the rows' inner Metal2 bounds.
 STRAP_TRACK = 2 * tp.TRACK_PITCH
@@ -100,6 +98,9 @@ class Halves:
             a, b = self.ys(y1, y2, upper)
             self.canvas.box(layer, x1, a, x2, b, net=net)
 
+    def shape(self, layer, box, net=None):
+        self.box(layer, box.left, box.bottom, box.right, box.top, net=net)
+
 
 def draw_headsw_8(layout, cell, sizes):
     s = sizes_nm(sizes, names=("wp", "lp"))
@@ -139,22 +140,18 @@ def draw_headsw_8(layout, cell, sizes):
         if net == "VDD":
             rows.box("metal1", x - CONT // 2, metal_bottom, x + CONT // 2, tp.ROW_HEIGHT, net="VDD")
         else:
-            rows.box("metal1", x - CONT // 2, metal_bottom, x + CONT // 2, LANDING_TOP, net="VDDAO")
-            rows.box("metal1", x - LANDING_HALF_WIDTH, LANDING_TOP - LANDING_HEIGHT, x + LANDING_HALF_WIDTH,
-                     LANDING_TOP, net="VDDAO")
-            via_top = LANDING_TOP - VIA_BELOW_LANDING_TOP
-            rows.box("via1", x - VIA_HALF, via_top - 2 * VIA_HALF, x + VIA_HALF, via_top)
+            landing = vddao_landing(x)[0]
+            rows.box("metal1", x - CONT // 2, metal_bottom, x + CONT // 2, landing.top, net="VDDAO")
+            rows.shape("metal1", landing, net="VDDAO")
+            rows.shape("via1", vddao_via(x))
 
     # WELL TIES
     x = tie_x(length)
     rows.box("activ", x - CONTACT_PAD // 2, TIE_BOTTOM, x + CONTACT_PAD // 2, ACTIVE_TOP)
     rows.box("cont", x - CONT // 2, CONTACT_TOP - CONT, x + CONT // 2, CONTACT_TOP)
-    tail = -(-(METAL1_AREA - 2 * LANDING_HALF_WIDTH * LANDING_HEIGHT) // CONT // 10) * 10
-    rows.box("metal1", x - CONT // 2, LANDING_TOP - LANDING_HEIGHT - tail, x + CONT // 2, LANDING_TOP, net="VDDAO")
-    rows.box("metal1", x - LANDING_HALF_WIDTH, LANDING_TOP - LANDING_HEIGHT, x + LANDING_HALF_WIDTH, LANDING_TOP,
-             net="VDDAO")
-    via_top = LANDING_TOP - VIA_BELOW_LANDING_TOP
-    rows.box("via1", x - VIA_HALF, via_top - 2 * VIA_HALF, x + VIA_HALF, via_top)
+    for box in vddao_landing(x):
+        rows.shape("metal1", box, net="VDDAO")
+    rows.shape("via1", vddao_via(x))
 
     # GATES AND SLEEP
     bar_top = active_bottom - GATE_ENDCAP

@@ -4,6 +4,7 @@ import random
 
 import klayout.db as db
 
+from .. import template as tp
 from .draw import (CONT, GATE_SPACE, LANDING_PAD_HALF_HEIGHT, LANDING_PAD_HALF_WIDTH, METAL1_AREA, METAL1_ENDCAP,
                    METAL1_SPACE, METAL2_SPACE, PAD, LayoutError)
 
@@ -41,6 +42,25 @@ SEED = 1
 PIN_TAG = ("pin",)
 
 M1, M2 = 0, 1
+
+# A VDDAO source reaches the rail through a Via1 on a landing that ends one Metal1 space under the VDD rail,
+# as in tap_1. A tail down the contact column gives the landing its Metal1 area.
+VDDAO_LANDING_TOP = tp.ROW_HEIGHT - tp.RAIL_WIDTH // 2 - METAL1_SPACE
+METAL2_ENCLOSES_VIA = 5
+
+
+def vddao_landing(x):
+    bottom = VDDAO_LANDING_TOP - 2 * LANDING_SHORT
+    landing = db.Box(x - LANDING_LONG, bottom, x + LANDING_LONG, VDDAO_LANDING_TOP)
+    tail = 10 * math.ceil((METAL1_AREA - landing.area()) / CONT / 10)
+    return [landing, db.Box(x - CONT // 2, bottom - tail, x + CONT // 2, bottom)]
+
+
+def vddao_via(x):
+    top = VDDAO_LANDING_TOP - (LANDING_SHORT - VIA_HALF)
+    if top - 2 * VIA_HALF - METAL2_ENCLOSES_VIA < tp.VDDAO_RAIL_BOTTOM:
+        raise LayoutError("VDDAO rail does not enclose the Via1 of a VDDAO source")
+    return db.Box(x - VIA_HALF, top - 2 * VIA_HALF, x + VIA_HALF, top)
 
 
 class RoutingError(LayoutError):
