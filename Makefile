@@ -63,6 +63,26 @@ lib: $(STAMP)/views
 	cp build/lib/mosize_*.lib lib/
 	cp build/verilog/mosize.v verilog/
 
+# THE ALU'S SYNTHESES
+# ours on the slow Liberty into build/alu/, the kit's No.2 and No.3 sets into build/alu_stdcell2/ and 3/
+BLOCK_FLOW := block/rtl/alu.v block/flow/synth.tcl block/flow/fanout.tcl \
+	$(addprefix mosizeloop/,synthesis.py netlist.py liberty.py kit.py)
+KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+BLOCK_OURS := lib/mosize_ss_0p3325V_m40C.lib lef/mosize_tech.lef lef/mosize.lef $(KIT_STDCELL)/lef/sg13g2_tech.lef
+BLOCK_KIT := block/flow/rdff_1_register.v $(KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	$(addprefix $(KIT_STDCELL)/lef/,sg13g2_tech.lef sg13g2_stdcell.lef)
+
+.PHONY: block
+block: $(STAMP)/block_mosize $(STAMP)/block_stdcell2 $(STAMP)/block_stdcell3
+
+$(STAMP)/block_mosize: $(BLOCK_FLOW) $(BLOCK_OURS) | install
+	@$(STAGE) block-mosize $(PYTHON) -m mosizeloop.synthesis mosize
+	@mkdir -p $(@D) && touch $@
+
+$(STAMP)/block_stdcell%: $(BLOCK_FLOW) $(BLOCK_KIT) | install
+	@$(STAGE) block-stdcell$* $(PYTHON) -m mosizeloop.synthesis stdcell$*
+	@mkdir -p $(@D) && touch $@
+
 # TESTS AND SIGN-OFF
 test: install
 	$(PYTHON) -m pytest -q
