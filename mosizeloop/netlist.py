@@ -233,8 +233,10 @@ def read_cells(paths, names):
         for path in paths:
             try:
                 group = liberty.cell_text(path, name)
-            except liberty.LibertyError:
-                continue
+            except liberty.LibertyError as error:
+                if str(error).endswith(f"no cell {name}"):
+                    continue
+                raise NetlistError(f"Liberty {error}") from None
             except OSError as error:
                 raise NetlistError(f"Liberty {path}: {error.strerror or error}") from None
             pins = {pin.args[0]: pin for pin in group.find("pin")}

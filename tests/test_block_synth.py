@@ -86,6 +86,13 @@ def test_cell_outside_liberty_fails(tmp_path):
         fanout(tmp_path / "synth.v")
 
 
+def test_garbled_liberty_fails(tmp_path):
+    text = LIBERTY.read_text().replace("cell (inv_1) {", "cell (inv_1) {\n    area 4.8;", 1)
+    (tmp_path / "cells.lib").write_text(text)
+    with pytest.raises(netlist.NetlistError, match="after 'area'"):
+        netlist.read_cells([tmp_path / "cells.lib"], {"inv_1"})
+
+
 def test_netlist_without_logic_nets_fails(tmp_path):
     (tmp_path / "synth.v").write_text("module alu (CLK); input CLK; endmodule")
     with pytest.raises(netlist.NetlistError, match="no logic net"):
@@ -165,3 +172,11 @@ def test_tool_failure_fails(tmp_path):
     broken = synthesis.Run(**{**synthesis.runs()["mosize"].__dict__, "liberty": "lib/mosize_missing.lib"})
     with pytest.raises(synthesis.SynthesisError, match="yosys stopped"):
         synthesis.synthesise(broken, ROOT, tmp_path)
+
+
+
+def test_kit_has_no_oai22():
+    path = Path(synthesis.runs()["stdcell3"].liberty)
+    names = re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", path.read_text(), re.M)
+    assert "sg13g2_a22oi_1" in names
+    assert not [name for name in names if "o22" in name]
