@@ -66,7 +66,7 @@ lib: $(STAMP)/views
 # THE ALU'S SYNTHESES
 # ours on the slow Liberty into build/alu/, the kit's No.2 and No.3 sets into build/alu_stdcell2/ and 3/
 BLOCK_FLOW := block/rtl/alu.v block/flow/synth.tcl block/flow/fanout.tcl \
-	$(addprefix mosizeloop/,synthesis.py netlist.py liberty.py kit.py)
+	$(addprefix mosizeloop/,synthesis.py netlist.py liberty.py logic.py kit.py)
 KIT_STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 BLOCK_OURS := lib/mosize_ss_0p3325V_m40C.lib lef/mosize_tech.lef lef/mosize.lef $(KIT_STDCELL)/lef/sg13g2_tech.lef
 BLOCK_KIT := block/flow/rdff_1_register.v $(KIT_STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
