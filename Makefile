@@ -5,6 +5,7 @@ export PDK := ihp-sg13g2
 
 CONFIG := signoff/mosize.toml
 KITREF := signoff/kitref.toml
+ALU := signoff/alu.toml
 KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1
 STAGE := scripts/stage
 MOSIZE := $(PYTHON) -m mosizeloop.cli
@@ -16,7 +17,7 @@ LIB_SOURCES := $(wildcard mosizeloop/*.py) $(wildcard signoff/*.toml) $(wildcard
 
 .PHONY: all install cells extract views kitref lef lib test rows signoff check clean
 
-all: views
+all: views block
 
 # INSTALL
 # The mosize command runs the checkout that the package was installed from, so a package installed
@@ -95,11 +96,16 @@ rows: $(STAMP)/cells
 signoff: $(STAMP)/views
 	signoff run $(CONFIG)
 
-check: $(STAMP)/views $(STAMP)/kitref
+# the block's early run judges the synthesised netlist's constraints, which the whole run can't reach
+# before the block is placed and routed
+check: $(STAMP)/views $(STAMP)/kitref block
 	@$(STAGE) pytest $(PYTHON) -m pytest -q
 	@$(STAGE) rows $(PYTHON) -m mosizeloop.rows
 	@$(STAGE) signoff-kitref signoff run $(KITREF)
-	@$(STAGE) signoff signoff run $(CONFIG); status=$$?; \
+	@status=0; \
+	$(STAGE) signoff signoff run $(CONFIG) || status=1; \
+	$(STAGE) signoff-alu-early signoff run $(ALU) --early build/alu/synth.v || status=1; \
+	$(STAGE) signoff-alu signoff run $(ALU) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
