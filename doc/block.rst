@@ -1,6 +1,161 @@
 The ALU block
 =============
 
+Bench
+-----
+
+block/tb/alu_tb.sv is a self-checking SystemVerilog bench for Verilator with the design once as dut. Its
+reference model is the package alu_reference in block/tb/alu_reference.sv. The package holds the retained
+registers A, B, OP and R, their balloons and Z, and steps them at every rising edge, SAVE pulse and
+NRESTORE pulse. The Icarus bench of the next section reads the same package.
+
+- The clock period comes from +period_ns, with 31250 ns when it is not given. Inputs change at the
+  falling edge, half a period away from the rising edge that takes them.
+- The block has no reset, so every register of the model carries a flag that says whether its value
+  follows from applied inputs. R is compared from the second edge on and Z from the third. REV is
+  compared at every check.
+- R and Z are compared at every falling edge, and also during and after each SAVE and NRESTORE pulse. A
+  mismatch prints BENCH FAIL with the run, the cycle and the expected and found values, and ends the run
+  with $fatal.
+- A watchdog ends any run after 5000 clock periods with BENCH FAIL. A run that made fewer checks than
+  its cycles allow fails as well.
+- Every run prints FIGURE cycles. The thesis run comes first, so it gives bench_cycles.
+
+.. list-table:: The runs of block/design.json
+   :header-rows: 1
+
+   * - run
+     - cycles
+     - what it checks
+   * - +test=thesis
+     - 26
+     - The stimulus of appendix B of "Full-Custom Sub-/Near-Threshold Cell Library in 130nm CMOS with
+       Application to an ALU". A = 0x80 and B = 0x7F, with OP counting from 0 to 7 three times and on to
+       1, so that every operation's result is compared at least three times.
+   * - +test=edges
+     - 52
+     - Add with a carry into each bit, 0x7F + 0x01, 0x80 + 0x80 and 0xFF + 0x01. Subtract with a borrow
+       from each bit, 0x00 - 0x01 and x - x. NOT of 0xFF and of 0x00. NAND, NOR, AND, OR and XOR giving
+       both 0x00 and 0xFF. Z is 1 and 0 after every operation.
+   * - +test=random +seed=1 and +seed=2
+     - 600
+     - Random A, B and OP from $urandom seeded by +seed. A is 0x00 or 0xFF in a quarter of the cycles,
+       and B equals A, its complement, 0x00 or 0xFF in more than half, so that zero results are common.
+   * - +test=retention, with seed 1 and +seed=2
+     - 72
+     - Eight rounds of save, complement and restore with the clock stopped. Rounds 3 and 6 are controls
+       without the SAVE pulse.
+
+Each round of the retention run follows the retention sequence of the mosizeloop architecture (section
+Retention) with CLK held low. We take operands a1, b1 and op1 into their registers with a value r0 in R,
+stop the clock and pulse SAVE. We then clock the complement of a1, b1 and op1 in twice. The value before
+a1, b1 and op1 is chosen so that every rdff_1, R included, then holds the complement of its balloon.
+After the NRESTORE pulse R must read r0. The first edge after restore must load R with the result of the
+restored a1, b1 and op1 and Z with whether r0 is zero, which is why the operands are retained. Z is not
+judged between restore and that edge, because it is not retained. The values are drawn again until the
+restored R and the R of the first edge both differ from what the complement registers would give.
+
+A control round leaves out the SAVE pulse. The model then expects the balloons of the round before, and
+the values are drawn so that these differ from a fresh save and from the complement registers. The
+control shows that restore gives the old balloon in rdff_1's Verilog model. Neither kind of round
+collapses VDD, so the balloon's hold through sleep is left to the retention row of the cell library.
+
+We ran each check alone with ``taskset -c 6,7 signoff run signoff/alu.toml --only CHECK -v`` at commit
+9740cd4, on cores 6 and 7. The six runs take 6 ms together, and Verilator's build takes the rest of the
+bench's time. The four checks in one command, ``--only design,bench,coverage,mutants``, took 53 s.
+
+.. list-table:: Sign-off of the bench at commit 9740cd4
+   :header-rows: 1
+
+   * - check
+     - wall time
+     - result
+   * - design
+     - 1.7 s
+     - 14 of 14 items
+   * - bench
+     - 18.9 s
+     - 8 of 8 items, every run BENCH PASS
+   * - coverage
+     - 19.9 s
+     - lines 100 % (11 of 11), branches 100 % (8 of 8)
+   * - mutants
+     - 26.1 s
+     - 30 of 30 caught over all modules, one more proved equivalent and replaced. Control 4 of 4 caught.
+
+The control draw holds only 4 mutants that are not equivalent, because Z's compare and register are the
+block's only control logic. With ``--seed 2`` and ``--seed 3`` the mutants also came out at 30 of 30 and 4
+of 4.
+
+We also ran ``--only gatesim`` on build/alu/synth.v written by ``python3 -m mosizeloop.synthesis mosize``
+at commit c227fec. All six runs passed from three random starts and from all ones. The final netlist
+does not exist yet, so the check as a whole stops with an error.
+
+Simulation at 32 kHz
+--------------------
+
+block/sim/ runs the synthesised netlist in Icarus with the cells of verilog/mosize.v and their specify
+delays (``iverilog -g2012 -gspecify``). Its bench, alu_sim_tb in block/sim/alu_sim_tb.sv, applies the
+thesis's stimulus for 26 cycles at a period of 31.25 us. It compares R, Z and REV with the reference model
+1 ns before each rising edge, where the flip-flops take their next values.
+
+.. code-block:: console
+
+   python3 block/sim/icarus.py [NETLIST] [--work DIR]
+
+- NETLIST is build/alu/synth.v unless given, and DIR is build/sim.
+- The last line is SIM PASS or SIM FAIL with the netlist's path, and the exit status is 1 on a fail.
+- A missing netlist, a missing tool, a netlist that does not compile or a run without its last line SIM
+  PASS all fail with the reason.
+- The bench prints the latest change of R or Z after a rising edge. It fails when no output ever changes
+  after an edge, as it would with the delays off.
+- Icarus warns that it does not support the models' $setuphold and $width checks, so the run checks no
+  setup or hold. Those belong to signoff's timing checks.
+
+On build/alu/synth.v from ``python3 -m mosizeloop.synthesis mosize`` at commit c227fec (415 cells), the
+run at commit 9740cd4 compared R 25 times and Z 24 times and passed. The slowest output changed 102.0 ns
+after the edge, which is rdff_1's rising clock-to-Q delay. The runner took 0.35 s on cores 6 and 7.
+
+tests/test_block_sim.py holds the runner's tests. They passed in 1.6 s at commit 9740cd4.
+
+.. list-table:: Tests of block/sim
+   :header-rows: 1
+
+   * - test
+     - input
+     - must
+   * - test_netlist_passes
+     - build/alu/synth.v
+     - pass, and the test fails when the file is missing
+   * - test_rtl_passes
+     - a copy of block/rtl/alu.v
+     - pass
+   * - test_swapped_flop_inputs_fail
+     - the copy with tests/faults/alu_flop_swap.patch, which swaps A[6] and A[7] at their rdff_1
+     - fail with R differing
+   * - test_outputs_settled_before_compare_pass
+     - tests/cases/alu_delayed.v with its outputs 0.001 ns and 31248.5 ns after the edge
+     - pass
+   * - test_outputs_after_compare_fail
+     - the same with its outputs 31249.5 ns after the edge
+     - fail
+   * - test_outputs_without_delay_fail
+     - the same with no delay
+     - fail, naming the missing delay
+   * - test_missing_netlist_fails
+     - no file
+     - fail, naming the path
+   * - test_truncated_netlist_fails
+     - the first half of block/rtl/alu.v
+     - fail in iverilog
+   * - test_netlist_without_alu_fails
+     - a file with another module
+     - fail
+
+The planted swap goes into a copy of the RTL rather than of the netlist, whose names change with each
+synthesis. The runner takes any Verilog of module alu built on our cells, and the RTL's rdff_1 keep their
+specify delays. A = 0x80 differs in bits 6 and 7, so the swap shows at the first compared result.
+
 Synthesis
 ---------
 
