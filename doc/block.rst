@@ -62,7 +62,8 @@ collapses VDD, so the balloon's hold through sleep is left to the retention row 
 
 We ran each check alone with ``taskset -c 6,7 signoff run signoff/alu.toml --only CHECK -v`` at commit
 9740cd4, on cores 6 and 7. The six runs take 6 ms together, and Verilator's build takes the rest of the
-bench's time. The four checks in one command, ``--only design,bench,coverage,mutants``, took 53 s.
+bench's time. The four checks in one command, ``--only design,bench,coverage,mutants``, share the two
+cores and took 53 s at commit 9740cd4 and 60 s when repeated at commit f2c39d9.
 
 .. list-table:: Sign-off of the bench at commit 9740cd4
    :header-rows: 1
