@@ -7,7 +7,7 @@ Bench
 block/tb/alu_tb.sv is a self-checking SystemVerilog bench for Verilator with the design once as dut. Its
 reference model is the package alu_reference in block/tb/alu_reference.sv. The package holds the retained
 registers A, B, OP and R, their balloons and Z, and steps them at every rising edge, SAVE pulse and
-NRESTORE pulse. The Icarus bench of the next section reads the same package.
+NRESTORE pulse. The Icarus benches of the next two sections read the same package.
 
 - The clock period comes from +period_ns, with 31250 ns when it is not given. Inputs change at the
   falling edge, half a period away from the rising edge that takes them.
@@ -156,6 +156,165 @@ tests/test_block_sim.py holds the runner's tests. They passed in 1.6 s at commit
 The planted swap goes into a copy of the RTL rather than of the netlist, whose names change with each
 synthesis. The runner takes any Verilog of module alu built on our cells, and the RTL's rdff_1 keep their
 specify delays. A = 0x80 differs in bits 6 and 7, so the swap shows at the first compared result.
+
+Simulation after sleep
+----------------------
+
+The sleep run takes the same netlist and cells through the retention sequence of the mosizeloop
+architecture (section Retention). In sleep every flip-flop state that the collapse of VDD would lose takes
+a random value, while the balloons on VDDAO keep theirs. After restore we check R and Z on the first
+edges against the reference model. This is the block simulation that R2-3 of the "Design review table"
+(section Second review) asks for. A block that retains only R would load R from lost operands at the
+first edge after restore.
+
+.. code-block:: console
+
+   python3 block/sim/icarus.py --sleep [NETLIST] [--work DIR]
+
+- The runner reads NETLIST with the project's netlist reader and lists every rdff_1 and dff_1 of module
+  alu. It writes alu_sleep_flops.svh into DIR, with the instances' names and the tasks that write and read
+  their state, and the bench alu_sleep_tb in block/sim/alu_sleep_tb.sv includes it.
+- The bench runs once with +seed=1 and once with +seed=2, seeding $urandom. Both runs must end in SIM
+  PASS, and the runner's last line is SIM PASS or SIM FAIL with the netlist's path.
+- A netlist that the reader cannot read fails, and so do the RTL and any behavioural ALU, since they are
+  not structural. A netlist without an rdff_1 or without a dff_1 fails before the bench is compiled. A
+  missing netlist or tool and every failure of the bench fail as in the run at 32 kHz.
+
+.. list-table:: State in sleep
+   :header-rows: 1
+
+   * - state
+     - in sleep
+     - after the NRESTORE pulse
+   * - IQ of every rdff_1
+     - random 0 or 1
+     - its balloon
+   * - IQ of every dff_1
+     - random 0 or 1
+     - unchanged until the next rising edge
+   * - balloon of every rdff_1
+     - kept
+     - kept
+   * - A, B and OP
+     - random
+     - set again at the next falling edge
+
+The bench writes each IQ by a procedural assignment through the instance's hierarchical name, with no
+force. The value stays until the cell model's own always blocks write IQ again, as a flip-flop's state
+would. The bench reads every flip-flop's Q half a period later and again after wake, and fails when one
+does not hold the value put into it. The cell models hold no other state, and the gates between them
+follow the new values at once.
+
+Rounds
+~~~~~~
+
+After three clock cycles that make the model's registers known, each run makes 24 rounds at the period of
+31.25 us. A round takes one random cycle, puts r0 into R through NOT, and loads the operands a1, b1 and
+op1. r0 is 0x00 in a quarter of the rounds and random otherwise, so that Z is 1 after some first edges.
+Then it stops the clock low, pulses SAVE, raises SLEEP, writes the random states, lowers SLEEP, pulses
+NRESTORE and clocks four more cycles. Each step of the sequence lasts half a period.
+
+- R and REV are compared with the reference model at every check, as in the run at 32 kHz, and also with
+  SAVE high, after SAVE, with NRESTORE low and after NRESTORE. R must read the saved r0 after restore.
+- Every rdff_1 must hold its Q of the last SAVE pulse after restore.
+- The check after the first edge compares R with the result of the restored a1, b1 and op1, and Z with
+  whether r0 is zero. Z is not judged from the sleep until then, because it is not retained.
+- At the end every flip-flop must have lost both a 0 and a 1, and every rdff_1 must have saved both
+  values and lost a value other than its balloon's in at least one round. A run that falls short fails.
+
+Every third round is a control that leaves out the SAVE pulse. The model then expects the balloons of
+the last save, and the round's values are drawn until those balloons give another R at restore than r0
+and another R at the first edge than the result of a1, b1 and op1. So the control round does not return
+the R it held before sleep, and returns the older balloon instead. Each round prints its operands and R
+before sleep, after restore and after the first edge. Two tests recompute these in Python, apart from
+the reference package.
+
+Results
+~~~~~~~
+
+We ran ``taskset -c 6,7 python3 block/sim/icarus.py --sleep`` at commit 298fb03 on build/alu/synth.v
+from ``python3 -m mosizeloop.synthesis mosize`` at the same commit (415 cells, 27 rdff_1 and one dff_1),
+with Icarus Verilog 13.0 on cores 6 and 7. The planted bug was synthesised in a copy the same way.
+
+.. list-table:: Sleep runs at commit 298fb03
+   :header-rows: 1
+
+   * - netlist
+     - result
+     - checks
+   * - build/alu/synth.v
+     - SIM PASS with both seeds, 0.69 s for the runner
+     - per seed 24 rounds with 8 controls, 282 R and 209 Z checks in 171 cycles
+   * - copy with tests/faults/alu_retain_r_only.patch (8 rdff_1 on R, 20 dff_1)
+     - SIM FAIL in round 0
+     - R read 0x14 after the first edge, where the restored operands give 0x03
+
+tests/test_block_sleep.py holds the sleep run's tests. Its 15 tests passed in 5.8 s at commit 298fb03.
+
+.. list-table:: Tests of the sleep run
+   :header-rows: 1
+
+   * - test
+     - input
+     - must
+   * - test_netlist_passes
+     - build/alu/synth.v
+     - pass with both seeds, 28 flip-flops lost, and the test fails when the file is missing
+   * - test_rounds_restore_the_saved_state
+     - the same
+     - return r0 after restore and the result of a1, b1 and op1 after the first edge in every saving round
+   * - test_round_without_save_returns_the_older_balloon
+     - the same
+     - return in every control round the R and the first-edge result of the last save, both other than
+       the round's own
+   * - test_save_that_never_reaches_the_balloons_fails
+     - the netlist with every rdff_1's SAVE tied low
+     - fail with R differing while NRESTORE is low in round 0
+   * - test_restore_that_never_happens_fails
+     - the netlist with every rdff_1's NRESTORE tied high
+     - fail with R differing while NRESTORE is low
+   * - test_flop_that_saves_one_value_only_fails
+     - the netlist with one more rdff_1 whose D is tied low
+     - fail after the rounds, naming that flip-flop
+   * - test_retaining_only_r_fails
+     - a synthesised copy with tests/faults/alu_retain_r_only.patch
+     - fail with R differing after the first edge
+   * - test_one_flop_of_each_kind_reaches_the_bench
+     - tests/cases/alu_one_flop.v, with one rdff_1 and one dff_1
+     - reach the bench and fail there
+   * - test_netlist_without_a_kind_of_flop_fails
+     - the same without the dff_1, and without the rdff_1
+     - fail, naming the missing cell
+   * - test_netlist_without_flops_fails
+     - the same without both
+     - fail, naming both cells
+   * - test_missing_netlist_fails
+     - no file
+     - fail, naming the path
+   * - test_truncated_netlist_fails
+     - the first half of build/alu/synth.v
+     - fail in the netlist reader
+   * - test_behavioural_alu_fails
+     - tests/cases/alu_delayed.v
+     - fail in the netlist reader
+   * - test_missing_simulator_fails
+     - a PATH without iverilog
+     - fail, naming iverilog
+
+The planted patch makes A, B and OP plain dff_1 in a copy of the RTL, which is then synthesised from the
+copy's root. This is the block of R2-3. R still returns the saved r0, so the failure shows only
+at the first edge.
+
+What the run does not show
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- VDD does not collapse. The cell models have no supplies, so the bench stands for the collapse by
+  writing the flip-flops' state, and nothing analog is simulated: no leakage, no current drawn from D or
+  VDDAO, no header and no wake time.
+- The balloon keeps its value because nothing writes the model's balloon register. That the balloon
+  holds on silicon is shown by the retention row of the cell library.
+- The synthesised netlist has no headsw_8 and no aobuf_2 trees, so SLEEP reaches no cell here.
+- Icarus does not run the models' $setuphold and $width checks, so the pulses' timing is not checked.
 
 Synthesis
 ---------
