@@ -74,24 +74,24 @@ def test_netlist_passes(tmp_path):
     assert run.stdout.count("\nSIM PASS\n") == len(SEEDS)
 
 
+def rounds(output):
+    # op is a single digit, which reads the same in hex
+    found = [(kind, *(int(value, 16) for value in values)) for _, kind, *values in ROUND.findall(output)]
+    assert len(found) == ROUNDS * len(SEEDS)
+    return found
+
+
 def test_rounds_restore_the_saved_state(tmp_path):
     netlist()
     run = sleep(NETLIST, tmp_path)
     assert passed(run), run.stdout
-    rounds = ROUND.findall(run.stdout)
-    assert len(rounds) == ROUNDS * len(SEEDS)
-    saved = None
-    for number, kind, a, b, op, before, restored, first in rounds:
-        a, b, op, before, restored, first = (int(a, 16), int(b, 16), int(op), int(before, 16),
-                                             int(restored, 16), int(first, 16))
-        if number == "0":
-            saved = None
+    saves = 0
+    for kind, a, b, op, before, restored, first in rounds(run.stdout):
         if kind == "save":
             assert restored == before
             assert first == result(op, a, b)
-            saved = (a, b, op, before)
-        else:
-            assert saved is not None
+            saves += 1
+    assert saves == (ROUNDS - ROUNDS // 3) * len(SEEDS)
 
 
 # CONTROL ROUND
@@ -101,9 +101,7 @@ def test_round_without_save_returns_the_older_balloon(tmp_path):
     assert passed(run), run.stdout
     saved = None
     controls = 0
-    for number, kind, a, b, op, before, restored, first in ROUND.findall(run.stdout):
-        a, b, op, before, restored, first = (int(a, 16), int(b, 16), int(op), int(before, 16),
-                                             int(restored, 16), int(first, 16))
+    for kind, a, b, op, before, restored, first in rounds(run.stdout):
         if kind == "save":
             saved = (a, b, op, before)
             continue
