@@ -232,24 +232,24 @@ the reference package.
 Results
 ~~~~~~~
 
-We ran ``taskset -c 6,7 python3 block/sim/icarus.py --sleep`` at commit 298fb03 on build/alu/synth.v
+We ran ``taskset -c 6,7 python3 block/sim/icarus.py --sleep`` at commit bb4e6ff on build/alu/synth.v
 from ``python3 -m mosizeloop.synthesis mosize`` at the same commit (415 cells, 27 rdff_1 and one dff_1),
 with Icarus Verilog 13.0 on cores 6 and 7. The planted bug was synthesised in a copy the same way.
 
-.. list-table:: Sleep runs at commit 298fb03
+.. list-table:: Sleep runs at commit bb4e6ff
    :header-rows: 1
 
    * - netlist
      - result
      - checks
    * - build/alu/synth.v
-     - SIM PASS with both seeds, 0.69 s for the runner
+     - SIM PASS with both seeds, 0.65 s for the runner
      - per seed 24 rounds with 8 controls, 282 R and 209 Z checks in 171 cycles
    * - copy with tests/faults/alu_retain_r_only.patch (8 rdff_1 on R, 20 dff_1)
      - SIM FAIL in round 0
      - R read 0x14 after the first edge, where the restored operands give 0x03
 
-tests/test_block_sleep.py holds the sleep run's tests. Its 15 tests passed in 5.8 s at commit 298fb03.
+tests/test_block_sleep.py holds the sleep run's tests. Its 15 tests passed in 5.9 s at commit bb4e6ff.
 
 .. list-table:: Tests of the sleep run
    :header-rows: 1
