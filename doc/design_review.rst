@@ -15,8 +15,10 @@ What is built now:
 - the sizing sweep of dff_1 and its hold and sleep benches
 - rdff_1's retention bench, its sleep benches and its balloon-cut faults
 - the header headsw_8, its finger sweep, its bench, its contact faults and ``make rows``, which stands in for signoff's drc and abutment of the two-row cell
+- the always-on buffer aobuf_2
+- the ALU's RTL, its bench, its syntheses on our cells and on the kit's, its constraints, and its simulations of the synthesised netlist in Icarus (doc/block.rst)
 
-The sweep, pick, qcrit and the block are open.
+The sweep, pick, qcrit and the ALU's place and route are open.
 
 Findings of the design review
 -----------------------------
@@ -123,7 +125,7 @@ A second review of the plan raised three more cases.
 We keep a rule for each, listed below with the signoff/pending key under which it stands.
 We simulated R2-1 on dff_1 with its sleep bench (doc/dff_1.rst). With D at VDDAO, CLK low and VDD collapsed, ``python3 -m pytest -s tests/test_dff_benches.py`` printed 0.00067 nA drawn from D at tt_0p35V_25C and 25 C, and 65 nA for a copy of the schematic whose D goes straight to the master's transmission gate, the case of the review.
 On rdff_1 the same bench gave 0.00067 nA on the schematic in ``python3 -m pytest -s tests/test_rdff_benches.py``, and at most 0.106 nA on the extracted netlist over the nine runs of ``signoff run signoff/mosize.toml``.
-R2-3 has not been simulated, because the block is not built.
+For R2-3 we simulated the synthesised ALU in Icarus through save, sleep with every flip-flop's state made random, and restore (``python3 block/sim/icarus.py --sleep``, doc/block.rst). It passed on our netlist and failed at the first edge after restore on a copy whose A, B and OP are plain registers (``tests/test_block_sleep.py``).
 For R2-2 we ran the shortest simulation that shows it, an FO3 chain of inv_1 at its starting sizes at ss, -40 C, once at 0.35 V and once at 0.3325 V (``python3 -m pytest -s tests/test_review_cases.py``).
 Both edges slowed 1.90 times, tphl from 715 ns to 1361 ns and tplh from 851 ns to 1615 ns.
 The case holds. The rising edge slows as the review estimated, and the falling edge slows as much, since the NMOS is below threshold too.
@@ -151,7 +153,7 @@ The subthreshold law with a slope factor of 1.3 gives 1.86 times, and the test h
    * - R2-3
      - Only R maps to rdff_1. A, B and Op map to dff_1 and lose their values in sleep, so the first clock edge after restore loads R from arbitrary A, B and Op, and the kept result is gone after one edge.
      - A, B and Op map to rdff_1 as well. A block simulation lets the unretained state go unknown in sleep and checks R on the first edges after restore.
-     - open
+     - Built on the synthesised netlist. A, B, OP and R are rdff_1 instances in block/rtl/alu.v. The bench's retention runs check R after restore and on the first edge after it with the cells' models, and the sleep run of block/sim puts random values into every flip-flop's state in sleep. tests/faults/alu_retain_r_only.patch, which retains R alone, fails the sleep run. The routed netlist is not simulated yet.
      - ``review:block:first_edge_after_restore``
 
 Third review
@@ -182,7 +184,7 @@ We keep a fix for each finding, listed below with the test or run that covers it
      - The sweep's only slow row is ss_0p35V_m40C at 0.35 V, while the stage budget of about 1.2 us has to hold at 0.3325 V. An inverter stage of 0.8 us at 0.35 V takes about 1.44 us at 0.3325 V, so 26 stage delays need 37.4 us against the 31.25 us period and ``make block`` fails on a sizing that pick committed. A zero flag taken from R's next value would add three more levels of logic.
      - The sweep adds a row at ss, -40 C with VDD at 0.3325 V and VDDAO at 0.35 V. pick judges the stage budget on that row and fails when the row is missing. Z registers whether R is zero one edge after R.
      - a pick case that passes at 0.35 V and fails at 0.3325 V, and the block's setup check
-     - Open until the sweep and pick are written.
+     - Partly built. Z registers whether R is zero one edge after R (block/rtl/alu.v), so its path starts at R's flip-flops. ``make block`` synthesises the ALU on the Liberty at ss_0p3325V_m40C, and ``signoff run signoff/alu.toml --early build/alu/synth.v`` holds its clock, port budgets, drivers and loads at that corner with the other two. Setup slack needs the routed block, and the pick case waits for pick.
    * - R3-3
      - serious
      - The 0.3325 V corner, the kit's cells at two corners and the added fault entries bring 12 to 18 more cell-corners at about 25 s each, and a second signoff run besides, so the 60-minute CI budget loses its margin.
@@ -194,7 +196,7 @@ We keep a fix for each finding, listed below with the test or run that covers it
      - In the block VDDAO and the N-wells stay at 0.35 V while VDD sags to 0.3325 V, so every PMOS body sits 17.5 mV above its source and rising edges slow by about 1.28 times. A 0.3325 V Liberty characterised with VDDAO at VDD is up to 28 % optimistic, and arcs never re-simulates a corner that is not signed off.
      - The 0.3325 V corner is a signed-off corner of signoff/mosize.toml that holds VDDAO at 0.35 V through signoff's bias key. The sweep's 0.3325 V row uses the same bias.
      - signoff arcs at the 0.3325 V corner, ``tests/test_body_bias.py``, and the block's setup check on that Liberty
-     - Built for the cells. ss_0p3325V_m40C is a signed-off corner with VDDAO at 0.35 V. At the middle point of its grid ``python3 -m pytest -s tests/test_body_bias.py`` printed inv_1's rising delay as 2428 ns in the Liberty, 2430 ns in our own bench with VDDAO held and 2281 ns with VDDAO at VDD. The body effect alone slows the rising edge 1.065 times, not the 1.28 that the review estimated, and leaves the falling edge as it is. Against VDD at the full 0.35 V the same bench gave 1751 ns, so the Liberty at 0.3325 V is 1.39 times slower on the rising edge. The block's setup check is open.
+     - Built for the cells. ss_0p3325V_m40C is a signed-off corner with VDDAO at 0.35 V. At the middle point of its grid ``python3 -m pytest -s tests/test_body_bias.py`` printed inv_1's rising delay as 2428 ns in the Liberty, 2430 ns in our own bench with VDDAO held and 2281 ns with VDDAO at VDD. The body effect alone slows the rising edge 1.065 times, not the 1.28 that the review estimated, and leaves the falling edge as it is. Against VDD at the full 0.35 V the same bench gave 1751 ns, so the Liberty at 0.3325 V is 1.39 times slower on the rising edge. The block is synthesised on this Liberty, which signoff/alu.toml gives its slow corner, and its setup check waits for the routed block.
    * - R3-5
      - moderate
      - A Verilog model of rdff_1 taken from a plain ff Liberty has a single state register. If it is treated as unretained, R is random after every restore, and if it is treated as retained, R survives even when SAVE was never pulsed. With legal = "NRESTORE & !SAVE" the logic check never drives save or restore, so nothing ties the model's retention to the transistors.
