@@ -1,13 +1,95 @@
 The ALU block
 =============
 
+Design
+------
+
+The block is the pipelined 8-bit ALU of "Full-Custom Sub-/Near-Threshold Cell Library in 130nm CMOS with
+Application to an ALU" (section 3.3 and appendix A.1), written again in Verilog in block/rtl/alu.v. At each
+rising edge of CLK it takes A, B and OP into registers, and at the next edge it takes the result of the
+operation into R. A, B, OP and R are rdff_1 instances, so the pending operation and its result are kept
+through sleep. The zero flag Z registers whether R is zero one edge after R, so its path starts at R's
+flip-flops. It is inferred and maps to dff_1, and it is not retained. REV is a constant revision number,
+which synthesis ties with tiehl.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - bits
+     - use
+   * - CLK
+     - in
+     - 1
+     - clock, 31.25 us (32 kHz)
+   * - A, B
+     - in
+     - 8
+     - operands
+   * - OP
+     - in
+     - 3
+     - operation
+   * - SAVE
+     - in
+     - 1
+     - from always-on logic, a high pulse writes every rdff_1 into its balloon latch
+   * - NRESTORE
+     - in
+     - 1
+     - from always-on logic, a low pulse copies every balloon back into its flip-flop
+   * - SLEEP
+     - in
+     - 1
+     - from always-on logic, high turns the header switches off. Only the headers that the place and
+       route flow adds read it.
+   * - R
+     - out
+     - 8
+     - result
+   * - Z
+     - out
+     - 1
+     - 1 when R was zero at the edge before
+   * - REV
+     - out
+     - 4
+     - revision number, 0001
+
+.. list-table:: Operations
+   :header-rows: 1
+
+   * - OP
+     - R
+   * - 0
+     - A + B
+   * - 1
+     - A - B
+   * - 2
+     - NOT A
+   * - 3
+     - A NAND B
+   * - 4
+     - A NOR B
+   * - 5
+     - A AND B
+   * - 6
+     - A OR B
+   * - 7
+     - A XOR B
+
+In normal operation SAVE is low and NRESTORE high, and every register loads at every edge. For sleep the
+always-on logic stops CLK low, pulses SAVE, raises SLEEP, lowers it again on wake, and pulses NRESTORE low
+before CLK runs again (the retention sequence of the mosizeloop architecture, section Retention).
+
 Bench
 -----
 
 block/tb/alu_tb.sv is a self-checking SystemVerilog bench for Verilator with the design once as dut. Its
 reference model is the package alu_reference in block/tb/alu_reference.sv. The package holds the retained
 registers A, B, OP and R, their balloons and Z, and steps them at every rising edge, SAVE pulse and
-NRESTORE pulse. The Icarus benches of the next two sections read the same package.
+NRESTORE pulse. The Icarus benches of block/sim read the same package.
 
 - The clock period comes from +period_ns, with 31250 ns when it is not given. Inputs change at the
   falling edge, half a period away from the rising edge that takes them.
@@ -91,230 +173,6 @@ of 4.
 We also ran ``--only gatesim`` on build/alu/synth.v written by ``python3 -m mosizeloop.synthesis mosize``
 at commit c227fec. All six runs passed from three random starts and from all ones. The final netlist
 does not exist yet, so the check as a whole stops with an error.
-
-Simulation at 32 kHz
---------------------
-
-block/sim/ runs the synthesised netlist in Icarus with the cells of verilog/mosize.v and their specify
-delays (``iverilog -g2012 -gspecify``). Its bench, alu_sim_tb in block/sim/alu_sim_tb.sv, applies the
-thesis's stimulus for 26 cycles at a period of 31.25 us. It compares R, Z and REV with the reference model
-1 ns before each rising edge, where the flip-flops take their next values.
-
-.. code-block:: console
-
-   python3 block/sim/icarus.py [NETLIST] [--work DIR]
-
-- NETLIST is build/alu/synth.v unless given, and DIR is build/sim.
-- The last line is SIM PASS or SIM FAIL with the netlist's path, and the exit status is 1 on a fail.
-- A missing netlist, a missing tool, a netlist that does not compile or a run without its last line SIM
-  PASS all fail with the reason.
-- The bench prints the latest change of R or Z after a rising edge. It fails when no output ever changes
-  after an edge, as it would with the delays off.
-- Icarus warns that it does not support the models' $setuphold and $width checks, so the run checks no
-  setup or hold. Those belong to signoff's timing checks.
-
-On build/alu/synth.v from ``python3 -m mosizeloop.synthesis mosize`` at commit c227fec (415 cells), the
-run at commit 9740cd4 compared R 25 times and Z 24 times and passed. The slowest output changed 102.0 ns
-after the edge, which is rdff_1's rising clock-to-Q delay. The runner took 0.35 s on cores 6 and 7.
-
-tests/test_block_sim.py holds the runner's tests. They passed in 1.6 s at commit 9740cd4.
-
-.. list-table:: Tests of block/sim
-   :header-rows: 1
-
-   * - test
-     - input
-     - must
-   * - test_netlist_passes
-     - build/alu/synth.v
-     - pass, and the test fails when the file is missing
-   * - test_rtl_passes
-     - a copy of block/rtl/alu.v
-     - pass
-   * - test_swapped_flop_inputs_fail
-     - the copy with tests/faults/alu_flop_swap.patch, which swaps A[6] and A[7] at their rdff_1
-     - fail with R differing
-   * - test_outputs_settled_before_compare_pass
-     - tests/cases/alu_delayed.v with its outputs 0.001 ns and 31248.5 ns after the edge
-     - pass
-   * - test_outputs_after_compare_fail
-     - the same with its outputs 31249.5 ns after the edge
-     - fail
-   * - test_outputs_without_delay_fail
-     - the same with no delay
-     - fail, naming the missing delay
-   * - test_missing_netlist_fails
-     - no file
-     - fail, naming the path
-   * - test_truncated_netlist_fails
-     - the first half of block/rtl/alu.v
-     - fail in iverilog
-   * - test_netlist_without_alu_fails
-     - a file with another module
-     - fail
-
-The planted swap goes into a copy of the RTL rather than of the netlist, whose names change with each
-synthesis. The runner takes any Verilog of module alu built on our cells, and the RTL's rdff_1 keep their
-specify delays. A = 0x80 differs in bits 6 and 7, so the swap shows at the first compared result.
-
-Simulation after sleep
-----------------------
-
-The sleep run takes the same netlist and cells through the retention sequence of the mosizeloop
-architecture (section Retention). In sleep every flip-flop state that the collapse of VDD would lose takes
-a random value, while the balloons on VDDAO keep theirs. After restore we check R and Z on the first
-edges against the reference model. This is the block simulation that R2-3 of the "Design review table"
-(section Second review) asks for. A block that retains only R would load R from lost operands at the
-first edge after restore.
-
-.. code-block:: console
-
-   python3 block/sim/icarus.py --sleep [NETLIST] [--work DIR]
-
-- The runner reads NETLIST with the project's netlist reader and lists every rdff_1 and dff_1 of module
-  alu. It writes alu_sleep_flops.svh into DIR, with the instances' names and the tasks that write and read
-  their state, and the bench alu_sleep_tb in block/sim/alu_sleep_tb.sv includes it.
-- The bench runs once with +seed=1 and once with +seed=2, seeding $urandom. Both runs must end in SIM
-  PASS, and the runner's last line is SIM PASS or SIM FAIL with the netlist's path.
-- A netlist that the reader cannot read fails, and so do the RTL and any behavioural ALU, since they are
-  not structural. A netlist without an rdff_1 or without a dff_1 fails before the bench is compiled. A
-  missing netlist or tool and every failure of the bench fail as in the run at 32 kHz.
-
-.. list-table:: State in sleep
-   :header-rows: 1
-
-   * - state
-     - in sleep
-     - after the NRESTORE pulse
-   * - IQ of every rdff_1
-     - random 0 or 1
-     - its balloon
-   * - IQ of every dff_1
-     - random 0 or 1
-     - unchanged until the next rising edge
-   * - balloon of every rdff_1
-     - kept
-     - kept
-   * - A, B and OP
-     - random
-     - set again at the next falling edge
-
-The bench writes each IQ by a procedural assignment through the instance's hierarchical name, with no
-force. The value stays until the cell model's own always blocks write IQ again, as a flip-flop's state
-would. The bench reads every flip-flop's Q half a period later and again after wake, and fails when one
-does not hold the value put into it. The cell models hold no other state, and the gates between them
-follow the new values at once.
-
-Rounds
-~~~~~~
-
-After three clock cycles that make the model's registers known, each run makes 24 rounds at the period of
-31.25 us. A round takes one random cycle, puts r0 into R through NOT, and loads the operands a1, b1 and
-op1. r0 is 0x00 in a quarter of the rounds and random otherwise, so that Z is 1 after some first edges.
-Then it stops the clock low, pulses SAVE, raises SLEEP, writes the random states, lowers SLEEP, pulses
-NRESTORE and clocks four more cycles. Each step of the sequence lasts half a period.
-
-- R and REV are compared with the reference model at every check, as in the run at 32 kHz, and also with
-  SAVE high, after SAVE, with NRESTORE low and after NRESTORE. R must read the saved r0 after restore.
-- Every rdff_1 must hold its Q of the last SAVE pulse after restore.
-- The check after the first edge compares R with the result of the restored a1, b1 and op1, and Z with
-  whether r0 is zero. Z is not judged from the sleep until then, because it is not retained.
-- At the end every flip-flop must have lost both a 0 and a 1, and every rdff_1 must have saved both
-  values and lost a value other than its balloon's in at least one round. A run that falls short fails.
-
-Every third round is a control that leaves out the SAVE pulse. The model then expects the balloons of
-the last save, and the round's values are drawn until those balloons give another R at restore than r0
-and another R at the first edge than the result of a1, b1 and op1. So the control round does not return
-the R it held before sleep, and returns the older balloon instead. Each round prints its operands and R
-before sleep, after restore and after the first edge. Two tests recompute these in Python, apart from
-the reference package.
-
-Results
-~~~~~~~
-
-We ran ``taskset -c 6,7 python3 block/sim/icarus.py --sleep`` at commit bb4e6ff on build/alu/synth.v
-from ``python3 -m mosizeloop.synthesis mosize`` at the same commit (415 cells, 27 rdff_1 and one dff_1),
-with Icarus Verilog 13.0 on cores 6 and 7. The planted bug was synthesised in a copy the same way.
-
-.. list-table:: Sleep runs at commit bb4e6ff
-   :header-rows: 1
-
-   * - netlist
-     - result
-     - checks
-   * - build/alu/synth.v
-     - SIM PASS with both seeds, 0.65 s for the runner
-     - per seed 24 rounds with 8 controls, 282 R and 209 Z checks in 171 cycles
-   * - copy with tests/faults/alu_retain_r_only.patch (8 rdff_1 on R, 20 dff_1)
-     - SIM FAIL in round 0
-     - R read 0x14 after the first edge, where the restored operands give 0x03
-
-tests/test_block_sleep.py holds the sleep run's tests. Its 15 tests passed in 5.9 s at commit bb4e6ff.
-
-.. list-table:: Tests of the sleep run
-   :header-rows: 1
-
-   * - test
-     - input
-     - must
-   * - test_netlist_passes
-     - build/alu/synth.v
-     - pass with both seeds, 28 flip-flops lost, and the test fails when the file is missing
-   * - test_rounds_restore_the_saved_state
-     - the same
-     - return r0 after restore and the result of a1, b1 and op1 after the first edge in every saving round
-   * - test_round_without_save_returns_the_older_balloon
-     - the same
-     - return in every control round the R and the first-edge result of the last save, both other than
-       the round's own
-   * - test_save_that_never_reaches_the_balloons_fails
-     - the netlist with every rdff_1's SAVE tied low
-     - fail with R differing while NRESTORE is low in round 0
-   * - test_restore_that_never_happens_fails
-     - the netlist with every rdff_1's NRESTORE tied high
-     - fail with R differing while NRESTORE is low
-   * - test_flop_that_saves_one_value_only_fails
-     - the netlist with one more rdff_1 whose D is tied low
-     - fail after the rounds, naming that flip-flop
-   * - test_retaining_only_r_fails
-     - a synthesised copy with tests/faults/alu_retain_r_only.patch
-     - fail with R differing after the first edge
-   * - test_one_flop_of_each_kind_reaches_the_bench
-     - tests/cases/alu_one_flop.v, with one rdff_1 and one dff_1
-     - reach the bench and fail there
-   * - test_netlist_without_a_kind_of_flop_fails
-     - the same without the dff_1, and without the rdff_1
-     - fail, naming the missing cell
-   * - test_netlist_without_flops_fails
-     - the same without both
-     - fail, naming both cells
-   * - test_missing_netlist_fails
-     - no file
-     - fail, naming the path
-   * - test_truncated_netlist_fails
-     - the first half of build/alu/synth.v
-     - fail in the netlist reader
-   * - test_behavioural_alu_fails
-     - tests/cases/alu_delayed.v
-     - fail in the netlist reader
-   * - test_missing_simulator_fails
-     - a PATH without iverilog
-     - fail, naming iverilog
-
-The planted patch makes A, B and OP plain dff_1 in a copy of the RTL, which is then synthesised from the
-copy's root. This is the block of R2-3. R still returns the saved r0, so the failure shows only
-at the first edge.
-
-What the run does not show
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-- VDD does not collapse. The cell models have no supplies, so the bench stands for the collapse by
-  writing the flip-flops' state, and nothing analog is simulated: no leakage, no current drawn from D or
-  VDDAO, no header and no wake time.
-- The balloon keeps its value because nothing writes the model's balloon register. That the balloon
-  holds on silicon is shown by the retention row of the cell library.
-- The synthesised netlist has no headsw_8 and no aobuf_2 trees, so SLEEP reaches no cell here.
-- Icarus does not run the models' $setuphold and $width checks, so the pulses' timing is not checked.
 
 Synthesis
 ---------
@@ -546,3 +404,227 @@ These figures come from ``make block`` (``python3 -m mosizeloop.synthesis`` for 
   counts come from Cadence RTL Compiler on an above-threshold library at 1.2 V, with no buffer in either
   set, so its inverters and gates include whatever met its fan-out limit there.
 - The thesis gives no areas. Ours are our cells' Liberty areas, on a row of 3.36 um.
+
+Simulation at 32 kHz
+--------------------
+
+block/sim/ runs the synthesised netlist in Icarus with the cells of verilog/mosize.v and their specify
+delays (``iverilog -g2012 -gspecify``). Its bench, alu_sim_tb in block/sim/alu_sim_tb.sv, applies the
+thesis's stimulus for 26 cycles at a period of 31.25 us. It compares R, Z and REV with the reference model
+1 ns before each rising edge, where the flip-flops take their next values.
+
+.. code-block:: console
+
+   python3 block/sim/icarus.py [NETLIST] [--work DIR]
+
+- NETLIST is build/alu/synth.v unless given, and DIR is build/sim.
+- The last line is SIM PASS or SIM FAIL with the netlist's path, and the exit status is 1 on a fail.
+- A missing netlist, a missing tool, a netlist that does not compile or a run without its last line SIM
+  PASS all fail with the reason.
+- The bench prints the latest change of R or Z after a rising edge. It fails when no output ever changes
+  after an edge, as it would with the delays off.
+- Icarus warns that it does not support the models' $setuphold and $width checks, so the run checks no
+  setup or hold. Those belong to signoff's timing checks.
+
+On build/alu/synth.v from ``python3 -m mosizeloop.synthesis mosize`` at commit c227fec (415 cells), the
+run at commit 9740cd4 compared R 25 times and Z 24 times and passed. The slowest output changed 102.0 ns
+after the edge, which is rdff_1's rising clock-to-Q delay. The runner took 0.35 s on cores 6 and 7.
+
+tests/test_block_sim.py holds the runner's tests. They passed in 1.6 s at commit 9740cd4.
+
+.. list-table:: Tests of block/sim
+   :header-rows: 1
+
+   * - test
+     - input
+     - must
+   * - test_netlist_passes
+     - build/alu/synth.v
+     - pass, and the test fails when the file is missing
+   * - test_rtl_passes
+     - a copy of block/rtl/alu.v
+     - pass
+   * - test_swapped_flop_inputs_fail
+     - the copy with tests/faults/alu_flop_swap.patch, which swaps A[6] and A[7] at their rdff_1
+     - fail with R differing
+   * - test_outputs_settled_before_compare_pass
+     - tests/cases/alu_delayed.v with its outputs 0.001 ns and 31248.5 ns after the edge
+     - pass
+   * - test_outputs_after_compare_fail
+     - the same with its outputs 31249.5 ns after the edge
+     - fail
+   * - test_outputs_without_delay_fail
+     - the same with no delay
+     - fail, naming the missing delay
+   * - test_missing_netlist_fails
+     - no file
+     - fail, naming the path
+   * - test_truncated_netlist_fails
+     - the first half of block/rtl/alu.v
+     - fail in iverilog
+   * - test_netlist_without_alu_fails
+     - a file with another module
+     - fail
+
+The planted swap goes into a copy of the RTL rather than of the netlist, whose names change with each
+synthesis. The runner takes any Verilog of module alu built on our cells, and the RTL's rdff_1 keep their
+specify delays. A = 0x80 differs in bits 6 and 7, so the swap shows at the first compared result.
+
+Simulation after sleep
+----------------------
+
+The sleep run takes the same netlist and cells through the retention sequence of the mosizeloop
+architecture (section Retention). In sleep every flip-flop state that the collapse of VDD would lose takes
+a random value, while the balloons on VDDAO keep theirs. After restore we check R and Z on the first
+edges against the reference model. This is the block simulation that R2-3 of the "Design review table"
+(section Second review) asks for. A block that retains only R would load R from lost operands at the
+first edge after restore.
+
+.. code-block:: console
+
+   python3 block/sim/icarus.py --sleep [NETLIST] [--work DIR]
+
+- The runner reads NETLIST with the project's netlist reader and lists every rdff_1 and dff_1 of module
+  alu. It writes alu_sleep_flops.svh into DIR, with the instances' names and the tasks that write and read
+  their state, and the bench alu_sleep_tb in block/sim/alu_sleep_tb.sv includes it.
+- The bench runs once with +seed=1 and once with +seed=2, seeding $urandom. Both runs must end in SIM
+  PASS, and the runner's last line is SIM PASS or SIM FAIL with the netlist's path.
+- A netlist that the reader cannot read fails, and so do the RTL and any behavioural ALU, since they are
+  not structural. A netlist without an rdff_1 or without a dff_1 fails before the bench is compiled. A
+  missing netlist or tool and every failure of the bench fail as in the run at 32 kHz.
+
+.. list-table:: State in sleep
+   :header-rows: 1
+
+   * - state
+     - in sleep
+     - after the NRESTORE pulse
+   * - IQ of every rdff_1
+     - random 0 or 1
+     - its balloon
+   * - IQ of every dff_1
+     - random 0 or 1
+     - unchanged until the next rising edge
+   * - balloon of every rdff_1
+     - kept
+     - kept
+   * - A, B and OP
+     - random
+     - set again at the next falling edge
+
+The bench writes each IQ by a procedural assignment through the instance's hierarchical name, with no
+force. The value stays until the cell model's own always blocks write IQ again, as a flip-flop's state
+would. The bench reads every flip-flop's Q half a period later and again after wake, and fails when one
+does not hold the value put into it. The cell models hold no other state, and the gates between them
+follow the new values at once.
+
+Rounds
+~~~~~~
+
+After three clock cycles that make the model's registers known, each run makes 24 rounds at the period of
+31.25 us. A round takes one random cycle, puts r0 into R through NOT, and loads the operands a1, b1 and
+op1. r0 is 0x00 in a quarter of the rounds and random otherwise, so that Z is 1 after some first edges.
+Then it stops the clock low, pulses SAVE, raises SLEEP, writes the random states, lowers SLEEP, pulses
+NRESTORE and clocks four more cycles. Each step of the sequence lasts half a period.
+
+- R and REV are compared with the reference model at every check, as in the run at 32 kHz, and also with
+  SAVE high, after SAVE, with NRESTORE low and after NRESTORE. R must read the saved r0 after restore.
+- Every rdff_1 must hold its Q of the last SAVE pulse after restore.
+- The check after the first edge compares R with the result of the restored a1, b1 and op1, and Z with
+  whether r0 is zero. Z is not judged from the sleep until then, because it is not retained.
+- At the end every flip-flop must have lost both a 0 and a 1, and every rdff_1 must have saved both
+  values and lost a value other than its balloon's in at least one round. A run that falls short fails.
+
+Every third round is a control that leaves out the SAVE pulse. The model then expects the balloons of
+the last save, and the round's values are drawn until those balloons give another R at restore than r0
+and another R at the first edge than the result of a1, b1 and op1. So the control round does not return
+the R it held before sleep, and returns the older balloon instead. Each round prints its operands and R
+before sleep, after restore and after the first edge. Two tests recompute these in Python, apart from
+the reference package.
+
+Results
+~~~~~~~
+
+We ran ``taskset -c 6,7 python3 block/sim/icarus.py --sleep`` at commit bb4e6ff on build/alu/synth.v
+from ``python3 -m mosizeloop.synthesis mosize`` at the same commit (415 cells, 27 rdff_1 and one dff_1),
+with Icarus Verilog 13.0 on cores 6 and 7. The planted bug was synthesised in a copy the same way.
+
+.. list-table:: Sleep runs at commit bb4e6ff
+   :header-rows: 1
+
+   * - netlist
+     - result
+     - checks
+   * - build/alu/synth.v
+     - SIM PASS with both seeds, 0.65 s for the runner
+     - per seed 24 rounds with 8 controls, 282 R and 209 Z checks in 171 cycles
+   * - copy with tests/faults/alu_retain_r_only.patch (8 rdff_1 on R, 20 dff_1)
+     - SIM FAIL in round 0
+     - R read 0x14 after the first edge, where the restored operands give 0x03
+
+tests/test_block_sleep.py holds the sleep run's tests. Its 15 tests passed in 5.9 s at commit bb4e6ff.
+
+.. list-table:: Tests of the sleep run
+   :header-rows: 1
+
+   * - test
+     - input
+     - must
+   * - test_netlist_passes
+     - build/alu/synth.v
+     - pass with both seeds, 28 flip-flops lost, and the test fails when the file is missing
+   * - test_rounds_restore_the_saved_state
+     - the same
+     - return r0 after restore and the result of a1, b1 and op1 after the first edge in every saving round
+   * - test_round_without_save_returns_the_older_balloon
+     - the same
+     - return in every control round the R and the first-edge result of the last save, both other than
+       the round's own
+   * - test_save_that_never_reaches_the_balloons_fails
+     - the netlist with every rdff_1's SAVE tied low
+     - fail with R differing while NRESTORE is low in round 0
+   * - test_restore_that_never_happens_fails
+     - the netlist with every rdff_1's NRESTORE tied high
+     - fail with R differing while NRESTORE is low
+   * - test_flop_that_saves_one_value_only_fails
+     - the netlist with one more rdff_1 whose D is tied low
+     - fail after the rounds, naming that flip-flop
+   * - test_retaining_only_r_fails
+     - a synthesised copy with tests/faults/alu_retain_r_only.patch
+     - fail with R differing after the first edge
+   * - test_one_flop_of_each_kind_reaches_the_bench
+     - tests/cases/alu_one_flop.v, with one rdff_1 and one dff_1
+     - reach the bench and fail there
+   * - test_netlist_without_a_kind_of_flop_fails
+     - the same without the dff_1, and without the rdff_1
+     - fail, naming the missing cell
+   * - test_netlist_without_flops_fails
+     - the same without both
+     - fail, naming both cells
+   * - test_missing_netlist_fails
+     - no file
+     - fail, naming the path
+   * - test_truncated_netlist_fails
+     - the first half of build/alu/synth.v
+     - fail in the netlist reader
+   * - test_behavioural_alu_fails
+     - tests/cases/alu_delayed.v
+     - fail in the netlist reader
+   * - test_missing_simulator_fails
+     - a PATH without iverilog
+     - fail, naming iverilog
+
+The planted patch makes A, B and OP plain dff_1 in a copy of the RTL, which is then synthesised from the
+copy's root. This is the block of R2-3. R still returns the saved r0, so the failure shows only
+at the first edge.
+
+What the run does not show
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- VDD does not collapse. The cell models have no supplies, so the bench stands for the collapse by
+  writing the flip-flops' state, and nothing analog is simulated: no leakage, no current drawn from D or
+  VDDAO, no header and no wake time.
+- The balloon keeps its value because nothing writes the model's balloon register. That the balloon
+  holds on silicon is shown by the retention row of the cell library.
+- The synthesised netlist has no headsw_8 and no aobuf_2 trees, so SLEEP reaches no cell here.
+- Icarus does not run the models' $setuphold and $width checks, so the pulses' timing is not checked.
