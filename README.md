@@ -16,6 +16,10 @@ inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, headsw_8, tap_1 and fill_1 have PCe
 | Magic | extraction, called by signoff |
 | Netgen | LVS, called by signoff |
 | IHP SG13G2 kit, ihp-sg13g2 under PDK_ROOT | models, layers, DRC deck |
+| Yosys | synthesis of the ALU |
+| OpenROAD | the ALU's fan-out repair after synthesis |
+| Icarus Verilog | simulations of the synthesised ALU in block/sim/ |
+| Verilator | the ALU's bench, called by signoff |
 | signoff | the project's sign-off, on this machine's PATH from /opt/signoff; it also runs OpenSTA and Yosys on the Liberty |
 
 Every run on the kit needs `PDK_ROOT` (here /opt/pdk) and `PDK=ihp-sg13g2`.
@@ -27,13 +31,17 @@ We work in Python 3.11, the `python3` on PATH (or `make PYTHON=python3.11`). `PD
     make
     make check
 
-`make` installs the package and its test extra into that Python when they are missing, then builds the library's views under build/. It draws the cells (GDS, CDL and LEF), has `signoff extract` write the netlists that signoff simulates, and characterises them into Liberty and Verilog with `mosize lib` (doc/characterisation.rst). It rebuilds only what is older than its sources, and stamps in build/stamp/ record each step.
+`make` installs the package and its test extra into that Python when they are missing, then builds the library's views under build/. It draws the cells (GDS, CDL and LEF), has `signoff extract` write the netlists that signoff simulates, and characterises them into Liberty and Verilog with `mosize lib` (doc/characterisation.rst). Then `make block` synthesises the ALU on our cells into build/alu/synth.v, and on the kit's cells for the comparison (doc/block.rst). It rebuilds only what is older than its sources, and stamps in build/stamp/ record each step.
 
-`make check` runs pytest and `make rows`, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. Then it prints signoff/pending, and it fails when either sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen and klayout are on PATH. `make test` runs pytest alone.
+`make check` runs pytest and `make rows`, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. For the ALU it runs `signoff run signoff/alu.toml --early build/alu/synth.v`, which holds the synthesised netlist's constraints to the block's specification, and the whole `signoff run signoff/alu.toml`. Then it prints signoff/pending, and it fails when any sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen, klayout, yosys, openroad, iverilog and verilator are on PATH. `make test` runs pytest alone.
 
 `make rows` stands in for signoff's drc and abutment of the two-row headsw_8. signoff places that cell with the lower single row upright, while the block flips it, so `make rows` places the block's own flips around the header and runs the kit's KLayout decks on them (doc/headsw_8.rst). Those two signoff items stand in signoff/pending with a reason that starts with 'tool:'.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed stands in signoff/pending, with its reason.
+
+## The block
+
+The 8-bit ALU of block/rtl/alu.v keeps A, B, OP and R in rdff_1 through sleep (doc/block.rst). `make block` synthesises it, and block/sim/icarus.py runs the netlist in Icarus at 32 kHz and through a sleep in which every flip-flop's state turns random. It is not placed and routed yet, so the layout's checks of `signoff run signoff/alu.toml` stand in signoff/pending.
 
 ## Working on cells
 
@@ -57,7 +65,8 @@ signoff/kitref.toml runs the same characteriser on the kit's sg13g2_inv_1 and sg
 | data/ | committed sweep tables behind each sizing, in data/dcstart/, data/flopsize/ and data/headersize/, each beginning with the command that wrote it |
 | benches/ | the specification's benches for signoff, plain ngspice decks; mosizeloop/retention.py turns the retention bench's log into its figures |
 | lef/, lib/, verilog/ | committed LEF, Liberty and Verilog views |
-| signoff/ | mosize.toml, kitref.toml, their locked limits, pending |
+| block/ | the ALU: design.json, rtl/, tb/ (the Verilator bench), flow/ (synthesis scripts and the SDC), sim/ (Icarus runs of the netlist) |
+| signoff/ | mosize.toml, kitref.toml, alu.toml, their locked limits, pending |
 | tests/ | unit tests, cases/ (inputs we write), fixtures/ (files from elsewhere), faults/ (patches) |
 | doc/ | notes, including the design review table |
 
