@@ -18,7 +18,7 @@ METAL2_SPACE = 210
 LANDING_HALF = (145, 105)
 PAD_HALF = (145, 100)
 # cells whose Metal1 reaches the VDDAO rail through a Via1
-VDDAO_VIAS = ("tap_1", "rdff_1")
+VDDAO_VIAS = ("tap_1", "rdff_1", "aobuf_2")
 
 
 def template_table():

@@ -15,6 +15,7 @@ PARAMETERS = {
     "inv_1": INVERTER_SIZES,
     "nand2_1": INVERTER_SIZES,
     "buf_2": INVERTER_SIZES,
+    "aobuf_2": INVERTER_SIZES,
     "dff_1": [
         ("wn", "latch and output inverter NMOS width (um)", 0.3),
         ("ln", "NMOS length (um)", 0.25),

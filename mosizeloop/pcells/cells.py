@@ -113,16 +113,20 @@ def draw_nand2_1(layout, cell, sizes, least_step):
     return canvas.width
 
 
-def draw_buf_2(layout, cell, sizes):
+def _buffer(layout, cell, sizes, supply):
+    """Two inverting stages, the second of two fingers, with both stages' PMOS sources on supply."""
     s = sizes_nm(sizes)
     nrow, prow = _rows(s)
     columns = [{"type": "c", "n": "n1", "p": "n1"}, {"type": "g"},
-               {"type": "c", "n": "VSS", "p": "VDD"}, {"type": "g"},
+               {"type": "c", "n": "VSS", "p": supply}, {"type": "g"},
                {"type": "c", "n": "X", "p": "X"}, {"type": "g"},
-               {"type": "c", "n": "VSS", "p": "VDD"}]
+               {"type": "c", "n": "VSS", "p": supply}]
     strip = Strip(nrow, prow, columns, tp.PPLUS_EDGE_MARGIN, least_step=PAD_BESIDE_STRIP)
     canvas = _start(layout, cell, strip)
     x0, x_a, x1, x_first, x2, x_second, x3 = strip.x
+    if supply == "VDDAO":
+        for x in (x1, x3):
+            _vddao_source(canvas, x)
     n_top = _n_metal_top(strip)
     low, high = _pad_range(strip, above_strip=False)
     y_inner = lowest_track(max(low, n_top + METAL1_SPACE + WIRE_HALF), high)
@@ -137,6 +141,22 @@ def draw_buf_2(layout, cell, sizes):
     pin_landing(canvas, "X", x2, y_pad)
     canvas.write()
     return canvas.width
+
+
+def _vddao_source(canvas, x):
+    """A PMOS source strip carried on to the VDDAO rail through a Via1, clear of the VDD rail."""
+    for box in vddao_landing(x):
+        canvas.box("metal1", box.left, box.bottom, box.right, box.top, net="VDDAO")
+    via = vddao_via(x)
+    canvas.box("via1", via.left, via.bottom, via.right, via.top)
+
+
+def draw_buf_2(layout, cell, sizes):
+    return _buffer(layout, cell, sizes, "VDD")
+
+
+def draw_aobuf_2(layout, cell, sizes):
+    return _buffer(layout, cell, sizes, "VDDAO")
 
 
 # TIE CELL
@@ -765,6 +785,7 @@ DRAWERS = {
     "inv_1": draw_inv_1,
     "nand2_1": draw_nand2_1,
     "buf_2": draw_buf_2,
+    "aobuf_2": draw_aobuf_2,
     "dff_1": draw_dff_1,
     "rdff_1": draw_rdff_1,
     "tiehl": draw_tiehl,
@@ -773,7 +794,7 @@ DRAWERS = {
     "fill_1": draw_fill_1,
 }
 
-SIZED = ("inv_1", "nand2_1", "buf_2", "dff_1", "rdff_1", "tiehl", "headsw_8")
+SIZED = ("inv_1", "nand2_1", "buf_2", "aobuf_2", "dff_1", "rdff_1", "tiehl", "headsw_8")
 DOUBLE_HEIGHT = ("headsw_8",)
 
 
