@@ -32,6 +32,7 @@ Cells that are not drawn yet are left out, and the command says so.
 A cell with no signal port, such as tap_1 and fill_1, gets its area and supply pins only.
 A cell whose outputs are constants, tiehl, gets one leakage operating point and no arcs.
 A power switch, headsw_8, gets its pin's capacitance and one leakage state, as set out under Power switches.
+An always-on cell, aobuf_2, is characterised as a logic cell whose pins swing to VDDAO, as set out under Always-on cells.
 
 Limits for the block
 --------------------
@@ -50,11 +51,13 @@ Each Liberty carries what Yosys, OpenSTA and OpenROAD need to judge a block of o
      - the largest slew of the library's tables at that corner, which also bounds the flops' constraint tables
    * - ``max_capacitance`` of each output
      - the largest load of that output's tables, 100 fF at every corner. A tie cell's outputs have no tables and take the library's largest load.
-   * - ``related_power_pin`` of SAVE and NRESTORE
+   * - ``related_power_pin`` of SAVE and NRESTORE, and of aobuf_2's A and X
      - VDDAO
+   * - ``dont_use`` of aobuf_2
+     - true
 
 100 fF covers the block's locked port load of 50 fF and a tree of eight SAVE pins.
-``liberty.limit_problems`` checks all four, and ``tests/test_liberty_limits.py`` runs it on the committed Liberty of every corner, with a planted gap for each attribute.
+``liberty.limit_problems`` checks all five, and ``tests/test_liberty_limits.py`` runs it on the committed Liberty of every corner, with a planted gap for each attribute.
 
 Measurement
 -----------
@@ -113,7 +116,7 @@ Our cells use one grid of seven slews by seven loads per corner, scaled to that 
 - Index values are rounded to four significant figures.
 
 The grid does not depend on ``--cells``, since it is always found from every drawn logic cell.
-Flip-flops take the grid of their corner and do not shape it, so a flop that lands leaves the other cells' tables as they were.
+Flip-flops and aobuf_2 take the grid of their corner and do not shape it, so a flop or an always-on cell that lands leaves the other cells' tables as they were.
 
 The kit's cells at the kit's corners start from the kit's own grid, so that the reference check compares like with like.
 signoff also checks a kit cell between grid points, so we simulate the midpoint of every step along each axis.
@@ -515,3 +518,35 @@ The Liberty cell is a coarse-grain switch, and OpenSTA and Yosys read it without
      - ``when : "SLEEP"``, equal to ``cell_leakage_power``
 
 Its Verilog module has the input SLEEP alone and no body.
+
+Always-on cells
+~~~~~~~~~~~~~~~
+
+aobuf_2 is buf_2 with its PMOS sources on VDDAO, so that it keeps driving while the switched VDD is off.
+``logic.ALWAYS_ON`` names it with its rail, and ``logic.pin_supply`` gives the rail of every signal pin of every cell, VDDAO for aobuf_2's A and X as for rdff_1's SAVE and NRESTORE and headsw_8's SLEEP.
+The characteriser takes each pin at its own rail.
+
+- An input rises to its rail, and a delay runs from its middle to the middle of the output's rail. Slews run from 20 % to 80 % of the output's rail.
+- The pin capacitance is the charge over the input's swing, and a rising output gives up C V\ :sup:`2` of its own swing.
+- Leakage holds each input at VSS or at its rail.
+
+These are the levels at which signoff's arcs check drives and judges a pin whose ``related_power_pin`` is VDDAO.
+They differ from VDD only at ss_0p3325V_m40C, where VDDAO lies 17.5 mV above VDD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - group
+     - attributes
+   * - cell
+     - ``always_on : true`` and ``dont_use : true``, so that synthesis never places it on logic. It has no ``dont_touch``, since the flow places it by hand and sets ``dont_touch`` on the trees' nets.
+   * - ``pg_pin (VDDAO)``
+     - ``pg_type : backup_power``, the rail that the cell runs on while VDD is off
+   * - ``pg_pin (VDD)``
+     - ``pg_type : primary_power``, the switched rail, which passes through the cell and reaches no device
+   * - ``pin (A)`` and ``pin (X)``
+     - ``related_power_pin : VDDAO``
+
+OpenSTA and Yosys read it without a warning, and its timing arcs and function are those of buf_2, so OpenROAD can time the trees.
+The LEF gives A and X ``SUPPLYSENSITIVITY VDDAO``, as it does for every pin that ``logic.pin_supply`` puts on VDDAO.

@@ -266,6 +266,14 @@ def supply_voltages(config, cell, corner):
     return {p: values[p] for p in cell.ports if p in logic.SUPPLIES}
 
 
+def swing(cell, pin, voltages):
+    """The high level of a signal pin, the voltage of the rail it swings to."""
+    supply = logic.pin_supply(cell.name, pin)
+    if supply not in voltages:
+        raise CharacteriseError(f"{cell.name}: pin {pin} swings to {supply}, which is not a supply port of the cell")
+    return voltages[supply]
+
+
 # DECKS
 
 def _node(port):
@@ -282,11 +290,12 @@ def _deck_head(cell, corner, voltages, inputs_driven, loaded):
     for port, volts in voltages.items():
         lines.append(f"V{port.lower()} {_node(port)} 0 {volts:.6g}")
     for pin in cell.inputs:
+        high = f"{swing(cell, pin, voltages):.6g}"
         if pin in inputs_driven:
-            lines.append(f"Vin_{pin.lower()} {_node(pin)} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {{vdd}} "
-                         f"{{t1+half}} {{vdd}} {{t1+half+ramp}} 0)")
+            lines.append(f"Vin_{pin.lower()} {_node(pin)} 0 pwl(0 0 {{t1}} 0 {{t1+ramp}} {high} "
+                         f"{{t1+half}} {high} {{t1+half+ramp}} 0)")
         else:
-            lines.append(f"Vin_{pin.lower()} {_node(pin)} 0 {{lvl_{pin.lower()}*vdd}}")
+            lines.append(f"Vin_{pin.lower()} {_node(pin)} 0 {{lvl_{pin.lower()}*{high}}}")
     for out in cell.outputs:
         if out in loaded:
             lines.append(f"Cload_{out.lower()} {_node(out)} 0 {{cload}}")
@@ -330,7 +339,7 @@ class Point:
 
 
 def _point_lines(point, cell, voltages, figures):
-    vdd = voltages["VDD"]
+    rail = swing(cell, point.output, voltages)
     out, pin = _node(point.output), _node(point.pin)
     first = "rise" if point.sense == "positive_unate" else "fall"
     second = "fall" if first == "rise" else "rise"
@@ -343,20 +352,21 @@ def _point_lines(point, cell, voltages, figures):
     stop = point.t1 + 2 * point.half
     lines.append(f"tran {_g(step)} {_g(stop)} 0 {_g(step)}")
     lines.append(f"let p = {_power(voltages)}")
-    mid, low, high = vdd / 2, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    mid, low, high = rail / 2, SLEW_LOW * rail, SLEW_HIGH * rail
+    trigger = swing(cell, point.pin, voltages) / 2
     for edge, (in_edge, out_edge) in enumerate((("rise", first), ("fall", second)), start=1):
         start = point.t1 + (edge - 1) * point.half
         tail = start + (1 - TAIL) * point.half
         end = start + point.half
         k = f"{point.key}_{edge}"
-        lines.append(f"meas tran md_{k} trig v({pin}) val={mid:.6g} {in_edge}=1 "
+        lines.append(f"meas tran md_{k} trig v({pin}) val={trigger:.6g} {in_edge}=1 "
                      f"targ v({out}) val={mid:.6g} {out_edge}=1")
         if out_edge == "rise":
             lines.append(f"meas tran ms_{k} trig v({out}) val={low:.6g} rise=1 targ v({out}) val={high:.6g} rise=1")
-            lines.append(f"meas tran mu_{k} when v({out})={SETTLED * vdd:.6g} rise=1")
+            lines.append(f"meas tran mu_{k} when v({out})={SETTLED * rail:.6g} rise=1")
         else:
             lines.append(f"meas tran ms_{k} trig v({out}) val={high:.6g} fall=1 targ v({out}) val={low:.6g} fall=1")
-            lines.append(f"meas tran mu_{k} when v({out})={(1 - SETTLED) * vdd:.6g} fall=1")
+            lines.append(f"meas tran mu_{k} when v({out})={(1 - SETTLED) * rail:.6g} fall=1")
         lines.append(f"meas tran me_{k} integ p from={_g(start)} to={_g(tail)}")
         lines.append(f"meas tran ml_{k} avg p from={_g(tail)} to={_g(end)}")
         lines.append(f"meas tran mq_{k} integ i(vin_{pin}) from={_g(start)} to={_g(tail)}")
@@ -539,9 +549,9 @@ class Edge:
     charge: float
 
 
-def edges(values, point, voltages):
-    """Delay, slew and settling (ns), internal energy (pJ) and input charge (pC) of both edges."""
-    vdd = voltages["VDD"]
+def edges(values, point, rail):
+    """Delay, slew and settling (ns), internal energy (pJ) and input charge (pC) of both edges. rail is the
+    voltage the output swings to, over which the load's C V^2 is taken off a rising edge."""
     result = []
     first_out = "rise" if point.sense == "positive_unate" else "fall"
     for edge in (1, 2):
@@ -551,7 +561,7 @@ def edges(values, point, voltages):
         out_rises = (first_out == "rise") == (edge == 1)
         energy = values[f"e_{k}"] - values[f"l_{k}"] * window
         if out_rises:
-            energy -= point.load * vdd * vdd
+            energy -= point.load * rail * rail
         charge = values[f"q_{k}"] - values[f"g_{k}"] * window
         # the source's current flows into its + node while the pin charges, so rising input charge is -q
         charge = -charge if edge == 1 else charge

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit, template as tp
+from . import kit, logic, template as tp
 
 POWER = {"VDD": "POWER", "VDDAO": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
@@ -110,6 +110,8 @@ def macro(gds_path, cdl_path):
         lines.append(f"  PIN {net}")
         lines.append(f"    DIRECTION {directions[net]} ;")
         lines.append(f"    USE {POWER.get(net, 'SIGNAL')} ;")
+        if net not in POWER and logic.pin_supply(name, net) != "VDD":
+            lines.append(f"    SUPPLYSENSITIVITY {logic.pin_supply(name, net)} ;")
         if net in POWER:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")

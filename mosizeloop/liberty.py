@@ -190,11 +190,10 @@ def _delay_tables(cell):
                     yield table(timing, kind)
 
 
-def limit_problems(library, flops=None):
+def limit_problems(library):
     """What a synthesis and timing flow would miss in a library: fan-out and slew defaults, each
-    output's max_capacitance within the load axis and over the block's load, and the supply that
-    each tied flop pin relates to."""
-    flops = logic.FLOPS if flops is None else flops
+    output's max_capacitance within the load axis and over the block's load, the supply that each
+    pin off VDD relates to, and an always-on cell kept from synthesis."""
     problems = []
     slews, loads = [], []
     for cell in library.find("cell"):
@@ -229,12 +228,16 @@ def limit_problems(library, flops=None):
                     problems.append(f"{where}: max_capacitance {most:g} pF beyond the load axis, up to {top_load:g}")
                 if most < BLOCK_LOAD_PF:
                     problems.append(f"{where}: max_capacitance {most:g} pF under {BLOCK_LOAD_PF:g} pF")
-        flop = flops.get(name)
-        for pin, _ in flop.tied if flop else ():
+        flop = logic.FLOPS.get(name)
+        tied = [pin for pin, _ in flop.tied] if flop else []
+        for pin in dict.fromkeys(tied + [group.args[0] for group in cell.find("pin")]):
+            wanted = logic.pin_supply(name, pin)
             found = cell.find("pin", pin)
             supply = found[0].attrs.get("related_power_pin") if found else None
-            if supply != flop.tied_supply:
-                problems.append(f"{name} {pin}: related_power_pin is {supply}, not {flop.tied_supply}")
+            if wanted != "VDD" and supply != wanted:
+                problems.append(f"{name} {pin}: related_power_pin is {supply}, not {wanted}")
+        if name in logic.ALWAYS_ON and cell.attrs.get("dont_use") != "true":
+            problems.append(f"{name}: an always-on cell without dont_use, which synthesis may place on logic")
     return problems
 
 
@@ -351,12 +354,16 @@ def cell_lines(result, top_load):
         return switch_lines(result)
     out = [f"  cell ({cell.name}) {{", f"    area : {_num(result.area)};"]
     supplies = [p for p in cell.ports if p in logic.SUPPLIES]
+    always_on = logic.ALWAYS_ON.get(cell.name)
     if not cell.functions:
         out += ["    dont_touch : true;", "    dont_use : true;"]
+    if always_on:
+        # placed by hand in the SLEEP, SAVE and NRESTORE trees, never by synthesis
+        out += ["    always_on : true;", "    dont_use : true;"]
     for port in supplies:
         out += [f"    pg_pin ({port}) {{",
                 f"      voltage_name : {port};",
-                f"      pg_type : {PG_TYPES[port]};",
+                f"      pg_type : {'backup_power' if port == always_on else PG_TYPES[port]};",
                 "    }"]
     if result.leakage:
         mean = sum(value for _, value in result.leakage) / len(result.leakage)
@@ -366,7 +373,6 @@ def cell_lines(result, top_load):
                     f'      when : "{logic.when(state)}";',
                     f"      value : {_num(value)};",
                     "    }"]
-    related = ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
     if cell.flop:
         out += [f"    ff ({cell.flop.state}, {cell.flop.inverse}) {{",
                 f'      next_state : "{cell.flop.next_state}";',
@@ -374,10 +380,9 @@ def cell_lines(result, top_load):
                 "    }"]
     for pin in cell.inputs:
         rise, fall = result.capacitance[pin]
-        supply = cell.flop.tied_supply if cell.flop and pin in dict(cell.flop.tied) else "VDD"
         out += [f"    pin ({pin}) {{",
                 "      direction : input;",
-                f"      related_power_pin : {supply};",
+                f"      related_power_pin : {logic.pin_supply(cell.name, pin)};",
                 "      related_ground_pin : VSS;"]
         if cell.flop and pin == cell.flop.clocked_on:
             out.append("      clock : true;")
@@ -390,7 +395,8 @@ def cell_lines(result, top_load):
     for output, function in cell.functions.items():
         out += [f"    pin ({output}) {{",
                 "      direction : output;",
-                *related,
+                f"      related_power_pin : {logic.pin_supply(cell.name, output)};",
+                "      related_ground_pin : VSS;",
                 f'      function : "{function.text}";']
         arcs = [a for a in cell.arcs if a.output == output]
         largest = max((max(t.loads) for a, t in result.tables.items() if a.output == output), default=top_load)

@@ -85,7 +85,7 @@ class CornerRun:
     def measure(self, cell, name, points, owner=None):
         values = self.run_points(cell, name, points, owner).result()
         volts = self.voltages(cell)
-        return {p.key: ch.edges(values, p, volts) for p in points}
+        return {p.key: ch.edges(values, p, ch.swing(cell, p.output, volts)) for p in points}
 
     def probe(self, cell, name, points_for, owner=None, tries=PROBE_TRIES, measure=None):
         """Points whose window is not known yet: widen it tenfold until every edge settles inside."""
@@ -288,7 +288,7 @@ class CornerRun:
         for entries, points, future in futures:
             values = future.result()
             for (key, *_), point in zip(entries, points):
-                cache[key] = ch.edges(values, point, volts)
+                cache[key] = ch.edges(values, point, ch.swing(cell, point.output, volts))
 
     def assemble(self, arc, sides, slews, loads, cache):
         table = ch.Table(list(slews), list(loads))
@@ -346,8 +346,8 @@ class CornerRun:
                 raise ch.CharacteriseError(f"{cell.name}: input {pin} drives no output, so no capacitance is measured")
             table = tables[arcs[0]]
             i, j = len(table.slews) // 2, len(table.loads) // 2
-            vdd = self.voltages(cell)["VDD"]
-            found[pin] = (table.rise_charge[i][j] / vdd, table.fall_charge[i][j] / vdd)
+            high = ch.swing(cell, pin, self.voltages(cell))
+            found[pin] = (table.rise_charge[i][j] / high, table.fall_charge[i][j] / high)
         return found
 
     # flip-flops
@@ -516,6 +516,12 @@ class SettleModel:
 
 # THE COMMAND
 
+def shapes_grid(name):
+    """Whether a cell's edges set the grid of each corner. Flops and always-on cells take the grid as it is,
+    so that one landing leaves the other cells' tables as they were."""
+    return name not in logic.FLOPS and name not in logic.ALWAYS_ON
+
+
 def drawn_cells(config):
     """Cells that `mosize lib` characterises by default: for a library of our own the drawn ones."""
     if config.kind == "cells":
@@ -557,8 +563,8 @@ def characterise(config, corners, cells, jobs, root, out, log, command, grids=No
     whole = names == drawn and chosen_corners == config.corners
     out = Path(out) if whole else Path(out) / PART
     # the grid comes from every drawn logic cell, also in a run on some of the cells
-    loaded = {name: ch.load_cell(config, name, root) for name in drawn if name in names or name not in logic.FLOPS}
-    grid_cells = [cell for cell in loaded.values() if cell.arcs and not cell.flop]
+    loaded = {name: ch.load_cell(config, name, root) for name in drawn if name in names or shapes_grid(name)}
+    grid_cells = [cell for cell in loaded.values() if cell.arcs and shapes_grid(cell.name)]
     every_path = {corner.name: output_path(out, config, corner) for corner in config.corners}
     lib_paths = {corner.name: every_path[corner.name] for corner in chosen_corners}
     verilog_name = config.library.get("verilog")

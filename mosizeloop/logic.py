@@ -8,6 +8,7 @@ from dataclasses import dataclass
 FUNCTIONS = {
     "inv_1": {"Y": "!A"},
     "buf_2": {"X": "A"},
+    "aobuf_2": {"X": "A"},
     "nand2_1": {"Y": "!(A&B)"},
     "nor2_1": {"Y": "!(A|B)"},
     "xor2_1": {"X": "A^B"},
@@ -71,6 +72,23 @@ class Switch:
 
 
 SWITCHES = {"headsw_8": Switch("SLEEP", supply="VDDAO", switched="VDD")}
+
+# An always-on cell keeps driving while the switched VDD is off. Its PMOS sources sit on the named rail,
+# and every one of its signal pins swings to that rail.
+ALWAYS_ON = {"aobuf_2": "VDDAO"}
+
+
+def pin_supply(cell, pin):
+    """The rail that a signal pin of a cell swings to, that of the logic driving or driven by it."""
+    if cell in ALWAYS_ON:
+        return ALWAYS_ON[cell]
+    flop = FLOPS.get(cell)
+    if flop and pin in dict(flop.tied):
+        return flop.tied_supply
+    switch = SWITCHES.get(cell)
+    if switch and pin == switch.pin:
+        return switch.supply
+    return "VDD"
 
 
 _TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")

@@ -22,7 +22,7 @@ def test_committed_liberty_has_what_the_block_needs(corner):
     library = liberty.read(path)
     assert liberty.limit_problems(library) == []
     cells = {cell.args[0] for cell in library.find("cell")}
-    assert {"inv_1", "buf_2", "nand2_1", "dff_1", "rdff_1"} <= cells
+    assert {"inv_1", "buf_2", "aobuf_2", "nand2_1", "dff_1", "rdff_1"} <= cells
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -96,6 +96,29 @@ def test_save_related_to_the_switched_supply_fails(sample):
     at = sample.index("related_power_pin : VDDAO;", pin)
     changed = sample[:at] + "related_power_pin : VDD;" + sample[at + len("related_power_pin : VDDAO;"):]
     assert problems_of(changed) == ["rdff_1 SAVE: related_power_pin is VDD, not VDDAO"]
+
+
+def test_save_pin_lost_fails(sample):
+    cell = sample.index("cell (rdff_1)")
+    start = sample.index("    pin (SAVE) {", cell)
+    end = sample.index("\n    }\n", start) + len("\n    }\n")
+    assert "rdff_1 SAVE: related_power_pin is None, not VDDAO" in problems_of(sample[:start] + sample[end:])
+
+
+@pytest.mark.parametrize("pin", ["A", "X"])
+def test_always_on_pin_related_to_the_switched_supply_fails(sample, pin):
+    cell = sample.index("cell (aobuf_2)")
+    at = sample.index("related_power_pin : VDDAO;", sample.index(f"pin ({pin})", cell))
+    changed = sample[:at] + "related_power_pin : VDD;" + sample[at + len("related_power_pin : VDDAO;"):]
+    assert problems_of(changed) == [f"aobuf_2 {pin}: related_power_pin is VDD, not VDDAO"]
+
+
+def test_always_on_cell_without_dont_use_fails(sample):
+    cell = sample.index("cell (aobuf_2)")
+    at = sample.index("    dont_use : true;\n", cell)
+    assert at < sample.index("pg_pin", cell)
+    changed = sample[:at] + sample[at + len("    dont_use : true;\n"):]
+    assert problems_of(changed) == ["aobuf_2: an always-on cell without dont_use, which synthesis may place on logic"]
 
 
 def test_short_load_axis_fails():
