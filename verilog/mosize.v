@@ -19,6 +19,15 @@ module buf_2 (A, X);
   endspecify
 endmodule
 
+module aobuf_2 (A, X);
+  input A;
+  output X;
+  assign X = A;
+  specify
+    (A +=> X) = (31.1, 31.7);
+  endspecify
+endmodule
+
 module nand2_1 (A, B, Y);
   input A;
   input B;
