@@ -102,7 +102,7 @@ Pins
 * headsw_8 joins its two VDD rails by a Metal2 strap across its middle VSS rail, the one Metal2
   shape of the library outside a row's inner bounds. No VSS via stack may land on a headsw_8.
 * No via stack lands on a VDD edge. The only Via1s near a VDD edge join Metal1 to VDDAO, in tap_1,
-  rdff_1 and headsw_8, and they touch no VDD metal. VSS edges keep their via stacks.
+  rdff_1, aobuf_2 and headsw_8, and they touch no VDD metal. VSS edges keep their via stacks.
 * Logic cells route in Metal1 alone, except dff_1 and rdff_1, which cannot. They cross their own
   Metal1 with Metal2 jumpers, each with a Via1 at both ends, inside the cell and between
   inner_metal2_bottom and inner_metal2_top. The top bound lies one Metal2 space (Mn.b, 0.21 um)

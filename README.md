@@ -4,7 +4,7 @@ mosizeloop is a near-threshold cell set for IHP SG13G2, working from 0.35 V up t
 
 ## Cells drawn now
 
-inv_1, nand2_1, buf_2, dff_1, rdff_1, tiehl, headsw_8, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C, tt_1p20V_25C and ss_0p3325V_m40C. The last is the block's setup corner, the switched VDD after the header's 5 % drop with VDDAO and the N-wells held at 0.35 V. dff_1 is the first flip-flop (doc/dff_1.rst), rdff_1 is dff_1 with a balloon latch on VDDAO that keeps its state while VDD is off (doc/rdff_1.rst), tiehl gives synthesis its constants (doc/tiehl.rst), and headsw_8 is the two-row PMOS header that switches a domain's VDD (doc/headsw_8.rst). The other cells of the specification (nor2_1, xor2_1, aoi22_1) are not drawn yet, and their items stand in signoff/pending.
+inv_1, nand2_1, buf_2, aobuf_2, dff_1, rdff_1, tiehl, headsw_8, tap_1 and fill_1 have PCells, layouts and CDL templates, and Liberty and Verilog views at tt_0p35V_25C, ss_0p35V_m40C, tt_1p20V_25C and ss_0p3325V_m40C. The last is the block's setup corner, the switched VDD after the header's 5 % drop with VDDAO and the N-wells held at 0.35 V. dff_1 is the first flip-flop (doc/dff_1.rst), rdff_1 is dff_1 with a balloon latch on VDDAO that keeps its state while VDD is off (doc/rdff_1.rst), tiehl gives synthesis its constants (doc/tiehl.rst), and headsw_8 is the two-row PMOS header that switches a domain's VDD (doc/headsw_8.rst). aobuf_2 is buf_2 with its PMOS sources on VDDAO, the buffer of the always-on SLEEP, SAVE and NRESTORE trees, which keeps driving while VDD is off (see the aobuf_2 note). The other cells of the specification (nor2_1, xor2_1, aoi22_1) are not drawn yet, and their items stand in signoff/pending.
 
 ## Tools
 
