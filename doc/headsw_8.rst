@@ -144,7 +144,7 @@ header, which stands in for logic and arcs.
   row's bottom edge. The block flips that row, so that every double row starts on a VDD edge. Beside
   headsw_8, whose bottom edge is VDD, every single cell then meets the wrong rail.
 - ``make rows`` (``python -m mosizeloop.rows``) stands in. It places the arrangements the block makes around
-  headsw_8 and runs the kit's KLayout decks on them, with signoff's options. It places 420 junctions: the
+  headsw_8 and runs the kit's KLayout decks on them, with signoff's options. It places 468 junctions: the
   header between taps in the block's flips, the header in its four orientations beside every single-row
   cell in each flip of its row on both sides, beside and above itself, and each single-row cell above and
   below it. Every junction is closed with tap_1, because the kit's latch-up rules run under these options.
