@@ -260,7 +260,8 @@ use it. The bench's high state lies 2.6 % above the Liberty's, which has no load
 devices alone. We have not run the bench without its loads to split that difference.
 
 tests/test_aobuf_library.py characterises aobuf_2 at ss_0p3325V_m40C on a grid of three slews by three loads
-and checks the middle point against a transient of its own. The Liberty and the transient with A swinging to
+and checks the middle point against a transient of its own. In ``python3 -m pytest -s tests/test_aobuf_library.py``
+at 0486827 the Liberty and the transient with A swinging to
 VDDAO agree within 0.05 % on both delays and both slews. The same transient with A swinging to VDD and judged
 against VDD gives a rise delay of 2589 ns against the table's 2063 ns.
 
