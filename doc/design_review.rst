@@ -359,7 +359,7 @@ are the reviewer's cases.
    * - H-2
      - serious
      - signoff's drc places the two-row cell between upright taps, and its abutment builds 6.72 um rows with the lower single row upright. The block flips that row, so every placement beside headsw_8 meets the wrong rail and fails N-well and pSD rules.
-     - drc:headsw_8 and abutment:rows_6.72um stand in signoff/pending with a reason that starts with 'tool:'. ``make rows`` runs the kit's decks on 420 junctions in the block's flips, and ``make check`` runs it.
+     - drc:headsw_8 and abutment:rows_6.72um stand in signoff/pending with a reason that starts with 'tool:'. ``make rows`` runs the kit's decks on 468 junctions in the block's flips, and ``make check`` runs it.
      - ``make rows`` and ``tests/test_rows.py``, whose planted cases fail one Metal1 space plus 5 nm from the header and with a tap upright in the lower row
      - Built. The tool rows stay open.
    * - H-3
