@@ -628,3 +628,56 @@ What the run does not show
   holds on silicon is shown by the retention row of the cell library.
 - The synthesised netlist has no headsw_8 and no aobuf_2 trees, so SLEEP reaches no cell here.
 - Icarus does not run the models' $setuphold and $width checks, so the pulses' timing is not checked.
+
+Sign-off
+--------
+
+signoff/alu.toml signs the block off as kind block. It includes the locked specification
+signoff/alu.limits.toml, gives each of its three corners our Liberty from lib/, and gives [platform] the
+kit's technology LEF with our LEF, GDS and schematics. [sim] models takes our cells' Verilog from
+verilog/mosize.v, so rdff_1 keeps its balloon in every simulation. The files it judges are
+build/alu/synth.v from ``make block`` and, once the block is placed and routed, build/alu/final.odb and
+final.gds.
+
+block/flow/alu.sdc holds the block's constraints.
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - what
+     - value
+   * - clock CLK
+     - 31250 ns, uncertainty 312.5 ns for setup and 0.05 ns for hold
+   * - derates
+     - 5 %, early and late
+   * - inputs A, B and OP
+     - 0 to 3125 ns after the mean clock arrival at the registers (at_mean_arrival)
+   * - outputs
+     - 0 to 3125 ns after the mean clock arrival, into 0.05 pF
+   * - drivers
+     - buf_2 on every input, CLK too
+   * - SAVE, NRESTORE and SLEEP
+     - set_max_delay of 3125 ns with clock latency ignored, and no hold check
+
+SAVE, NRESTORE and SLEEP come from always-on logic outside the domain and move only while CLK is stopped,
+so they have no clock. They keep the data ports' budget as a bound, and alu.toml lists them as a crossing
+of scheme static, which signoff takes on its reason. REV is listed as a constant output.
+
+``make check`` runs the block's sign-off twice. ``signoff run signoff/alu.toml --early build/alu/synth.v``
+judges the constraints on the synthesised netlist at the three corners, with ideal clocks and no
+parasitics. The whole ``signoff run signoff/alu.toml`` judges the rest.
+
+.. list-table:: Sign-off of the ALU at commit 6037e0f, on cores 6 and 7
+   :header-rows: 1
+
+   * - run
+     - result
+   * - early, 2.4 s
+     - SIGNOFF PARTIAL. lock, sdc (11 items), constrained (12) and exceptions (3) pass, with 91 timed
+       endpoints.
+   * - whole, 75 s
+     - SIGNOFF OPEN. lock, design, bench, coverage, mutants and size (415 cells) pass. gatesim passes all
+       six runs on build/alu/synth.v and stands open for the final netlist.
+
+The whole run's other checks need the routed database or its final netlist. They stand in signoff/pending
+under alu: with that reason, and so does record, whose figures come from a whole run of the routed block.
