@@ -3,7 +3,7 @@ aobuf_2
 
 aobuf_2 is the buffer of the always-on trees that carry SLEEP, SAVE and NRESTORE inside a header-switched
 domain. It is buf_2 with the PMOS sources of both stages on VDDAO, so it keeps driving its loads while the
-switched VDD is off. The flow places it by hand in those trees, and synthesis never places it.
+switched VDD is off. The place and route flow builds those trees from it, and synthesis never places it.
 
 Circuit
 -------
@@ -35,7 +35,7 @@ The circuit is buf_2's, two inverting stages with the second twice the first. Th
 ``wn`` by ``ln`` and ``wp`` by ``lp``, and the second stage MN1 and MP1 of two such fingers each. MP0 and MP1 have
 their sources on VDDAO where buf_2 has VDD.
 
-We did not sweep the cell. cells/aobuf_2/sizing.toml holds buf_2's sizes, copied by hand, and
+We did not sweep the cell. cells/aobuf_2/sizing.toml holds buf_2's sizes, and
 tests/test_aobuf_layout.py holds the two sizings equal, so a new buf_2 sizing fails that test until aobuf_2
 follows it. In sleep the trees' loads are gates alone, so the cell's drive only matters for the trees' edges
 while the domain is awake, where buf_2's sizes serve.

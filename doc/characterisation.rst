@@ -540,7 +540,7 @@ They differ from VDD only at ss_0p3325V_m40C, where VDDAO lies 17.5 mV above VDD
    * - group
      - attributes
    * - cell
-     - ``always_on : true`` and ``dont_use : true``, so that synthesis never places it on logic. It has no ``dont_touch``, since the flow places it by hand and sets ``dont_touch`` on the trees' nets.
+     - ``always_on : true`` and ``dont_use : true``, so that synthesis never places it on logic. It has no ``dont_touch``, since the flow places it in the trees itself and sets ``dont_touch`` on the trees' nets.
    * - ``pg_pin (VDDAO)``
      - ``pg_type : backup_power``, the rail that the cell runs on while VDD is off
    * - ``pg_pin (VDD)``

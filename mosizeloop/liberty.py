@@ -358,7 +358,7 @@ def cell_lines(result, top_load):
     if not cell.functions:
         out += ["    dont_touch : true;", "    dont_use : true;"]
     if always_on:
-        # placed by hand in the SLEEP, SAVE and NRESTORE trees, never by synthesis
+        # only the flow's SLEEP, SAVE and NRESTORE trees use it, never synthesis
         out += ["    always_on : true;", "    dont_use : true;"]
     for port in supplies:
         out += [f"    pg_pin ({port}) {{",
