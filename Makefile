@@ -85,7 +85,7 @@ $(STAMP)/block_stdcell%: $(BLOCK_FLOW) $(BLOCK_KIT) | install
 	@mkdir -p $(@D) && touch $@
 
 # TESTS AND SIGN-OFF
-test: install
+test: install block
 	$(PYTHON) -m pytest -q
 
 # signoff places headsw_8 between upright taps and in 6.72 um rows whose lower row is upright, while the
