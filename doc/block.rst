@@ -445,7 +445,11 @@ tests/test_block_sim.py holds the runner's tests. They passed in 1.6 s at commit
      - a copy of block/rtl/alu.v
      - pass
    * - test_swapped_flop_inputs_fail
-     - the copy with tests/faults/alu_flop_swap.patch, which swaps A[6] and A[7] at their rdff_1
+     - the netlist synthesised from a copy with tests/faults/alu_flop_swap.patch, which swaps A[6] and
+       A[7] at their rdff_1
+     - fail with R differing
+   * - test_swapped_flop_inputs_fail_in_rtl
+     - the patched copy of the RTL itself
      - fail with R differing
    * - test_outputs_settled_before_compare_pass
      - tests/cases/alu_delayed.v with its outputs 0.001 ns and 31248.5 ns after the edge
@@ -467,8 +471,9 @@ tests/test_block_sim.py holds the runner's tests. They passed in 1.6 s at commit
      - fail
 
 The planted swap goes into a copy of the RTL rather than of the netlist, whose names change with each
-synthesis. The runner takes any Verilog of module alu built on our cells, and the RTL's rdff_1 keep their
-specify delays. A = 0x80 differs in bits 6 and 7, so the swap shows at the first compared result.
+synthesis, and the test synthesises the copy with ``python3 -m mosizeloop.synthesis mosize``. The runner
+takes any Verilog of module alu built on our cells, so the patched RTL, whose rdff_1 keep their specify
+delays, is run as well. A = 0x80 differs in bits 6 and 7, so the swap shows at the first compared result.
 
 Simulation after sleep
 ----------------------

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from test_block_sleep import synthesised_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -69,6 +70,12 @@ def test_rtl_passes(tmp_path):
 
 # PLANTED BUG
 def test_swapped_flop_inputs_fail(tmp_path):
+    result = simulate(synthesised_copy(tmp_path / "copy", "alu_flop_swap.patch"), tmp_path / "work")
+    assert failed(result), result.stdout
+    assert "R differs" in result.stdout
+
+
+def test_swapped_flop_inputs_fail_in_rtl(tmp_path):
     result = simulate(rtl_copy(tmp_path / "copy", "alu_flop_swap.patch"), tmp_path / "work")
     assert failed(result), result.stdout
     assert "R differs" in result.stdout
