@@ -89,7 +89,8 @@ Bench
 block/tb/alu_tb.sv is a self-checking SystemVerilog bench for Verilator with the design once as dut. Its
 reference model is the package alu_reference in block/tb/alu_reference.sv. The package holds the retained
 registers A, B, OP and R, their balloons and Z, and steps them at every rising edge, SAVE pulse and
-NRESTORE pulse. The Icarus benches of block/sim read the same package.
+NRESTORE pulse. The Icarus benches of block/sim read the same package, and all three benches declare the
+ports and instantiate the design through block/tb/alu_dut.svh.
 
 - The clock period comes from +period_ns, with 31250 ns when it is not given. Inputs change at the
   falling edge, half a period away from the rising edge that takes them.

@@ -6,6 +6,7 @@ from mosizeloop import characterise as ch
 from mosizeloop import config as cf
 from mosizeloop import liberty, library, logic, spice, verilog
 
+from test_header_library import characterise_alone, unit_project
 from test_library import schematic_netlist
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,27 +46,13 @@ END {CELL}
 
 
 def project(folder, netlist=None):
-    folder = Path(folder)
-    (folder / "signoff").mkdir(parents=True, exist_ok=True)
-    (folder / "netlists").mkdir(exist_ok=True)
-    (folder / "signoff" / "unit.toml").write_text(CONFIG)
-    (folder / "cell.lef").write_text(LEF)
-    (folder / "netlists" / f"{CELL}.spice").write_text(schematic_netlist(CELL) if netlist is None else netlist)
-    return cf.load("signoff/unit.toml", folder)
+    return unit_project(folder, CELL, CONFIG, LEF, netlist)
 
 
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
     folder = tmp_path_factory.mktemp("aobuf")
-    config = project(folder)
-    runner = ch.Runner(folder / "run", 2)
-    try:
-        run = library.CornerRun(config, config.corners[0], [], runner, folder, print, grid=GRID)
-        result = run.run_cell(ch.load_cell(config, CELL, folder))
-    finally:
-        runner.close()
-    text = "library (unit) {\n" + "\n".join(liberty.cell_lines(result, GRID.loads[-1])) + "\n}\n"
-    return result, liberty.parse(text).one("cell", CELL)
+    return characterise_alone(folder, CELL, project(folder), GRID, 2)
 
 
 def middle(group, kind):

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from test_block_sleep import synthesised_copy
+from test_block_sleep import failed, passed, synthesised_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -19,19 +19,6 @@ COMPARED_AT_NS = PERIOD_NS - 1
 def simulate(netlist, work):
     return subprocess.run([sys.executable, str(RUNNER), str(netlist), "--work", str(work)],
                           capture_output=True, text=True, cwd=ROOT)
-
-
-def last_line(result):
-    lines = result.stdout.strip().splitlines()
-    return lines[-1] if lines else ""
-
-
-def passed(result):
-    return result.returncode == 0 and last_line(result).startswith("SIM PASS")
-
-
-def failed(result):
-    return result.returncode != 0 and last_line(result).startswith("SIM FAIL")
 
 
 def rtl_copy(folder, patch=None):

@@ -45,28 +45,37 @@ END {CELL}
 """
 
 
-def project(folder, netlist=None):
+def unit_project(folder, cell, config, lef, netlist=None):
+    """A one-cell project in folder, with the cell's schematic as its extracted netlist unless given."""
     folder = Path(folder)
     (folder / "signoff").mkdir(parents=True, exist_ok=True)
     (folder / "netlists").mkdir(exist_ok=True)
-    (folder / "signoff" / "unit.toml").write_text(CONFIG)
-    (folder / "cell.lef").write_text(LEF)
-    (folder / "netlists" / f"{CELL}.spice").write_text(schematic_netlist(CELL) if netlist is None else netlist)
+    (folder / "signoff" / "unit.toml").write_text(config)
+    (folder / "cell.lef").write_text(lef)
+    (folder / "netlists" / f"{cell}.spice").write_text(schematic_netlist(cell) if netlist is None else netlist)
     return cf.load("signoff/unit.toml", folder)
+
+
+def characterise_alone(folder, cell, config, grid, jobs):
+    """The cell characterised on grid at the project's one corner, and its Liberty group."""
+    runner = ch.Runner(folder / "run", jobs)
+    try:
+        run = library.CornerRun(config, config.corners[0], [], runner, folder, print, grid=grid)
+        result = run.run_cell(ch.load_cell(config, cell, folder))
+    finally:
+        runner.close()
+    text = "library (unit) {\n" + "\n".join(liberty.cell_lines(result, grid.loads[-1])) + "\n}\n"
+    return result, liberty.parse(text).one("cell", cell)
+
+
+def project(folder, netlist=None):
+    return unit_project(folder, CELL, CONFIG, LEF, netlist)
 
 
 @pytest.fixture(scope="module")
 def characterised(tmp_path_factory):
     folder = tmp_path_factory.mktemp("header")
-    config = project(folder)
-    runner = ch.Runner(folder / "run", 1)
-    try:
-        run = library.CornerRun(config, config.corners[0], [], runner, folder, print, grid=GRID)
-        result = run.run_cell(ch.load_cell(config, CELL, folder))
-    finally:
-        runner.close()
-    text = "library (unit) {\n" + "\n".join(liberty.cell_lines(result, GRID.loads[-1])) + "\n}\n"
-    return result, liberty.parse(text).one("cell", CELL)
+    return characterise_alone(folder, CELL, project(folder), GRID, 1)
 
 
 # SECOND COMPUTATION

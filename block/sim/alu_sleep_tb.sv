@@ -6,29 +6,7 @@ module alu_sleep_tb;
   localparam int ROUNDS = 24;
   localparam int WARM_UP = 3;
 
-  logic       CLK;
-  logic       SAVE;
-  logic       NRESTORE;
-  logic       SLEEP;
-  logic [7:0] A;
-  logic [7:0] B;
-  logic [2:0] OP;
-  wire  [7:0] R;
-  wire        Z;
-  wire  [3:0] REV;
-
-  alu dut (
-      .CLK(CLK),
-      .SAVE(SAVE),
-      .NRESTORE(NRESTORE),
-      .SLEEP(SLEEP),
-      .A(A),
-      .B(B),
-      .OP(OP),
-      .R(R),
-      .Z(Z),
-      .REV(REV)
-  );
+  `include "alu_dut.svh"
 
   // FLIP-FLOPS OF THE NETLIST
   // block/sim/icarus.py writes this file from the netlist: FLOPS, RETAINED, flop_name, flop_retained,

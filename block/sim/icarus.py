@@ -15,6 +15,7 @@ WORK = ROOT / "build/sim"
 PERIOD_NS = 31250
 MODELS = ROOT / "verilog/mosize.v"
 REFERENCE = ROOT / "block/tb/alu_reference.sv"
+BENCH_INCLUDES = [ROOT / "block/tb"]
 SOURCES = [MODELS, REFERENCE, ROOT / "block/sim/alu_sim_tb.sv"]
 SLEEP_SOURCES = [MODELS, REFERENCE, ROOT / "block/sim/alu_sleep_tb.sv"]
 SLEEP_SEEDS = (1, 2)
@@ -43,7 +44,7 @@ def prepare(netlist, work):
 def compile_bench(top, sources, netlist, image, log, includes=()):
     image.unlink(missing_ok=True)
     command = ["iverilog", "-g2012", "-gspecify", "-s", top, "-o", str(image)]
-    command += [f"-I{folder}" for folder in includes]
+    command += [f"-I{folder}" for folder in [*BENCH_INCLUDES, *includes]]
     compiled = subprocess.run(command + [*map(str, sources), str(netlist)], capture_output=True, text=True)
     log.write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.is_file():

@@ -7,29 +7,7 @@ module alu_tb;
   localparam int RANDOM_CYCLES = 600;
   localparam int RETENTION_ROUNDS = 8;
 
-  logic       CLK;
-  logic       SAVE;
-  logic       NRESTORE;
-  logic       SLEEP;
-  logic [7:0] A;
-  logic [7:0] B;
-  logic [2:0] OP;
-  wire  [7:0] R;
-  wire        Z;
-  wire  [3:0] REV;
-
-  alu dut (
-      .CLK(CLK),
-      .SAVE(SAVE),
-      .NRESTORE(NRESTORE),
-      .SLEEP(SLEEP),
-      .A(A),
-      .B(B),
-      .OP(OP),
-      .R(R),
-      .Z(Z),
-      .REV(REV)
-  );
+  `include "alu_dut.svh"
 
   state_t  model;
   int      period_ns;
