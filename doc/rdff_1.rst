@@ -495,8 +495,9 @@ ngspice then crawls. In our own runs of that deck it had not passed 2424 us of t
 and with looser tolerances, gear integration, KLU, a shunt of 1e15 Ohm or a resistive header in place of the
 B-source it stopped with a time step too small, in the same restore or at an earlier edge.
 The whole run with the bench's own settings had not finished after signoff's 30 minutes.
-The bench now allows 10 minutes a run, about 16 times the longest run of the real cell, and the fault stands in
-signoff/pending with this reason.
+The bench now allows 3 minutes a run, three times the slowest run of the real cell in ``.ci/run`` on two cores at
+commit fabd728 (60 s), and the fault stands in signoff/pending with this reason. Each balloon fault draws rdff_1
+alone in its copy, with ``python3 -m mosizeloop.cli cells rdff_1``.
 
 Both patched PCells route on their fourth seed, two seeds before the real one. ``make cells`` on a copy with
 balloon_cut.patch applied took 85 s on three cores.
