@@ -82,6 +82,8 @@ Processes run ``--jobs`` at a time, each in its own folder under build/lib/run/,
      - an ideal capacitor on the output, in pF
    * - half period
      - three times the settling time that three probe points predict for this slew and load, plus the ramp
+   * - time step
+     - a hundredth of the settling time, and at most a twentieth of the output's 20 % to 80 % time that the same probes predict for this slew and load
    * - internal energy
      - the energy from VDD and VDDAO over the first 90 % of the half period, less the leakage power of its last 10 % over the same time, and less C V\ :sup:`2` of the load on a rising output, in pJ
    * - pin capacitance
@@ -90,6 +92,10 @@ Processes run ``--jobs`` at a time, each in its own folder under build/lib/run/,
      - a DC operating point for each input state, summing the power that every port takes in, the inputs' sources included, in nW
    * - cell_leakage_power
      - the mean over all input states, each taken as equally likely
+
+At the slowest input slews the settling time is mostly the ramp, and a hundredth of it can be as long as the output's whole edge.
+The slew that a measure reads between saved points then comes out high, so the step is also held to the output's edge.
+The probes that find the grid and the settling times run before any edge is known, at a hundredth of their settling time.
 
 The internal energy of a falling output is often negative.
 While the input rises, the charge it puts on the PMOS gates returns through the PMOS sources into VDD, and VDD gives it back on the next rising output.
@@ -172,7 +178,7 @@ Tables and energies
 Each table point is one transient with three rising CLK edges.
 The first stores 0, the second makes Q rise and the third makes Q fall.
 D turns with the CLK slew, far from each edge, and each measured edge has a half period before CLK falls again, three settling times and the ramp as for logic cells.
-A probe at three corners of the grid gives the settling times, and the rows of the table run as seven processes, one per CLK slew.
+A probe at three corners of the grid gives the settling times and Q's edges, which bound the step as for logic cells, and the rows of the table run as seven processes, one per CLK slew.
 
 Seven more transients, one per grid slew into the middle load, give the energies of CLK and D.
 Each stores 0, takes a falling and a rising CLK edge with D low, turns D high while CLK is low, stores it, and does the same with D high before D falls again.
@@ -189,7 +195,9 @@ Setup, hold and pulse widths
 
 Each limit comes from a bisection over the gap, once for each level stored.
 A trial is one transient that first stores the other level, waits 1.5 settling times after each edge that leads up to the one tried, and judges Q at two times.
-It has a time step of a fiftieth of the settling time, half that of a table point, since it only asks on which side of 50 % Q lies.
+It has a time step of a fiftieth of the settling time, since it only asks on which side of 50 % Q lies.
+Near its limit a trial can leave a node on the edge of regenerating, and ngspice may then give up with its step too small.
+The trials of that kind then run once more at half the step, and a second such stop fails the command.
 The brackets are
 
 - setup and hold, from minus to plus half the sum of both ramps and 1.5 far delays, so that at one end D moves 1.5 delays after the CLK ramp has ended and at the other it has settled 1.5 delays before it begins,
@@ -267,7 +275,7 @@ Second computations
      - the mean over SLEEP's swing of the small-signal capacitance, from an AC run at 1 MHz at 36 levels from VSS to VDDAO
      - 2 %
 
-Two more second computations run on netlists from ``signoff extract``.
+Three more second computations run on netlists from ``signoff extract``.
 
 .. list-table::
    :header-rows: 1
@@ -282,10 +290,15 @@ Two more second computations run on netlists from ``signoff extract``.
    * - tiehl leakage at tt_0p35V_25C, ss_0p3325V_m40C and tt_1p20V_25C (``tests/test_tiehl.py``)
      - a DC operating point, the power that VDD and VDDAO deliver
      - 5 %
+   * - cell_rise, cell_fall, rise_transition and fall_transition of every arc of every drawn cell at each corner, at the slowest slew into the two lightest loads (``tests/test_edgecheck.py``)
+     - our own bench, ``mosizeloop/edgecheck.py``, with the same ramp, load, thresholds and supplies, and for a flop D far from the CLK edge. Its step starts at a tenth of the Liberty's output slew and halves until a halving moves no figure by more than 0.5 %.
+     - 5 % or 2 ps
 
 A characteriser that dropped the bias would write the delay with VDDAO at VDD, 1.065 times shorter on the
 rising edge at that point, and the first test fails then. A swapped edge fails it too, since the body effect
 slows only the rising output.
+
+signoff's arcs check simulates each table at one grid point and at its sharp bends, which leaves the slowest slew at the lightest loads out, and there a coarse step shows most.
 
 The rise and fall capacitances of our cells differ by under 1 %, so the capacitance test catches a wrong factor but not a swapped edge.
 The energy test does catch a swapped edge, since the two energies differ in sign.

@@ -440,3 +440,23 @@ are the reviewer's cases.
      - A test draws all 45 candidates and compares each area with the table.
      - ``tests/test_headersize.py``
      - Built.
+
+Faults found after landing
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 28 28 16 13
+
+   * - id
+     - severity
+     - failing case
+     - fix we keep
+     - covered by
+     - state
+   * - F-1
+     - minor
+     - Slews at the slowest input slew into the lightest loads lay up to 6.4 % above a run whose step resolves the output edge.
+     - A table point's step is also held to its predicted output edge.
+     - ``tests/test_edgecheck.py``
+     - Built.

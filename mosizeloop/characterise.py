@@ -22,12 +22,20 @@ RAMP_PER_SLEW = 1.0 / (SLEW_HIGH - SLEW_LOW)
 HALF_PER_SETTLE = 3.0
 TAIL = 0.1
 STEPS_PER_SETTLE = 100
+# At a slow input ramp the settling time is mostly the ramp, and a hundredth of it can span the whole
+# output edge, so that the slew read between saved points comes out high. The step is therefore also
+# held to a share of the output's predicted 20 % to 80 % time.
+STEPS_PER_EDGE = 20
 SCALE_TRIES = 7
 SETTLED = 0.99
 
 
 class CharacteriseError(RuntimeError):
     pass
+
+
+class StepError(CharacteriseError):
+    """A run that ngspice gave up with its time step too small."""
 
 
 # CELLS AND NETLISTS
@@ -324,10 +332,15 @@ class Point:
     slew: float
     load: float
     settle: float
+    edge: float = math.inf
 
     @property
     def ramp(self):
         return self.slew * RAMP_PER_SLEW
+
+    @property
+    def step(self):
+        return time_step(self.settle, self.edge)
 
     @property
     def half(self):
@@ -336,6 +349,11 @@ class Point:
     @property
     def t1(self):
         return self.ramp
+
+
+def time_step(settle, edge, steps=STEPS_PER_SETTLE):
+    """The largest time step of a point that settles in `settle` s and whose output edge takes `edge` s."""
+    return min(settle / steps, edge / STEPS_PER_EDGE)
 
 
 def _point_lines(point, cell, voltages, figures):
@@ -348,7 +366,7 @@ def _point_lines(point, cell, voltages, figures):
         lines.append(f"alterparam lvl_{name.lower()}={level}")
     lines += [f"alterparam cload={_g(point.load)}", f"alterparam ramp={_g(point.ramp)}",
               f"alterparam half={_g(point.half)}", f"alterparam t1={_g(point.t1)}", "reset"]
-    step = point.settle / STEPS_PER_SETTLE
+    step = point.step
     stop = point.t1 + 2 * point.half
     lines.append(f"tran {_g(step)} {_g(stop)} 0 {_g(step)}")
     lines.append(f"let p = {_power(voltages)}")
@@ -511,7 +529,8 @@ class Runner:
         except (spice.SetupError, spice.Stopped):
             raise
         except spice.SpiceError as error:
-            raise CharacteriseError(f"{key[0]} at {key[1]}: {_failed_point(folder, points)}: {error}") from None
+            failure = StepError if isinstance(error, spice.StepTooSmall) else CharacteriseError
+            raise failure(f"{key[0]} at {key[1]}: {_failed_point(folder, points)}: {error}") from None
         finally:
             with self._lock:
                 stats = self.stats.setdefault(key, Stats())

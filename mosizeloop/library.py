@@ -2,7 +2,7 @@ import os
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from . import characterise as ch
@@ -244,9 +244,10 @@ class CornerRun:
                 fall = slowest([m[1].delay for m in mids])
                 chosen[arc] = (arc.sides[rise], arc.sides[fall])
             for m, side in enumerate(arc.sides):
-                settle = {tag: max(e.settle for e in found[f"a{n}s{m}{tag}"]) * 1e-9
-                          for tag in ("lo", "slew", "load")}
-                models[(arc, side)] = SettleModel(s_lo, s_hi, c_lo, c_hi, settle)
+                probes = {tag: found[f"a{n}s{m}{tag}"] for tag in ("lo", "slew", "load")}
+                settle = {tag: max(e.settle for e in edges) * 1e-9 for tag, edges in probes.items()}
+                edge = {tag: min(e.slew for e in edges) * 1e-9 for tag, edges in probes.items()}
+                models[(arc, side)] = SettleModel(s_lo, s_hi, c_lo, c_hi, settle, edge)
         return chosen, models
 
     def tables(self, cell, grid, chosen, models):
@@ -280,9 +281,10 @@ class CornerRun:
         for pin, entries in wanted.items():
             points = []
             for index, (key, arc, side, slew, load) in enumerate(entries):
-                settle = models[(arc, side)].estimate(slew * 1e-9, load * 1e-12)
-                points.append(ch.Point(f"p{index}", arc.pin, arc.output, arc.sense, side,
-                                       slew * 1e-9, load * 1e-12, settle))
+                model = models[(arc, side)]
+                where = (slew * 1e-9, load * 1e-12)
+                points.append(ch.Point(f"p{index}", arc.pin, arc.output, arc.sense, side, *where,
+                                       model.estimate(*where), model.edge_at(*where)))
             futures.append((entries, points, self.run_points(cell, f"{name}_{pin}", points)))
         volts = self.voltages(cell)
         for entries, points, future in futures:
@@ -323,8 +325,9 @@ class CornerRun:
             return [], []
         for n, arc in enumerate(cell.arcs):
             for m, side in enumerate(dict.fromkeys(chosen[arc])):
+                model = models[(arc, side)]
                 points = [ch.Point(f"c{k}", arc.pin, arc.output, arc.sense, side, s * 1e-9, c * 1e-12,
-                                   models[(arc, side)].estimate(s * 1e-9, c * 1e-12))
+                                   model.estimate(s * 1e-9, c * 1e-12), model.edge_at(s * 1e-9, c * 1e-12))
                           for k, (_, s, c) in enumerate(between)]
                 found = self.measure(cell, f"between{round_number}_a{n}s{m}", points)
                 labels = [(index, label) for index, label in enumerate(("rise", "fall")) if chosen[arc][index] == side]
@@ -372,7 +375,8 @@ class CornerRun:
             return [sq.ClockPoint(tag, slew, load, guess) for tag, (slew, load) in corners.items()]
 
         found = self.probe(cell, "probe", points, measure=self.flop_measure)
-        return SettleModel(s_lo, s_hi, c_lo, c_hi, {tag: max(e.settle for e in found[tag]) * 1e-9 for tag in corners})
+        return SettleModel(s_lo, s_hi, c_lo, c_hi, {tag: max(e.settle for e in found[tag]) * 1e-9 for tag in corners},
+                           {tag: min(e.slew for e in found[tag]) * 1e-9 for tag in corners})
 
     def run_flop(self, cell, result):
         grid = self.grid(cell)
@@ -389,7 +393,8 @@ class CornerRun:
         walk_run = self.flop_submit(cell, "leakage_walk", [walk])
         rows = []
         for i, slew in enumerate(slews):
-            points = [sq.ClockPoint(f"p{i}_{j}", slew * 1e-9, load * 1e-12, settle(slew * 1e-9, load * 1e-12))
+            points = [sq.ClockPoint(f"p{i}_{j}", slew * 1e-9, load * 1e-12, settle(slew * 1e-9, load * 1e-12),
+                                    model.edge_at(slew * 1e-9, load * 1e-12))
                       for j, load in enumerate(loads)]
             rows.append((points, self.flop_submit(cell, f"table_s{i}", points)))
         quiet = [sq.QuietPoint(f"q{i}", slew * 1e-9, middle, settle(slew * 1e-9)) for i, slew in enumerate(slews)]
@@ -468,11 +473,17 @@ class CornerRun:
         for kind in sq.KINDS:
             chosen = [trial for trial in trials if trial.kind == kind]
             if chosen:
-                runs.append((chosen, self.flop_submit(cell, f"{name}_{kind}", chosen)))
+                runs.append((kind, chosen, self.flop_submit(cell, f"{name}_{kind}", chosen)))
         volts = self.voltages(cell)
         passed = {}
-        for chosen, future in runs:
-            values = future.result()
+        for kind, chosen, future in runs:
+            # A trial close to its limit can leave a node on the edge of regenerating, and ngspice may
+            # then give up with its step too small. The kind's trials run once more at half the step.
+            try:
+                values = future.result()
+            except ch.StepError:
+                chosen = [replace(trial, steps=2 * trial.steps) for trial in chosen]
+                values = self.flop_submit(cell, f"{name}_{kind}_finer", chosen).result()
             passed.update({trial.key: trial.read(values, volts) for trial in chosen})
         return [passed[trial.key] for trial in trials]
 
@@ -499,19 +510,26 @@ def slowest(delays):
 
 @dataclass
 class SettleModel:
-    """Settling time as a plane in slew and load through three probes."""
+    """Settling time and the output's 20 % to 80 % time, each as a plane in slew and load through three probes."""
     s_lo: float
     s_hi: float
     c_lo: float
     c_hi: float
     settle: dict
+    edge: dict
+
+    def _plane(self, figures, slew, load):
+        base = figures["lo"]
+        per_slew = (figures["slew"] - base) / (self.s_hi - self.s_lo) if self.s_hi > self.s_lo else 0.0
+        per_load = (figures["load"] - base) / (self.c_hi - self.c_lo) if self.c_hi > self.c_lo else 0.0
+        plane = base + per_slew * (slew - self.s_lo) + per_load * (load - self.c_lo)
+        return max(plane, min(figures.values()))
 
     def estimate(self, slew, load):
-        base = self.settle["lo"]
-        per_slew = (self.settle["slew"] - base) / (self.s_hi - self.s_lo) if self.s_hi > self.s_lo else 0.0
-        per_load = (self.settle["load"] - base) / (self.c_hi - self.c_lo) if self.c_hi > self.c_lo else 0.0
-        plane = base + per_slew * (slew - self.s_lo) + per_load * (load - self.c_lo)
-        return max(plane, min(self.settle.values()))
+        return self._plane(self.settle, slew, load)
+
+    def edge_at(self, slew, load):
+        return self._plane(self.edge, slew, load)
 
 
 # THE COMMAND

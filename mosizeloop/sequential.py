@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field, fields
 
@@ -90,11 +91,12 @@ class Sequence:
     data_start: int = 0
     steps: int = ch.STEPS_PER_SETTLE
     tied: dict = field(default_factory=dict)
+    edge: float = math.inf
 
     def head(self, cell, voltages):
         vdd = voltages["VDD"]
         flop = cell.flop
-        step = self.settle / self.steps
+        step = ch.time_step(self.settle, self.edge, self.steps)
         lines = [f"echo \"point {self.key}\""]
         pins = [(flop.next_state, self.data_start, self.data, vdd), (flop.clocked_on, 0, self.clock, vdd)]
         pins += [(pin, level, self.tied.get(pin, []), voltages[flop.tied_supply]) for pin, level in flop.tied]
@@ -133,6 +135,7 @@ class Window:
     slew: float
     load: float
     settle: float
+    edge: float = math.inf
 
     @property
     def ramp(self):
@@ -156,7 +159,7 @@ class ClockPoint(Window):
         return first, first + self.half + 2 * self.ramp + self.settle
 
     def sequence(self):
-        run = Sequence(self.key, self.load, self.settle)
+        run = Sequence(self.key, self.load, self.settle, edge=self.edge)
         length = self.ramp
         rises = [length] + [start + length / 2 for start in self.starts()]
         falls = [length + REST_PER_SETTLE * self.settle, self.starts()[0] + self.half + length / 2]
@@ -327,12 +330,13 @@ class Trial(Condition):
     key: str
     window: float
     gap: float
+    steps: int = TRIAL_STEPS_PER_SETTLE
 
     def plan(self):
         """The Sequence and the two times at which Q is judged."""
         clock_ramp, data_ramp = ramp(self.clock_slew), ramp(self.data_slew)
         rest = REST_PER_SETTLE * self.settle
-        run = Sequence(self.key, self.load, self.settle, data_start=1 - self.level, steps=TRIAL_STEPS_PER_SETTLE)
+        run = Sequence(self.key, self.load, self.settle, data_start=1 - self.level, steps=self.steps)
         first = clock_ramp
         opened = first + rest
         if self.kind in ("setup", "hold"):

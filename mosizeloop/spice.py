@@ -38,6 +38,10 @@ class Stopped(SpiceError):
     """The run was stopped from outside, as by an interrupt."""
 
 
+class StepTooSmall(SpiceError):
+    """ngspice gave up a transient with its time step too small."""
+
+
 class Processes:
     """ngspice processes under way, so that an interrupt can end them all and start no more."""
 
@@ -145,7 +149,8 @@ def run(deck, folder, timeout=TIMEOUT_S, processes=None):
         trouble = [line for line in trouble if not _RECOVERABLE.match(line)]
     if process.returncode != 0 or trouble:
         detail = "; ".join(trouble[:5]) or (log.strip().splitlines() or ["no output"])[-1]
-        raise SpiceError(f"ngspice failed in {folder} (exit {process.returncode}): {detail}")
+        failure = StepTooSmall if any("timestep too small" in line.lower() for line in trouble) else SpiceError
+        raise failure(f"ngspice failed in {folder} (exit {process.returncode}): {detail}")
     return log
 
 
