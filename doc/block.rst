@@ -82,6 +82,8 @@ which synthesis ties with tiehl.
 In normal operation SAVE is low and NRESTORE high, and every register loads at every edge. For sleep the
 always-on logic stops CLK low, pulses SAVE, raises SLEEP, lowers it again on wake, and pulses NRESTORE low
 before CLK runs again (the retention sequence of the mosizeloop architecture, section Retention).
+CLK runs again no sooner than 2.5 ms after VDD has returned, the time that tiehl's outputs, and with them
+REV, need to settle at ss_0p3325V_m40C and -40 C (doc/tiehl.rst, section Return of VDD).
 
 Bench
 -----
@@ -531,7 +533,8 @@ After three clock cycles that make the model's registers known, each run makes 2
 31.25 us. A round takes one random cycle, puts r0 into R through NOT, and loads the operands a1, b1 and
 op1. r0 is 0x00 in a quarter of the rounds and random otherwise, so that Z is 1 after some first edges.
 Then it stops the clock low, pulses SAVE, raises SLEEP, writes the random states, lowers SLEEP, pulses
-NRESTORE and clocks four more cycles. Each step of the sequence lasts half a period.
+NRESTORE and clocks four more cycles. Each step of the sequence lasts half a period. The cell models hold
+REV's constants from the start, so the run does not wait out tiehl's settling after wake.
 
 - R and REV are compared with the reference model at every check, as in the run at 32 kHz, and also with
   SAVE high, after SAVE, with NRESTORE low and after NRESTORE. R must read the saved r0 after restore.

@@ -460,3 +460,9 @@ Faults found after landing
      - A table point's step is also held to its predicted output edge.
      - ``tests/test_edgecheck.py``
      - Built.
+   * - F-2
+     - minor
+     - After VDD returned at ss and -40 C, tiehl's outputs stayed near mid-rail for hundreds of microseconds, and the sleep sequence gave no wait.
+     - The first CLK edge comes 2.5 ms after VDD returns.
+     - the row tiehl_wake_settle
+     - Built.

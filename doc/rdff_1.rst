@@ -250,6 +250,9 @@ Always-on logic runs the architecture's sequence around each sleep.
 While VDD is off, the slave, its inverter and Q fall towards VSS and the balloon keeps its value on VDDAO.
 After wake the slave comes up in either state, and the restore pulse writes the balloon's value back into it.
 The master is open while CLK is low, so it takes D again on its own.
+The first CLK edge after wake comes no sooner than 2.5 ms after VDD has returned.
+tiehl's outputs need that long to reach their rails at ss_0p3325V_m40C and -40 C (doc/tiehl.rst, section
+Return of VDD), and until then the constants that the logic takes from them are wrong.
 
 Retention bench
 ---------------

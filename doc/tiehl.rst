@@ -217,8 +217,106 @@ cell_leakage_power with the power that VDD and VDDAO deliver at the operating po
 The two agreed to four digits, 0.06115 pW at tt_0p35V_25C, 0.005925 pW at ss_0p3325V_m40C and 57.77 pW
 at tt_1p20V_25C.
 
+Return of VDD
+-------------
+
+When a domain wakes from a collapsed sleep, VDD comes back with both outputs near VSS, and the two devices
+have to set the state again.
+At ss and -40 C each device sees only part of VDD on its gate, and the gate capacitance of the loads lifts
+L_LO as VDD rises, so each device carries picoamperes and the feedback takes hundreds of microseconds to
+set the state.
+In a copy of the row's deck at ss_0p3325V_m40C and -40 C with eight inputs, given measures of its own, L_HI
+and L_LO both sat at 48 to 51 % of VDD 100 us after VDD returned.
+
+benches/wake_tiehl.sp measures this for the row tiehl_wake_settle of signoff/mosize.toml.
+
+- VDDAO stays up, and VDD rises from VSS to the corner's vdd in 1 us, from an operating point with VDD off.
+- Each output drives fanout inv_1 inputs in the same switched domain.
+- The figure runs from VDD's 95 % crossing to the last saved point at which L_HI lies below 90 % or L_LO
+  above 10 % of VDD, so it is good to the bench's largest step of 0.2 us.
+- The row runs at the four corners, at -40, 25 and 85 C, with 1, 8 and 35 inputs on each output, and holds
+  every figure to at most 2500 us. 35 inputs are 98 fF at ss, the most under max_capacitance of 100 fF,
+  and 105 fF and 159 fF at tt_0p35V_25C and tt_1p20V_25C.
+
+The table is from ``signoff run signoff/mosize.toml --only spec`` at commit de9646e.
+
+.. list-table:: Settling after VDD returns (us), with 1, 8 and 35 inv_1 inputs on each output
+   :header-rows: 1
+
+   * - corner
+     - temperature (C)
+     - 1
+     - 8
+     - 35
+   * - tt_0p35V_25C
+     - -40
+     - 2.55
+     - 20.75
+     - 93.95
+   * - tt_0p35V_25C
+     - 25
+     - 0
+     - 0.75
+     - 4.75
+   * - tt_0p35V_25C
+     - 85
+     - 0
+     - 0
+     - 0.35
+   * - ss_0p35V_m40C
+     - -40
+     - 35.55
+     - 276
+     - 1306
+   * - ss_0p35V_m40C
+     - 25
+     - 0.95
+     - 7.95
+     - 35.95
+   * - ss_0p35V_m40C
+     - 85
+     - 0
+     - 0.35
+     - 3.15
+   * - tt_1p20V_25C
+     - -40
+     - 0
+     - 0
+     - 0
+   * - tt_1p20V_25C
+     - 25
+     - 0
+     - 0
+     - 0
+   * - tt_1p20V_25C
+     - 85
+     - 0
+     - 0
+     - 0
+   * - ss_0p3325V_m40C
+     - -40
+     - 54.75
+     - 417
+     - 2003
+   * - ss_0p3325V_m40C
+     - 25
+     - 1.35
+     - 11.15
+     - 49.55
+   * - ss_0p3325V_m40C
+     - 85
+     - 0
+     - 0.55
+     - 4.15
+
+The time grows with the inputs' gate capacitance and falls with plain capacitance.
+``signoff sim signoff/mosize.toml wake_tiehl`` at ss_0p3325V_m40C and -40 C with eight inputs gave 92 us
+with 100 fF more on each output, against 417 us without.
+The worst figure, 2.0 ms at ss_0p3325V_m40C and -40 C with 35 inputs, sets the wait after wake.
+The outputs need 2.5 ms after VDD returns before a design may rely on them, so the first CLK edge after a
+sleep comes no sooner (doc/rdff_1.rst, section Retention sequence).
+
 Not done here
 -------------
 
-- The operating point is solved with no load on the outputs, and the return of VDD after sleep is not
-  simulated.
+- The operating point is solved with no load on the outputs.
