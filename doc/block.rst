@@ -690,3 +690,24 @@ parasitics. The whole ``signoff run signoff/alu.toml`` judges the rest.
 
 The whole run's other checks need the routed database or its final netlist. They stand in signoff/pending
 under alu: with that reason, and so does record, whose figures come from a whole run of the routed block.
+
+The synthesised netlist already fails setup at ss_0p3325V_m40C at 31.25 us while it passes at
+ss_0p35V_m40C, so the block misses 32 kHz at that corner before routing. The early run does not judge
+slack. We timed build/alu/synth.v at commit 37ac9f4 in OpenSTA 3.1.0 with the committed Liberty of each
+corner and block/flow/alu.sdc, with ideal clocks and no wires. The worst setup path at both corners runs
+from op_slice[1].op_reg to bit_slice[7].r_reg.
+
+.. list-table:: Worst setup path of build/alu/synth.v, ideal clocks, no wires
+   :header-rows: 1
+
+   * - corner
+     - arrival
+     - slack
+   * - ss_0p3325V_m40C
+     - 42.15 us
+     - -13.37 us
+   * - ss_0p35V_m40C
+     - 20.88 us
+     - +8.98 us
+
+The header's 5 % drop doubles the path's delay, and routing will add wire delay to it.

@@ -184,7 +184,7 @@ We keep a fix for each finding, listed below with the test or run that covers it
      - The sweep's only slow row is ss_0p35V_m40C at 0.35 V, while the stage budget of about 1.2 us has to hold at 0.3325 V. An inverter stage of 0.8 us at 0.35 V takes about 1.44 us at 0.3325 V, so 26 stage delays need 37.4 us against the 31.25 us period and ``make block`` fails on a sizing that pick committed. A zero flag taken from R's next value would add three more levels of logic.
      - The sweep adds a row at ss, -40 C with VDD at 0.3325 V and VDDAO at 0.35 V. pick judges the stage budget on that row and fails when the row is missing. Z registers whether R is zero one edge after R.
      - a pick case that passes at 0.35 V and fails at 0.3325 V, and the block's setup check
-     - Partly built. Z registers whether R is zero one edge after R (block/rtl/alu.v), so its path starts at R's flip-flops. ``make block`` synthesises the ALU on the Liberty at ss_0p3325V_m40C, and ``signoff run signoff/alu.toml --early build/alu/synth.v`` holds its clock, port budgets, drivers and loads at that corner with the other two. Setup slack needs the routed block, and the pick case waits for pick.
+     - Partly built. Z registers whether R is zero one edge after R (block/rtl/alu.v), so its path starts at R's flip-flops. ``make block`` synthesises the ALU on the Liberty at ss_0p3325V_m40C, and ``signoff run signoff/alu.toml --early build/alu/synth.v`` holds its clock, port budgets, drivers and loads at that corner with the other two. The synthesised netlist already fails setup at ss_0p3325V_m40C at 31.25 us while it passes at ss_0p35V_m40C, so the block misses 32 kHz at that corner before routing (doc/block.rst, section Sign-off). The pick case waits for pick.
    * - R3-3
      - serious
      - The 0.3325 V corner, the kit's cells at two corners and the added fault entries bring 12 to 18 more cell-corners at about 25 s each, and a second signoff run besides, so the 60-minute CI budget loses its margin.
