@@ -83,7 +83,7 @@ Processes run ``--jobs`` at a time, each in its own folder under build/lib/run/,
    * - half period
      - three times the settling time that three probe points predict for this slew and load, plus the ramp
    * - time step
-     - a hundredth of the settling time, and at most a twentieth of the output's 20 % to 80 % time that the same probes predict for this slew and load
+     - a hundredth of the settling time, and at most a tenth of the output's 20 % to 80 % time that the same probes predict for this slew and load
    * - internal energy
      - the energy from VDD and VDDAO over the first 90 % of the half period, less the leakage power of its last 10 % over the same time, and less C V\ :sup:`2` of the load on a rising output, in pJ
    * - pin capacitance

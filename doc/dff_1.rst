@@ -288,7 +288,7 @@ corners, and it found the cell working at each setup, hold and pulse width and d
    * - CLK to Q, Q rising, grid middle
      - 63.1
      - 2790
-     - 0.520
+     - 0.521
      - 5670
    * - CLK to Q, Q falling, grid middle
      - 50.4
@@ -323,7 +323,7 @@ corners, and it found the cell working at each setup, hold and pulse width and d
 
 The grid middle is a CLK slew of 19.8 ns into 17.3 fF at tt_0p35V_25C, 788 ns into 16.7 fF at
 ss_0p35V_m40C, 0.303 ns into 21.3 fF at tt_1p20V_25C and 1597 ns into 16.7 fF at ss_0p3325V_m40C.
-These figures are from the committed Liberty, written by ``mosize lib --jobs 6`` once each table point's step
+These figures are from the committed Liberty, written by ``mosize lib --jobs 2`` once each table point's step
 was also held to Q's edge.
 At the slowest CLK slew the hold grows positive (30.2 ns for a rising D at tt_0p35V_25C), because
 clock_b, and with it the master's gate, turns late against a slow CLK.

@@ -414,7 +414,7 @@ SAVE and NRESTORE are inputs with a capacitance and no arc.
      - 58.4 pW
    * - ss_0p35V_m40C
      - 2790 / 2580 ns
-     - 4300 / 4590 ns
+     - 4300 / 4580 ns
      - 0.252 pW
    * - tt_1p20V_25C
      - 0.52 / 0.50 ns
@@ -429,7 +429,7 @@ The slave's gate has two devices in series and the slave node carries the restor
 1.8 times slower from CLK to Q than dff_1 and needs a high CLK pulse of 62 ns against 23 ns at tt_0p35V_25C.
 At ss_0p3325V_m40C, the block's setup corner, its clock-to-Q delay at the grid's middle is 8.7 us and its setup
 1.9 to 2.1 us at the fastest slews, so the two take about a third of the 31.25 us period.
-The figures come from the committed Liberty, written by ``mosize lib --jobs 6`` once each table point's step
+The figures come from the committed Liberty, written by ``mosize lib --jobs 2`` once each table point's step
 was also held to Q's edge.
 
 signoff's arcs check does not simulate the capacitance of SAVE and NRESTORE, since no legal input sequence

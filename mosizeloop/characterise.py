@@ -25,7 +25,7 @@ STEPS_PER_SETTLE = 100
 # At a slow input ramp the settling time is mostly the ramp, and a hundredth of it can span the whole
 # output edge, so that the slew read between saved points comes out high. The step is therefore also
 # held to a share of the output's predicted 20 % to 80 % time.
-STEPS_PER_EDGE = 20
+STEPS_PER_EDGE = 10
 SCALE_TRIES = 7
 SETTLED = 0.99
 

@@ -320,15 +320,15 @@ def check(config_path, root=".", lib_dir="lib", folder="build/edgecheck", cells=
 
 
 def report(results):
-    lines = ["| corner | cell, arc | slew (ns) | load (pF) | figure | simulated (ns) | Liberty (ns) | error |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| corner | cell, arc | slew (ns) | load (pF) | step (ns) | figure | simulated (ns) | Liberty (ns) | error |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         entry = result.entry
         for figure in FIGURES:
             simulated, listed = result.simulated[figure], entry.figures[figure]
             mark = " miss" if figure in result.misses else ""
             lines.append(f"| {result.corner} | {entry.cell} {entry.pin} to {entry.output} | {entry.slew:.4g} | "
-                         f"{entry.load:.4g} | {figure} | {simulated:.4g} | {listed:.4g} | "
+                         f"{entry.load:.4g} | {result.step * 1e9:.3g} | {figure} | {simulated:.4g} | {listed:.4g} | "
                          f"{100 * (simulated - listed) / listed:+.2f} %{mark} |")
     return "\n".join(lines)
 

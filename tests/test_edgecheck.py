@@ -146,7 +146,7 @@ def test_figure_missing_from_the_log_fails():
 
 # THE CHARACTERISER'S STEP
 
-@pytest.mark.parametrize("settle, edge, step", [(1e-6, 1e-6, 1e-8), (1e-6, 1e-7, 5e-9), (1e-7, 1e-6, 1e-9)])
+@pytest.mark.parametrize("settle, edge, step", [(1e-6, 1e-6, 1e-8), (1e-6, 5e-8, 5e-9), (1e-7, 1e-6, 1e-9)])
 def test_step_is_bound_by_the_settling_time_and_the_output_edge(settle, edge, step):
     assert ch.time_step(settle, edge) == pytest.approx(step)
 
@@ -162,9 +162,9 @@ def test_table_point_deck_runs_at_the_bound_step():
     corner = type("Corner", (), {"process": "tt", "vdd": 0.35, "temp": 25, "name": "tt_0p35V_25C"})()
     point = ch.Point("p", "A", "Y", "negative_unate", (), 1e-6, 1e-15, 2e-6, 1e-8)
     deck, _ = ch.timing_deck(cell, corner, {"VDD": 0.35, "VSS": 0.0}, [point])
-    assert re.search(r"^tran 5\.000000e-10 \S+ 0 5\.000000e-10$", deck, re.M)
+    assert re.search(r"^tran 1\.000000e-09 \S+ 0 1\.000000e-09$", deck, re.M)
     flop = sq.ClockPoint("q", 1e-6, 1e-15, 2e-6, 1e-8).sequence()
-    assert ch.time_step(flop.settle, flop.edge, flop.steps) == pytest.approx(5e-10)
+    assert ch.time_step(flop.settle, flop.edge, flop.steps) == pytest.approx(1e-9)
 
 
 def test_predicted_edge_is_a_plane_through_the_probes():

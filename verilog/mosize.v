@@ -70,7 +70,7 @@ module rdff_1 (D, CLK, SAVE, NRESTORE, Q);
   assign Q = IQ;
   specify
     if (enabled) (posedge CLK => (Q +: D)) = (102, 82.3);
-    $setuphold(posedge CLK &&& enabled, posedge D, 18, -3.59);
+    $setuphold(posedge CLK &&& enabled, posedge D, 18, -3.58);
     $setuphold(posedge CLK &&& enabled, negedge D, 25.1, -13.5);
     $width(posedge CLK &&& enabled, 61.6);
     $width(negedge CLK &&& enabled, 22);
