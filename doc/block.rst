@@ -693,7 +693,7 @@ under alu: with that reason, and so does record, whose figures come from a whole
 
 The synthesised netlist already fails setup at ss_0p3325V_m40C at 31.25 us while it passes at
 ss_0p35V_m40C, so the block misses 32 kHz at that corner before routing. The early run does not judge
-slack. We timed build/alu/synth.v at commit 37ac9f4 in OpenSTA 3.1.0 with the committed Liberty of each
+slack. We timed build/alu/synth.v at commit 876f7c7 in OpenSTA 3.1.0 with the committed Liberty of each
 corner and block/flow/alu.sdc, with ideal clocks and no wires. The worst setup path at both corners runs
 from op_slice[1].op_reg to bit_slice[7].r_reg.
 
@@ -704,10 +704,10 @@ from op_slice[1].op_reg to bit_slice[7].r_reg.
      - arrival
      - slack
    * - ss_0p3325V_m40C
-     - 42.15 us
-     - -13.37 us
+     - 42.14 us
+     - -13.36 us
    * - ss_0p35V_m40C
-     - 20.88 us
+     - 20.87 us
      - +8.98 us
 
 The header's 5 % drop doubles the path's delay, and routing will add wire delay to it.
