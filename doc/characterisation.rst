@@ -299,6 +299,7 @@ rising edge at that point, and the first test fails then. A swapped edge fails i
 slows only the rising output.
 
 signoff's arcs check simulates each table at one grid point and at its sharp bends, which leaves the slowest slew at the lightest loads out, and there a coarse step shows most.
+On the committed Liberty the bench's 224 figures lie between -0.75 % and +0.46 % off the Liberty's, in ``python3 -m mosizeloop.edgecheck --jobs 6`` at commit dd479d2.
 
 The rise and fall capacitances of our cells differ by under 1 %, so the capacitance test catches a wrong factor but not a swapped edge.
 The energy test does catch a swapped edge, since the two energies differ in sign.
