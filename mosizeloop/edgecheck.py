@@ -24,7 +24,7 @@ LIGHTEST = 2
 FIRST_STEPS_PER_EDGE = 10
 RESOLVED_PCT = 0.5
 HALVINGS = 5
-# each event waits for its ramp and this many times the Liberty's delay and slew before the next
+# each input event waits for its ramp and this many times the largest of the entry's Liberty figures
 WAIT_PER_EDGE = 3
 SETTLED = 0.01
 
@@ -118,9 +118,9 @@ def _head(cell, corner, voltages, title):
     return lines
 
 
-def _pwl(node, edges, high, start=0):
-    """A source that starts at start and turns at each (50 % time, ramp) in turn."""
-    level, points = start, [(0.0, start)]
+def _pwl(node, edges, high):
+    """A source that starts at VSS and turns at each (50 % time, ramp) in turn."""
+    level, points = 0, [(0.0, 0)]
     for middle, ramp in edges:
         points += [(middle - ramp / 2, level), (middle + ramp / 2, 1 - level)]
         level = 1 - level
