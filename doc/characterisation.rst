@@ -312,13 +312,14 @@ There the limits of rising and falling D lie more than two tolerances apart, for
 The run behind the committed files
 ----------------------------------
 
-lib/ and verilog/ come from ``mosize lib --jobs 8`` on 2026-12-20, run after the flops' CLK landings moved to
-2.10 um and their decks went to reltol 1e-4.
+lib/ and verilog/ come from ``mosize lib --jobs 2`` on 2026-12-21, run once each table point's step was also
+held to its output edge, with the characteriser of commit 876f7c7.
 signoff's rebuilt check holds them to the files that ``make check`` builds afresh, within 1 % or 0.5 ps.
-The table below is from that rebuild in ``.ci/run`` on a clean clone of commit eb7224b, pinned to two cores with
+The table below is from that rebuild in ``.ci/run`` on a clean clone of commit 9165bff, pinned to two cores with
 ``taskset -c 0,1``.
-It started 383 ngspice processes and took 579 s of wall time.
+It started 400 ngspice processes and took 419 s of wall time.
 The wall time of a cell includes the time its runs waited for a core, and the grid rows are the runs that found each corner's grid.
+dff_1 has one run more at ss_0p35V_m40C, where a low pulse trial ran again at half the step.
 
 .. list-table::
    :header-rows: 1
@@ -332,144 +333,184 @@ The wall time of a cell includes the time its runs waited for a core, and the gr
      - tt_0p35V_25C
      - 5
      - 10
-     - 2.5
+     - 1.2
    * - inv_1
      - tt_0p35V_25C
      - 3
      - 54
-     - 76.1
+     - 31.9
    * - buf_2
      - tt_0p35V_25C
      - 3
      - 54
-     - 41.8
+     - 32.2
+   * - aobuf_2
+     - tt_0p35V_25C
+     - 3
+     - 54
+     - 35.8
    * - nand2_1
      - tt_0p35V_25C
      - 4
      - 108
-     - 83.6
+     - 37.2
    * - dff_1
      - tt_0p35V_25C
      - 39
      - 260
-     - 510.7
+     - 383.9
    * - rdff_1
      - tt_0p35V_25C
      - 40
      - 261
-     - 539.0
+     - 389.0
+   * - headsw_8
+     - tt_0p35V_25C
+     - 1
+     - 2
+     - 5.3
    * - tiehl
      - tt_0p35V_25C
      - 1
      - 1
-     - 0.3
+     - 0.4
    * - grid
      - ss_0p35V_m40C
      - 7
      - 12
-     - 98.6
+     - 32.5
    * - inv_1
      - ss_0p35V_m40C
      - 3
      - 54
-     - 201.4
+     - 141.5
    * - buf_2
      - ss_0p35V_m40C
      - 3
      - 54
-     - 206.0
+     - 148.1
+   * - aobuf_2
+     - ss_0p35V_m40C
+     - 3
+     - 54
+     - 149.4
    * - nand2_1
      - ss_0p35V_m40C
      - 4
      - 108
-     - 210.8
+     - 151.9
    * - dff_1
      - ss_0p35V_m40C
-     - 39
-     - 260
-     - 563.4
+     - 40
+     - 264
+     - 419.0
    * - rdff_1
      - ss_0p35V_m40C
      - 40
      - 261
-     - 569.8
+     - 413.2
+   * - headsw_8
+     - ss_0p35V_m40C
+     - 1
+     - 2
+     - 112.7
    * - tiehl
      - ss_0p35V_m40C
      - 1
      - 1
-     - 0.5
+     - 0.4
    * - grid
      - tt_1p20V_25C
      - 4
      - 9
-     - 1.9
+     - 0.9
    * - inv_1
      - tt_1p20V_25C
      - 3
      - 54
-     - 12.0
+     - 6.7
    * - buf_2
      - tt_1p20V_25C
      - 3
      - 54
-     - 16.8
+     - 9.5
+   * - aobuf_2
+     - tt_1p20V_25C
+     - 3
+     - 54
+     - 10.7
    * - nand2_1
      - tt_1p20V_25C
      - 4
      - 108
-     - 19.5
+     - 12.9
    * - dff_1
      - tt_1p20V_25C
      - 39
      - 260
-     - 499.0
+     - 370.2
    * - rdff_1
      - tt_1p20V_25C
      - 40
      - 261
-     - 507.0
+     - 381.2
+   * - headsw_8
+     - tt_1p20V_25C
+     - 1
+     - 2
+     - 2.1
    * - tiehl
      - tt_1p20V_25C
      - 1
      - 1
-     - 0.9
+     - 0.3
    * - grid
      - ss_0p3325V_m40C
      - 7
      - 12
-     - 99.6
+     - 111.5
    * - inv_1
      - ss_0p3325V_m40C
      - 3
      - 54
-     - 227.8
+     - 200.1
    * - buf_2
      - ss_0p3325V_m40C
      - 3
      - 54
-     - 232.6
+     - 207.4
+   * - aobuf_2
+     - ss_0p3325V_m40C
+     - 3
+     - 54
+     - 208.6
    * - nand2_1
      - ss_0p3325V_m40C
      - 4
      - 108
-     - 238.1
+     - 210.9
    * - dff_1
      - ss_0p3325V_m40C
      - 39
      - 260
-     - 572.7
+     - 414.9
    * - rdff_1
      - ss_0p3325V_m40C
      - 40
      - 261
-     - 578.8
+     - 418.4
+   * - headsw_8
+     - ss_0p3325V_m40C
+     - 1
+     - 2
+     - 138.1
    * - tiehl
      - ss_0p3325V_m40C
      - 1
      - 1
-     - 0.9
+     - 0.4
 
-The same command with ``--config signoff/kitref.toml`` took 64 s on the same two cores, with 50 ngspice processes.
+The same command with ``--config signoff/kitref.toml`` took 35 s on the same two cores, with 50 ngspice processes.
 sg13g2_inv_1 took 269 points a corner and sg13g2_nand2_1 538, of which the midpoints that decide where the kit's grid needs more points are the larger part.
 
 Against the kit's own Liberty
