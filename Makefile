@@ -98,12 +98,18 @@ signoff: $(STAMP)/views
 
 # the block's early run judges the synthesised netlist's constraints, which the whole run can't reach
 # before the block is placed and routed
+# pytest keeps mostly one core busy, so our own sign-off runs beside it, rows and the kit's sign-off,
+# and its log is printed once it ends. It runs in a process group of its own, which the trap ends on an
+# interrupt, since a background job would ignore one.
 check: $(STAMP)/views $(STAMP)/kitref block
-	@$(STAGE) pytest $(PYTHON) -m pytest -q
-	@$(STAGE) rows $(PYTHON) -m mosizeloop.rows
-	@$(STAGE) signoff-kitref signoff run $(KITREF)
 	@status=0; \
-	$(STAGE) signoff signoff run $(CONFIG) || status=1; \
+	setsid $(STAGE) signoff signoff run $(CONFIG) > build/signoff.log 2>&1 & ours=$$!; \
+	trap 'kill -- -$$ours 2>/dev/null; exit 130' INT TERM; \
+	$(STAGE) pytest $(PYTHON) -m pytest -q || status=1; \
+	$(STAGE) rows $(PYTHON) -m mosizeloop.rows || status=1; \
+	$(STAGE) signoff-kitref signoff run $(KITREF) || status=1; \
+	wait $$ours || status=1; \
+	cat build/signoff.log; \
 	$(STAGE) signoff-alu-early signoff run $(ALU) --early build/alu/synth.v || status=1; \
 	$(STAGE) signoff-alu signoff run $(ALU) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; \

@@ -33,7 +33,7 @@ We work in Python 3.11, the `python3` on PATH (or `make PYTHON=python3.11`). `PD
 
 `make` installs the package and its test extra into that Python when they are missing, then builds the library's views under build/. It draws the cells (GDS, CDL and LEF), has `signoff extract` write the netlists that signoff simulates, and characterises them into Liberty and Verilog with `mosize lib` (doc/characterisation.rst). Then `make block` synthesises the ALU on our cells into build/alu/synth.v, and on the kit's cells for the comparison (doc/block.rst). It rebuilds only what is older than its sources, and stamps in build/stamp/ record each step.
 
-`make check` runs pytest and `make rows`, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. For the ALU it runs `signoff run signoff/alu.toml --early build/alu/synth.v`, which holds the synthesised netlist's constraints to the block's specification, and the whole `signoff run signoff/alu.toml`. Then it prints signoff/pending, and it fails when any sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen, klayout, yosys, openroad, iverilog and verilator are on PATH. `make test` runs pytest alone.
+`make check` runs pytest and `make rows`, characterises the kit's sg13g2_inv_1 and sg13g2_nand2_1 with signoff/kitref.toml, and runs the whole `signoff run signoff/kitref.toml` and `signoff run signoff/mosize.toml`. Our own sign-off runs beside pytest, rows and the kit's sign-off, and its log follows theirs. For the ALU it runs `signoff run signoff/alu.toml --early build/alu/synth.v`, which holds the synthesised netlist's constraints to the block's specification, and the whole `signoff run signoff/alu.toml`. Then it prints signoff/pending, and it fails when any sign-off fails. Each step prints its wall time. CI runs the same command from .ci/run, after installing the package and checking that signoff, ngspice, magic, netgen, klayout, yosys, openroad, iverilog, verilator and setsid are on PATH. `make test` runs pytest alone.
 
 `make rows` stands in for signoff's drc and abutment of the two-row headsw_8. signoff places that cell with the lower single row upright, while the block flips it, so `make rows` places the block's own flips around the header and runs the kit's KLayout decks on them (doc/headsw_8.rst). Those two signoff items stand in signoff/pending with a reason that starts with 'tool:'.
 
